@@ -1,0 +1,73 @@
+`timescale 1ns / 1ps
+
+// +lanes=N (0 to 3) sets ben of the writes, in place of the LANES parameter
+module nor8t_active_core #(
+    parameter logic [1:0] LANES = 2'b01
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] dout,
+    output logic        pdis,
+    output logic        rd_en,
+    output logic        wr_en,
+    output logic        wd_en,
+    output logic        wa_en,
+    output logic        sae,
+    output logic        cyc,
+    output logic [3:0]  addr = '0,
+    output logic [15:0] din = '0,
+    output logic [1:0]  ben = '0
+);
+
+    // the d_cosim inputs start at 0, so rst_n has no falling edge at time 0
+    logic ce = 1'b0;
+    logic we = 1'b0;
+    logic [1:0] lanes;
+    logic [3:0] word = '0;
+    logic pass = 1'b0;
+    logic write_next = 1'b1;
+
+    nor8t_sequencer sequencer (
+        .clk(clk), .rst_n(rst_n), .ce(ce), .we(we),
+        .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en),
+        .wa_en(wa_en), .sae(sae), .cyc(cyc)
+    );
+
+    initial begin
+        int value;
+        lanes = LANES;
+        if ($value$plusargs("lanes=%d", value))
+            lanes = value[1:0];
+    end
+
+    // each word is written and then read back; its data flip on every pass, so
+    // successive writes alternate between 0x5555 and 0xaaaa
+    always_ff @(posedge cyc or negedge rst_n) begin
+        if (!rst_n) begin
+            ce <= 1'b0;
+            we <= 1'b0;
+            addr <= '0;
+            din <= '0;
+            ben <= '0;
+            word <= '0;
+            pass <= 1'b0;
+            write_next <= 1'b1;
+        end else begin
+            ce <= 1'b1;
+            we <= write_next;
+            addr <= word;
+            if (write_next) begin
+                din <= word[0] ^ pass ? 16'haaaa : 16'h5555;
+                ben <= lanes;
+            end else begin
+                din <= '0;
+                ben <= '0;
+                word <= word + 4'd1;
+                if (word == 4'd15)
+                    pass <= ~pass;
+            end
+            write_next <= ~write_next;
+        end
+    end
+
+endmodule

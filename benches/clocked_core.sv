@@ -1,0 +1,30 @@
+`timescale 1ns / 1ps
+
+// a bench core with its own 200 MHz clock and reset, so that the analog side carries no clock
+module nor8t_clocked_core (
+    input  logic [15:0] dout,
+    output logic        pdis,
+    output logic        rd_en,
+    output logic        wr_en,
+    output logic        wd_en,
+    output logic        wa_en,
+    output logic        sae,
+    output logic        cyc,
+    output logic [3:0]  addr,
+    output logic [15:0] din,
+    output logic [1:0]  ben
+);
+
+    // rising edges at 5 ns and every 5 ns after; reset released at 8 ns
+    logic clk = 1'b1;
+    logic rst_n = 1'b0;
+    always #2.5 clk = ~clk;
+    initial #8 rst_n = 1'b1;
+
+    `CORE core (
+        .clk(clk), .rst_n(rst_n), .dout(dout),
+        .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en), .wa_en(wa_en),
+        .sae(sae), .cyc(cyc), .addr(addr), .din(din), .ben(ben)
+    );
+
+endmodule

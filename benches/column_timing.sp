@@ -1,0 +1,129 @@
+write and read timing of the nor8t column on a loaded wordline
+* cycle 1 writes row 0: column a from all ones to a 0, column b from all zeros to a 1
+* cycle 2 reads row 0 of columns c and d, set up by .ic: c a 1 beside 15 zeros, d a 0 beside 15 ones
+* whose read stack node is left at vdd; c and d are rewritten with their own data in cycle 1
+* row 0's wordlines come from a wordline driver loaded by 12 more cells and the wire of 16 columns
+
+.include spice/nor8t_column.spice
+
+vdd vdd 0 {vdd}
+vref vref_source 0 0.4
+rvref vref_source vref 1k
+
+* write cycle 0-20 ns, read cycle 20-40 ns, phases of 5 ns
+vwd wd_source 0 pwl 0 0 0.2n 0 0.35n {vdd} 15n {vdd} 15.15n 0
+vwa wa_source 0 pwl 0 0 5n 0 5.15n {vdd} 15n {vdd} 15.15n 0
+vwr wr_source 0 pwl 0 0 5n 0 5.15n {vdd} 10n {vdd} 10.15n 0
+vrd rd_source 0 pwl 0 0 25n 0 25.15n {vdd} 30n {vdd} 30.15n 0
+vpd pdis_source 0 pwl 0 {vdd} 25n {vdd} 25.15n 0 35n 0 35.15n {vdd}
+vsa sae_source 0 pwl 0 0 30n 0 30.15n {vdd} 35n {vdd} 35.15n 0
+vhigh high_source 0 {vdd}
+rwd wd_source wd_en 200
+rwa wa_source wa_en 200
+rpd pdis_source pdis 200
+rsa sae_source sae 200
+rhigh high_source high 200
+rben high_source ben 200
+rrow 0 row_n0 200
+
+xwr_buffer wr_source wr_en vdd 0 nor8t_buffer
+xrd_buffer rd_source rd_en vdd 0 nor8t_buffer
+cw_wr wr_en 0 30f
+cw_rd rd_en 0 30f
+xdriver row_n0 rd_en wr_en rwl_n0 wwl0 vdd 0 nor8t_wordline_driver
+cw_wwl wwl0 0 16f
+cw_rwl rwl_n0 0 16f
+xwl_load0 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q0 load_qb0 nor8t_bitcell
+xwl_load1 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q1 load_qb1 nor8t_bitcell
+xwl_load2 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q2 load_qb2 nor8t_bitcell
+xwl_load3 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q3 load_qb3 nor8t_bitcell
+xwl_load4 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q4 load_qb4 nor8t_bitcell
+xwl_load5 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q5 load_qb5 nor8t_bitcell
+xwl_load6 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q6 load_qb6 nor8t_bitcell
+xwl_load7 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q7 load_qb7 nor8t_bitcell
+xwl_load8 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q8 load_qb8 nor8t_bitcell
+xwl_load9 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q9 load_qb9 nor8t_bitcell
+xwl_load10 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q10 load_qb10 nor8t_bitcell
+xwl_load11 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q11 load_qb11 nor8t_bitcell
+.ic v(load_q0)=0 v(load_qb0)={vdd} v(load_q1)=0 v(load_qb1)={vdd} v(load_q2)=0 v(load_qb2)={vdd} v(load_q3)=0 v(load_qb3)={vdd} v(load_q4)=0 v(load_qb4)={vdd} v(load_q5)=0 v(load_qb5)={vdd}
+.ic v(load_q6)=0 v(load_qb6)={vdd} v(load_q7)=0 v(load_qb7)={vdd} v(load_q8)=0 v(load_qb8)={vdd} v(load_q9)=0 v(load_qb9)={vdd} v(load_q10)=0 v(load_qb10)={vdd} v(load_q11)=0 v(load_qb11)={vdd}
+
+xa wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rwl_n0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 ben wd_en wa_en pdis sae vref dout_a vdd 0 nor8t_column
+xload_a dout_a 0 0 vdd vdd load_a sky130_fd_sc_hd__inv_1
+.ic v(xa.q0)={vdd} v(xa.qb0)=0 v(xa.q1)={vdd} v(xa.qb1)=0 v(xa.q2)={vdd} v(xa.qb2)=0 v(xa.q3)={vdd} v(xa.qb3)=0
+.ic v(xa.q4)={vdd} v(xa.qb4)=0 v(xa.q5)={vdd} v(xa.qb5)=0 v(xa.q6)={vdd} v(xa.qb6)=0 v(xa.q7)={vdd} v(xa.qb7)=0
+.ic v(xa.q8)={vdd} v(xa.qb8)=0 v(xa.q9)={vdd} v(xa.qb9)=0 v(xa.q10)={vdd} v(xa.qb10)=0 v(xa.q11)={vdd} v(xa.qb11)=0
+.ic v(xa.q12)={vdd} v(xa.qb12)=0 v(xa.q13)={vdd} v(xa.qb13)=0 v(xa.q14)={vdd} v(xa.qb14)=0 v(xa.q15)={vdd} v(xa.qb15)=0
+xb wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rwl_n0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ high ben wd_en wa_en pdis sae vref dout_b vdd 0 nor8t_column
+xload_b dout_b 0 0 vdd vdd load_b sky130_fd_sc_hd__inv_1
+.ic v(xb.q0)=0 v(xb.qb0)={vdd} v(xb.q1)=0 v(xb.qb1)={vdd} v(xb.q2)=0 v(xb.qb2)={vdd} v(xb.q3)=0 v(xb.qb3)={vdd}
+.ic v(xb.q4)=0 v(xb.qb4)={vdd} v(xb.q5)=0 v(xb.qb5)={vdd} v(xb.q6)=0 v(xb.qb6)={vdd} v(xb.q7)=0 v(xb.qb7)={vdd}
+.ic v(xb.q8)=0 v(xb.qb8)={vdd} v(xb.q9)=0 v(xb.qb9)={vdd} v(xb.q10)=0 v(xb.qb10)={vdd} v(xb.q11)=0 v(xb.qb11)={vdd}
+.ic v(xb.q12)=0 v(xb.qb12)={vdd} v(xb.q13)=0 v(xb.qb13)={vdd} v(xb.q14)=0 v(xb.qb14)={vdd} v(xb.q15)=0 v(xb.qb15)={vdd}
+xc wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rwl_n0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ high ben wd_en wa_en pdis sae vref dout_c vdd 0 nor8t_column
+xload_c dout_c 0 0 vdd vdd load_c sky130_fd_sc_hd__inv_1
+.ic v(xc.q0)={vdd} v(xc.qb0)=0 v(xc.q1)=0 v(xc.qb1)={vdd} v(xc.q2)=0 v(xc.qb2)={vdd} v(xc.q3)=0 v(xc.qb3)={vdd}
+.ic v(xc.q4)=0 v(xc.qb4)={vdd} v(xc.q5)=0 v(xc.qb5)={vdd} v(xc.q6)=0 v(xc.qb6)={vdd} v(xc.q7)=0 v(xc.qb7)={vdd}
+.ic v(xc.q8)=0 v(xc.qb8)={vdd} v(xc.q9)=0 v(xc.qb9)={vdd} v(xc.q10)=0 v(xc.qb10)={vdd} v(xc.q11)=0 v(xc.qb11)={vdd}
+.ic v(xc.q12)=0 v(xc.qb12)={vdd} v(xc.q13)=0 v(xc.qb13)={vdd} v(xc.q14)=0 v(xc.qb14)={vdd} v(xc.q15)=0 v(xc.qb15)={vdd}
+xd wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rwl_n0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 ben wd_en wa_en pdis sae vref dout_d vdd 0 nor8t_column
+xload_d dout_d 0 0 vdd vdd load_d sky130_fd_sc_hd__inv_1
+.ic v(xd.q0)=0 v(xd.qb0)={vdd} v(xd.q1)={vdd} v(xd.qb1)=0 v(xd.q2)={vdd} v(xd.qb2)=0 v(xd.q3)={vdd} v(xd.qb3)=0
+.ic v(xd.q4)={vdd} v(xd.qb4)=0 v(xd.q5)={vdd} v(xd.qb5)=0 v(xd.q6)={vdd} v(xd.qb6)=0 v(xd.q7)={vdd} v(xd.qb7)=0
+.ic v(xd.q8)={vdd} v(xd.qb8)=0 v(xd.q9)={vdd} v(xd.qb9)=0 v(xd.q10)={vdd} v(xd.qb10)=0 v(xd.q11)={vdd} v(xd.qb11)=0
+.ic v(xd.q12)={vdd} v(xd.qb12)=0 v(xd.q13)={vdd} v(xd.qb13)=0 v(xd.q14)={vdd} v(xd.qb14)=0 v(xd.q15)={vdd} v(xd.qb15)=0
+.ic v(xd.xcell0.rs)={vdd}
+
+.tran 0.1n 40n
+
+.control
+* a write or read that never completes keeps these, and is reported as the rest of its window
+let write0 = -1
+let write1 = -1
+let rise = -1
+run
+let supply = @vdd[dc]
+let half = supply / 2
+meas tran wwl_rise when v(wwl0)=$&half rise=1
+meas tran rwl_fall when v(rwl_n0)=$&half fall=1
+meas tran write0 trig v(wwl0) val=$&half rise=1 targ v(xa.qb0) val=$&half rise=1
+meas tran write1 trig v(wwl0) val=$&half rise=1 targ v(xb.qb0) val=$&half fall=1
+meas tran rise trig v(rwl_n0) val=$&half fall=1 targ v(xc.rbl) val=0.3 rise=1
+meas tran rbl1_min min v(xc.rbl) from=30n to=35n
+meas tran rbl0_max max v(xd.rbl) from=30n to=35n
+meas tran rbl1_sae find v(xc.rbl) when v(sae)=$&half rise=1
+meas tran rbl0_sae find v(xd.rbl) when v(sae)=$&half rise=1
+meas tran vref_sae find v(vref) when v(sae)=$&half rise=1
+meas tran dout_d find v(dout_d) at=39n
+meas tran dout_c find v(dout_c) at=39n
+if write0 lt 0
+  let write0 = 40n - wwl_rise
+end
+if write1 lt 0
+  let write1 = 40n - wwl_rise
+end
+if rise lt 0
+  let rise = 40n - rwl_fall
+end
+let write0_ns = 1e9 * write0
+let write1_ns = 1e9 * write1
+let write_ns = write0_ns
+if write1_ns gt write_ns
+  let write_ns = write1_ns
+end
+let rise_ns = 1e9 * rise
+let read1_margin_mv = 1000 * (rbl1_min - vref_sae)
+let read0_margin_mv = 1000 * (vref_sae - rbl0_max)
+let read0_rbl_mv = 1000 * rbl0_sae
+let read_errors = (dout_d gt half) + (dout_c lt half)
+print write_ns write0_ns write1_ns rise_ns read1_margin_mv read0_margin_mv read0_rbl_mv read_errors
+.endc
+.end

@@ -1,0 +1,307 @@
+`timescale 1ns / 1ps
+
+module nor8t_sequencer_tb;
+
+    localparam int IDLE = 0;
+    localparam int READ = 1;
+    localparam int WRITE = 2;
+    localparam int MAX_OPERATIONS = 1024;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic ce = 1'b0;
+    logic we = 1'b0;
+    logic [3:0] addr = '0;
+    logic [15:0] din = '0;
+    logic [1:0] ben = '0;
+    logic pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc;
+
+    nor8t_sequencer dut (
+        .clk(clk), .rst_n(rst_n), .ce(ce), .we(we),
+        .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en),
+        .wa_en(wa_en), .sae(sae), .cyc(cyc)
+    );
+
+    always #2.5 clk = ~clk;
+
+    int failures = 0;
+    int checks = 0;
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            if (failures <= 20)
+                $display("%0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    // operation list
+    int op_kind [MAX_OPERATIONS];
+    logic [3:0] op_addr [MAX_OPERATIONS];
+    logic [15:0] op_data [MAX_OPERATIONS];
+    logic [1:0] op_ben [MAX_OPERATIONS];
+    bit op_jitter [MAX_OPERATIONS];
+    int op_count = 0;
+
+    task automatic add(input int kind, input int address, input logic [15:0] data,
+                       input logic [1:0] lanes, input bit jitter = 1'b0);
+        op_kind[op_count] = kind;
+        op_addr[op_count] = address;
+        op_data[op_count] = kind == WRITE ? data : 16'h0000;
+        op_ben[op_count] = kind == WRITE ? lanes : 2'b00;
+        op_jitter[op_count] = jitter;
+        op_count++;
+    endtask
+
+    // core model: launches the next operation on each cyc rise
+    logic [15:0] memory [16];
+    logic [15:0] shadow [16];
+    int next_op = 0;
+    int launched_op = -1;
+    int launched_kind = IDLE;
+
+    always @(posedge cyc or negedge rst_n) begin
+        if (!rst_n) begin
+            ce <= 1'b0;
+            we <= 1'b0;
+            addr <= '0;
+            din <= '0;
+            ben <= '0;
+            launched_op <= -1;
+            launched_kind <= IDLE;
+        end else if (next_op < op_count) begin
+            ce <= op_kind[next_op] != IDLE;
+            we <= op_kind[next_op] == WRITE;
+            addr <= op_addr[next_op];
+            din <= op_data[next_op];
+            ben <= op_ben[next_op];
+            launched_op <= next_op;
+            launched_kind <= op_kind[next_op];
+            if (op_kind[next_op] == WRITE) begin
+                if (op_ben[next_op][0])
+                    shadow[op_addr[next_op]][7:0] = op_data[next_op][7:0];
+                if (op_ben[next_op][1])
+                    shadow[op_addr[next_op]][15:8] = op_data[next_op][15:8];
+            end
+            next_op++;
+        end else begin
+            ce <= 1'b0;
+            we <= 1'b0;
+            din <= '0;
+            ben <= '0;
+            launched_op <= -1;
+            launched_kind <= IDLE;
+        end
+    end
+
+    // expected state from the cycle table
+    logic [1:0] model_phase;
+    int model_kind;
+    int model_op;
+    logic model_cyc;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            model_phase <= 2'd3;
+            model_kind <= IDLE;
+            model_op <= -1;
+            model_cyc <= 1'b0;
+        end else begin
+            model_phase <= model_phase + 2'd1;
+            model_cyc <= model_phase == 2'd2 || (model_phase == 2'd3 && model_cyc);
+            if (model_phase == 2'd3) begin
+                model_kind <= launched_kind;
+                model_op <= launched_op;
+            end
+        end
+    end
+
+    function automatic logic [6:0] expected(input int kind, input logic [1:0] phase,
+                                            input logic cycle_out);
+        logic read, write;
+        read = kind == READ;
+        write = kind == WRITE;
+        // pdis rd_en wr_en wd_en wa_en sae cyc
+        case (phase)
+            2'd0: return {1'b1, 1'b0, 1'b0, write, 1'b0, 1'b0, cycle_out};
+            2'd1: return {!read, read, write, write, write, 1'b0, cycle_out};
+            2'd2: return {!read, 1'b0, 1'b0, write, write, read, cycle_out};
+            default: return {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, cycle_out};
+        endcase
+    endfunction
+
+    function automatic string show(input logic [6:0] value);
+        return $sformatf("pdis %b rd_en %b wr_en %b wd_en %b wa_en %b sae %b cyc %b",
+                         value[6], value[5], value[4], value[3], value[2], value[1], value[0]);
+    endfunction
+
+    // every output in the middle of every phase
+    always @(negedge clk) begin
+        logic [6:0] want, got;
+        want = expected(model_kind, model_phase, model_cyc);
+        got = {pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc};
+        check(got === want, $sformatf("phase %0d of operation %0d: %s, expected %s",
+                                      model_phase, model_op, show(got), show(want)));
+        if (rst_n && (wd_en || wa_en) && model_op >= 0) begin
+            check(addr === op_addr[model_op] && din === op_data[model_op]
+                  && ben === op_ben[model_op],
+                  $sformatf("inputs of operation %0d moved while wd_en or wa_en is high",
+                            model_op));
+        end
+    end
+
+    // the word line must never see the next operation's address
+    always @(posedge wr_en or addr or din or ben) begin
+        if (wr_en && rst_n) begin
+            check(model_op >= 0 && addr === op_addr[model_op] && din === op_data[model_op]
+                  && ben === op_ben[model_op],
+                  $sformatf("write of operation %0d sees addr %0d din %h ben %b", model_op,
+                            addr, din, ben));
+        end
+    end
+
+    // behavioural array: a lane is written while its word line is open and its rails float,
+    // from din if wd_en drives the bit line and as 0 otherwise
+    always @(wr_en or wd_en or wa_en or addr or din or ben) begin
+        if (wr_en && wa_en) begin
+            if (ben[0])
+                memory[addr][7:0] = wd_en ? din[7:0] : 8'h00;
+            if (ben[1])
+                memory[addr][15:8] = wd_en ? din[15:8] : 8'h00;
+        end
+    end
+
+    always @(posedge sae) begin
+        if (model_op >= 0) begin
+            check(addr === op_addr[model_op],
+                  $sformatf("sense of operation %0d at addr %0d", model_op, addr));
+            check(memory[addr] === shadow[addr],
+                  $sformatf("read of word %0d gives %h, expected %h", addr, memory[addr],
+                            shadow[addr]));
+        end
+    end
+
+    // ce and we are ignored after phase A: flip them 1 ns into phase B of marked cycles
+    // and back 1 ns into phase C
+    always @(posedge clk) begin
+        if (rst_n && model_op >= 0 && op_jitter[model_op]) begin
+            if (model_phase == 2'd0) begin
+                #1 ce = ~ce;
+                we = ~we;
+            end else if (model_phase == 2'd1) begin
+                #1 ce = ~ce;
+                we = ~we;
+            end
+        end
+    end
+
+    // asynchronous reset, offset from the middle of a phase
+    task automatic reset_in(input int operation, input logic [1:0] phase, input real offset);
+        while (!(model_op == operation && model_phase == phase))
+            @(negedge clk);
+        #(offset);
+        rst_n = 1'b0;
+        #0.2;
+        check({pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc} === 7'b1000000,
+              $sformatf("outputs not idle right after reset in phase %0d of operation %0d",
+                        phase, operation));
+        repeat (3) @(posedge clk);
+        #1.3 rst_n = 1'b1;
+        // a write cut by reset leaves its word undefined
+        for (int word = 0; word < 16; word++)
+            shadow[word] = memory[word];
+    endtask
+
+    int seed = 7;
+    int read_3;
+    int reset_target [4];
+
+    // the write to 3 followed by a read of 7, once more on the array itself
+    initial begin
+        wait (read_3 > 0 && model_op > read_3);
+        check(memory[3] === 16'ha5c3, $sformatf("word 3 holds %h", memory[3]));
+        check(memory[7] === 16'h0f0f,
+              $sformatf("word 7 holds %h after a write to 3 and a read of 7", memory[7]));
+    end
+
+    initial begin
+        for (int word = 0; word < 16; word++) begin
+            memory[word] = 16'h0000;
+            shadow[word] = 16'h0000;
+        end
+
+        // every kind after every kind, every lane pattern
+        add(WRITE, 0, 16'hffff, 2'b11);
+        add(WRITE, 1, 16'h5a5a, 2'b01);
+        add(READ, 0, 0, 0);
+        add(READ, 1, 0, 0);
+        add(IDLE, 0, 0, 0);
+        add(WRITE, 2, 16'h1234, 2'b10);
+        add(IDLE, 0, 0, 0);
+        add(IDLE, 0, 0, 0);
+        add(READ, 2, 0, 0);
+        add(WRITE, 0, 16'h0000, 2'b00);
+        add(READ, 0, 0, 0);
+        add(IDLE, 0, 0, 0);
+        add(WRITE, 15, 16'hc3c3, 2'b11);
+        add(READ, 15, 0, 0);
+
+        // write to 3 followed by a read of 7
+        add(WRITE, 7, 16'h0f0f, 2'b11);
+        add(WRITE, 3, 16'ha5c3, 2'b11);
+        add(READ, 7, 0, 0);
+        read_3 = op_count;
+        add(READ, 3, 0, 0);
+
+        // ce and we moving after phase A
+        add(READ, 3, 0, 0, 1'b1);
+        add(WRITE, 4, 16'h8001, 2'b11, 1'b1);
+        add(IDLE, 0, 0, 0, 1'b1);
+        add(READ, 4, 0, 0);
+
+        // targets of the resets below
+        add(WRITE, 5, 16'h7777, 2'b11);
+        add(READ, 15, 0, 0);
+        reset_target[0] = op_count;
+        add(WRITE, 6, 16'h6666, 2'b01);
+        reset_target[1] = op_count;
+        add(READ, 5, 0, 0);
+        add(IDLE, 0, 0, 0);
+        reset_target[2] = op_count;
+        add(WRITE, 9, 16'h9999, 2'b10);
+        reset_target[3] = op_count;
+        add(READ, 6, 0, 0);
+        add(READ, 9, 0, 0);
+
+        // seeded mix
+        while (op_count < 400) begin
+            int choice;
+            choice = $unsigned($random(seed)) % 8;
+            add(choice < 3 ? READ : (choice < 6 ? WRITE : IDLE),
+                $unsigned($random(seed)) % 16, $random(seed), $unsigned($random(seed)) % 4);
+        end
+
+        repeat (2) @(posedge clk);
+        #1.7 rst_n = 1'b1;
+
+        // a write in phase B, a read in phase C, a write in phase A, a read in phase D
+        reset_in(reset_target[0], 2'd1, 1.0);
+        reset_in(reset_target[1], 2'd2, 2.0);
+        reset_in(reset_target[2], 2'd0, 0.5);
+        reset_in(reset_target[3], 2'd3, 1.5);
+
+        wait (next_op == op_count && launched_op < 0);
+        repeat (12) @(posedge clk);
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        #100us;
+        $fatal(1, "bench did not finish");
+    end
+
+endmodule

@@ -1,0 +1,16 @@
+create_clock -name clk -period 5.0 [get_ports clk]
+
+set inputs [get_ports {rst_n ce we}]
+set outputs [get_ports {pdis rd_en wr_en wd_en wa_en sae cyc}]
+
+# core and macro pin buffers
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n ce we}]
+set_load 0.005 $outputs
+
+# ce and we leave the core on the rising edge of cyc, one clock period ahead of the sampling edge
+set_input_delay -clock clk -max 3.0 $inputs
+set_input_delay -clock clk -min 0.5 $inputs
+
+# pdis leaves a set flop, whose rising clock-to-Q is about 1.3 ns at the slow corner
+set_output_delay -clock clk -max 2.5 $outputs
+set_output_delay -clock clk -min 0.0 $outputs

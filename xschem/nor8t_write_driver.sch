@@ -1,0 +1,112 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bitline gate, wbl_n = nand(din, ben, wd_en)} -100 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=din}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=wbl_n}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {hvt for standby leakage} 80 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l6 lab=ben}
+C {lab_pin.sym} 620 30 0 0 {name=l7 lab=wbl_n}
+C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=MP3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=wd_en}
+C {lab_pin.sym} 1220 30 0 0 {name=l11 lab=wbl_n}
+C {lab_pin.sym} 1220 0 0 0 {name=l12 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 130 0 0 {name=l13 lab=wbl_n}
+C {lab_pin.sym} -20 160 0 0 {name=l14 lab=din}
+C {lab_pin.sym} 20 190 0 0 {name=l15 lab=stack1}
+C {lab_pin.sym} 20 160 0 0 {name=l16 lab=vss}
+T {three in series} 80 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MN2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 130 0 0 {name=l17 lab=stack1}
+C {lab_pin.sym} 580 160 0 0 {name=l18 lab=ben}
+C {lab_pin.sym} 620 190 0 0 {name=l19 lab=stack2}
+C {lab_pin.sym} 620 160 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MN3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 130 0 0 {name=l21 lab=stack2}
+C {lab_pin.sym} 1180 160 0 0 {name=l22 lab=wd_en}
+C {lab_pin.sym} 1220 190 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 1220 160 0 0 {name=l24 lab=vss}
+T {bitline driver} -100 420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 480 0 0 {name=MP4 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 450 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} -20 480 0 0 {name=l26 lab=wbl_n}
+C {lab_pin.sym} 20 510 0 0 {name=l27 lab=wbl}
+C {lab_pin.sym} 20 480 0 0 {name=l28 lab=vdd}
+T {raises wbl and 16 cell drains within phase a} 80 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=MN4 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 450 0 0 {name=l29 lab=wbl}
+C {lab_pin.sym} 580 480 0 0 {name=l30 lab=wbl_n}
+C {lab_pin.sym} 620 510 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 620 480 0 0 {name=l32 lab=vss}
+T {sinks 60 uA of p1 current with wbl under 20 mV} 680 460 0 0 0.2 0.2 {}
+T {assist enable, footer_en = nand(wa_en, ben)} -100 740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=MP5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} -20 800 0 0 {name=l34 lab=wa_en}
+C {lab_pin.sym} 20 830 0 0 {name=l35 lab=footer_en}
+C {lab_pin.sym} 20 800 0 0 {name=l36 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 800 0 0 {name=MP6 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 580 800 0 0 {name=l38 lab=ben}
+C {lab_pin.sym} 620 830 0 0 {name=l39 lab=footer_en}
+C {lab_pin.sym} 620 800 0 0 {name=l40 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MN5 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l41 lab=footer_en}
+C {lab_pin.sym} 1180 800 0 0 {name=l42 lab=wa_en}
+C {lab_pin.sym} 1220 830 0 0 {name=l43 lab=stack3}
+C {lab_pin.sym} 1220 800 0 0 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MN6 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 930 0 0 {name=l45 lab=stack3}
+C {lab_pin.sym} -20 960 0 0 {name=l46 lab=ben}
+C {lab_pin.sym} 20 990 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 20 960 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 960 0 0 {name=MP7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 620 930 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 580 960 0 0 {name=l50 lab=footer_en}
+C {lab_pin.sym} 620 990 0 0 {name=l51 lab=header_off}
+C {lab_pin.sym} 620 960 0 0 {name=l52 lab=vdd}
+T {header gate} 680 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MN7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 0 {name=l53 lab=header_off}
+C {lab_pin.sym} 1180 960 0 0 {name=l54 lab=footer_en}
+C {lab_pin.sym} 1220 990 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 1220 960 0 0 {name=l56 lab=vss}
+T {assist switches} -100 1220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=MP8 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1250 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} -20 1280 0 0 {name=l58 lab=header_off}
+C {lab_pin.sym} 20 1310 0 0 {name=l59 lab=vvdd}
+C {lab_pin.sym} 20 1280 0 0 {name=l60 lab=vdd}
+T {header: restores vvdd of 16 cells within 1 ns} 80 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MN8 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1250 0 0 {name=l61 lab=vvss}
+C {lab_pin.sym} 580 1280 0 0 {name=l62 lab=footer_en}
+C {lab_pin.sym} 620 1310 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 620 1280 0 0 {name=l64 lab=vss}
+T {footer: restores vvss and its capacitor within 1 ns} 680 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1280 0 0 {name=MC1 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1250 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 1180 1280 0 0 {name=l66 lab=vvss}
+C {lab_pin.sym} 1220 1310 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 1220 1280 0 0 {name=l68 lab=vdd}
+T {vvss capacitor, 32 fF in inversion: bounds the rise a write of 1 causes} 1280 1260 0 0 0.2 0.2 {}
+C {ipin.sym} -400 1600 0 0 {name=p1 lab=din}
+C {ipin.sym} -400 1640 0 0 {name=p2 lab=ben}
+C {ipin.sym} -400 1680 0 0 {name=p3 lab=wd_en}
+C {ipin.sym} -400 1720 0 0 {name=p4 lab=wa_en}
+C {opin.sym} -400 1760 0 0 {name=p5 lab=wbl}
+C {iopin.sym} -400 1800 0 0 {name=p6 lab=vvdd}
+C {iopin.sym} -400 1840 0 0 {name=p7 lab=vvss}
+C {iopin.sym} -400 1880 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 1920 0 0 {name=p9 lab=vss}
