@@ -10,10 +10,12 @@ SEQUENCER := rtl/nor8t_sequencer.sv
 CORES := build/sim/pattern_core.vvp build/sim/active_core.vvp build/sim/pattern_clocked.vvp build/sim/active_bench.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
+# one sign-off job for each 3.5 GB available: a macro transient holds about 2.2 GB
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3500000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 VDD ?=
 TEMP ?=
 
-.PHONY: all netlists array rtl logic flow tcltest margins mc macro signoff test
+.PHONY: all netlists array rtl logic flow tcltest margins mc macro plots signoff test
 all: netlists array rtl
 
 # leaf cells
@@ -78,10 +80,14 @@ mc: all
 macro: all
 	signoff sim signoff/nor8t.toml pattern --corner $(CORNER) $(AT)
 
+# datasheet plots in doc/, from a typical-corner run
+plots: all
+	tclsh tcl/plots.tcl
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 test: all tcltest signoff

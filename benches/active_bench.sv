@@ -1,39 +1,22 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
-// three active cores on one clock, for one d_cosim instance (libvvp runs one simulation a process):
-// lane 0 writes, full-word writes and writes with no lane enabled
+// ngspice's icarus shim reports a step that it backs up past one time unit as a time reversal,
+// so the precision is kept at 100 ps, above the backups of a rejected analog step
+
+// one active core on its own 200 MHz clock; its writes enable lane 0 up to 300 ns, both lanes up
+// to 540 ns and no lane after that, each for 12 cycles after the switch
 module nor8t_active_bench (
     input  logic [15:0] dout,
-    output logic        lane0_pdis,
-    output logic        lane0_rd_en,
-    output logic        lane0_wr_en,
-    output logic        lane0_wd_en,
-    output logic        lane0_wa_en,
-    output logic        lane0_sae,
-    output logic        lane0_cyc,
-    output logic [3:0]  lane0_addr,
-    output logic [15:0] lane0_din,
-    output logic [1:0]  lane0_ben,
-    output logic        full_pdis,
-    output logic        full_rd_en,
-    output logic        full_wr_en,
-    output logic        full_wd_en,
-    output logic        full_wa_en,
-    output logic        full_sae,
-    output logic        full_cyc,
-    output logic [3:0]  full_addr,
-    output logic [15:0] full_din,
-    output logic [1:0]  full_ben,
-    output logic        none_pdis,
-    output logic        none_rd_en,
-    output logic        none_wr_en,
-    output logic        none_wd_en,
-    output logic        none_wa_en,
-    output logic        none_sae,
-    output logic        none_cyc,
-    output logic [3:0]  none_addr,
-    output logic [15:0] none_din,
-    output logic [1:0]  none_ben
+    output logic        pdis,
+    output logic        rd_en,
+    output logic        wr_en,
+    output logic        wd_en,
+    output logic        wa_en,
+    output logic        sae,
+    output logic        cyc,
+    output logic [3:0]  addr,
+    output logic [15:0] din,
+    output logic [1:0]  ben
 );
 
     // rising edges at 5 ns and every 5 ns after; reset released at 8 ns
@@ -42,20 +25,15 @@ module nor8t_active_bench (
     always #2.5 clk = ~clk;
     initial #8 rst_n = 1'b1;
 
-    nor8t_active_core #(.LANES(2'b01)) lane0 (
+    nor8t_active_core #(.LANES(2'b01)) core (
         .clk(clk), .rst_n(rst_n), .dout(dout),
-        .pdis(lane0_pdis), .rd_en(lane0_rd_en), .wr_en(lane0_wr_en), .wd_en(lane0_wd_en), .wa_en(lane0_wa_en),
-        .sae(lane0_sae), .cyc(lane0_cyc), .addr(lane0_addr), .din(lane0_din), .ben(lane0_ben)
+        .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en), .wa_en(wa_en),
+        .sae(sae), .cyc(cyc), .addr(addr), .din(din), .ben(ben)
     );
-    nor8t_active_core #(.LANES(2'b11)) full (
-        .clk(clk), .rst_n(rst_n), .dout(dout),
-        .pdis(full_pdis), .rd_en(full_rd_en), .wr_en(full_wr_en), .wd_en(full_wd_en), .wa_en(full_wa_en),
-        .sae(full_sae), .cyc(full_cyc), .addr(full_addr), .din(full_din), .ben(full_ben)
-    );
-    nor8t_active_core #(.LANES(2'b00)) none (
-        .clk(clk), .rst_n(rst_n), .dout(dout),
-        .pdis(none_pdis), .rd_en(none_rd_en), .wr_en(none_wr_en), .wd_en(none_wd_en), .wa_en(none_wa_en),
-        .sae(none_sae), .cyc(none_cyc), .addr(none_addr), .din(none_din), .ben(none_ben)
-    );
+
+    initial begin
+        #300 core.lanes = 2'b11;
+        #240 core.lanes = 2'b00;
+    end
 
 endmodule

@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 // +lanes=N (0 to 3) sets ben of the writes, in place of the LANES parameter
 module nor8t_active_core #(

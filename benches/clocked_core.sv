@@ -1,4 +1,7 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
+
+// ngspice's icarus shim reports a step that it backs up past one time unit as a time reversal,
+// so the precision is kept at 100 ps, above the backups of a rejected analog step
 
 // a bench core with its own 200 MHz clock and reset, so that the analog side carries no clock
 module nor8t_clocked_core (

@@ -124,6 +124,7 @@ let read1_margin_mv = 1000 * (rbl1_min - vref_sae)
 let read0_margin_mv = 1000 * (vref_sae - rbl0_max)
 let read0_rbl_mv = 1000 * rbl0_sae
 let read_errors = (dout_d gt half) + (dout_c lt half)
+wrdata column_waves.txt v(wwl0) v(xa.qb0) v(xb.qb0) v(rwl_n0) v(xc.rbl) v(xd.rbl) v(sae) v(dout_c)
 print write_ns write0_ns write1_ns rise_ns read1_margin_mv read0_margin_mv read0_rbl_mv read_errors
 .endc
 .end

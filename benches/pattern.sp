@@ -70,13 +70,14 @@ rusage time
 let half = v(vdd)[0] / 2
 set half_value = "$&half"
 
-* clock to dout of the read of word 1 after word 0 (cycle 17), from the cycle start
+* clock to dout of the read of word 1 after word 0 (cycle 17), from the cycle start; a bit
+* that does not change within the cycle counts as the whole cycle
 let cycle_start = 30n + 20n * 17
 let latest = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let settled = -1
   meas tran settled when v(dout$bit)=$&half cross=1 td=$&cycle_start
-  if settled lt 0
+  if settled lt 0 or settled gt cycle_start + 20n
     let latest = 20n
   else
     if settled - cycle_start gt latest

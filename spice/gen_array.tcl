@@ -100,4 +100,4 @@ proc upper_lane_ones {r c} {expr {$c >= 8}}
 write_ic spice/ic_pattern.spice xmacro inverse_checkerboard
 write_ic spice/ic_standby_ones.spice xones ones
 write_ic spice/ic_standby_zeros.spice xzeros zeros
-write_ic spice/ic_active.spice {xlane0 xfull xnone} upper_lane_ones
+write_ic spice/ic_active.spice xmacro upper_lane_ones

@@ -1,0 +1,145 @@
+nor8t datasheet
+===============
+
+nor8t is a 16-word by 16-bit static RAM macro with two byte-lane write enables on SKY130,
+built from 1.8 V devices. It is sized for the tightly coupled scratchpad of a small processor
+core and runs one access every 20 ns (50 MHz), split into four 5 ns phases by its sequencer.
+
+Bitcell
+-------
+
+Each bit is a seven-transistor cell. The left inverter (P1, N1) drives q and sits on the
+column rails vvdd and vvss. The right inverter (P2, N2) drives qb from the supply rails, and
+its trip is skewed low so that a 1 passed by the NMOS write access N3 still crosses it. Reads
+go through P5, gated by qb, and the read access P4, so a read never disturbs q or qb. A stored 1
+charges the read bitline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Role
+   * - P1
+     - pfet_01v8
+     - 2.5/0.25
+     - left pull-up on vvdd; holds q against an open N3 with the rails on
+   * - N1
+     - nfet_01v8
+     - 0.42/2
+     - left pull-down on vvss; weak, so a write of 1 passes little charge into vvss
+   * - P2
+     - pfet_01v8_hvt
+     - 0.42/0.35
+     - right pull-up; weak, keeps the trip low
+   * - N2
+     - nfet_01v8_lvt
+     - 0.84/0.5
+     - right pull-down; sets the trip near 0.57 V at ss
+   * - N3
+     - nfet_01v8_lvt
+     - 0.42/0.7
+     - write access from wbl to q, gate wwl
+   * - P5, P4
+     - pfet_01v8_hvt
+     - 0.42/0.15
+     - read stack from vdd to rbl, gates qb and rwl_n
+
+During a write the selected lane's write drivers turn off the vvdd header and the vvss footer
+of their columns, so the left inverters of the whole lane float. Cells of other rows in those
+columns keep their data on the floating rails, and a 32 fF MOS capacitor on each vvss bounds
+its rise. Cells of the unselected lane in the written row see an open N3 on a grounded wbl with
+their rails on.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - vdd, vss
+     - supply
+     -
+     - 1.6 to 1.98 V
+   * - vref
+     - input
+     - 1
+     - sense reference, 0.4 V from a source of about 1 kOhm
+   * - addr
+     - input
+     - 4
+     - word address
+   * - din
+     - input
+     - 16
+     - write data
+   * - ben
+     - input
+     - 2
+     - byte-lane write enables, lane 0 is bits 7 to 0
+   * - pdis, rd_en, wr_en, wd_en, wa_en, sae
+     - input
+     - 1 each
+     - phase controls from the sequencer
+   * - dout
+     - output
+     - 16
+     - read data, held until the next read's sense
+
+The sequencer (``rtl/nor8t_sequencer.sv``) has inputs clk (200 MHz), rst_n, ce and we, and
+drives the six phase controls and a 50 MHz cycle output cyc. addr, din, ben, ce and we must be
+launched together on the rising edge of cyc, which comes at 15 ns of a cycle, and held to
+15 ns of the next. The sequencer samples ce and we at the start of each cycle. Reset and ce low
+give the idle state (pdis high, all other controls low). The clock may stop only after a cycle
+with ce low.
+
+Cycle
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Time
+     - Read cycle
+     - Write cycle
+   * - A
+     - 0 to 5 ns
+     - pdis high, address decodes
+     - pdis, wd_en: din reaches wbl of the enabled lanes
+   * - B
+     - 5 to 10 ns
+     - rd_en: rwl_n low on the row, rbl rises for a 1
+     - wr_en, wa_en: wwl high, rails of the enabled lanes float
+   * - C
+     - 10 to 15 ns
+     - sae: the sense amplifiers resolve, dout updates
+     - wwl low, wd_en and wa_en held until wwl has closed
+   * - D
+     - 15 to 20 ns
+     - pdis high, dout held
+     - wbl back to 0 V, rails restored
+
+dout is sampled by the system at 19 ns of a read cycle.
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE
+
+Plots
+-----
+
+.. figure:: butterfly_tt.png
+
+   Hold butterfly curves at tt, 1.6 V (schematic, ``make plots``).
+
+.. figure:: column_tt.png
+
+   A write of 0 beside 15 ones and a write of 1 beside 15 zeros, then a read of a 1 and a 0,
+   at tt, 1.8 V (schematic, the write_time bench, ``make plots``).

@@ -1,0 +1,50 @@
+Design notes
+============
+
+Each note records a failure met while designing the first cut, its cause and the fix taken, or
+why it is still open. The runs named are ``signoff sim`` runs of the project's benches.
+
+Row half-select flipped the cell at ss
+--------------------------------------
+
+The first cell had an hvt P1 of 1.0/0.25 um and an lvt N3 of 0.55/0.5 um. With the rails on and
+an open wordline on a grounded wbl, N3 carried about 100 uA at ss, 1.6 V, -40 C against 45 uA
+for P1, so q fell through the trip and the cell flipped. N3 is now 0.42/0.7 um and P1 a
+pfet_01v8 of 2.5/0.25 um, which holds q near 0.82 V at ss (``half_select``, row_margin_mv).
+An hvt P1 wide enough to do the same would have doubled the cell's width.
+
+Write of 1 stalls at the cold slow corners
+------------------------------------------
+
+At ss and fs, 1.6 V, -40 C, N3 passes a 1 onto q against N1, which still conducts into the
+floating vvss. With the other 15 cells of the column at 0, their q nodes hang on vvss through
+their own N1 devices, so vvss barely rises and N1 takes all of N3's current once q reaches
+about 0.65 V. That is above the right inverter's static trip (0.57 V), but N2 then has under
+0.1 V of overdrive and cannot pull qb down within the phase, so the write does not complete.
+A longer N1 (L = 3 to 8 um) did not help, because its gate capacitance loads qb and slows the
+same pull-down. This case stays open in ``signoff/pending`` (write_time, write_margin and the
+pattern at ss and fs). The fixes left to try are a lower trip from a wider lvt N2 with a weaker
+P2, and a vvss capacitor sized against the single-0 column rather than as large as it is now.
+
+Pattern bench time
+------------------
+
+The first pattern bench took about 38 minutes at tt. XSPICE devices make ngspice force the
+truncation tolerance to 1, and the sequencer's analog clock restarted the time step at every
+edge. The bench now generates the clock inside the Verilog bench core and sets ``xtrtol=7`` and
+``reltol=3e-3``, which cut the time points of a 110 ns window from 2234 to 445.
+
+Time reversal reported by the Icarus shim
+-----------------------------------------
+
+With the clock inside the Verilog, ngspice's Icarus shim printed "time reversal" errors when a
+rejected analog step ended on a Verilog event, and a run with any ngspice error is void. The
+shim only reports a back-up of more than one Verilog time unit, so the co-simulated Verilog
+uses a 100 ps precision.
+
+Standby operating point
+-----------------------
+
+With two macros and the transistor-level sequencer, the operating point did not converge within
+several minutes with ngspice's default sparse solver. The sign-off configuration runs every
+bench with KLU, with which it converges at once.
