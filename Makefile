@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 ARRAY := spice/nor8t_column.spice spice/nor8t_macro.spice spice/ic_pattern.spice spice/ic_active.spice \
     spice/ic_standby_ones.spice spice/ic_standby_zeros.spice
 SEQUENCER := rtl/nor8t_sequencer.sv
-CORES := build/sim/pattern_core.vvp build/sim/active_core.vvp build/sim/pattern_clocked.vvp build/sim/active_bench.vvp
+CORES := build/sim/pattern_core.vvp build/sim/active_core.vvp build/sim/pattern_clocked.vvp build/sim/active_clocked.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 # one sign-off job for each 3.5 GB available: a macro transient holds about 2.2 GB
@@ -53,9 +53,9 @@ build/sim/pattern_clocked.vvp: benches/pattern_core.sv benches/clocked_core.sv $
 	@mkdir -p build/sim
 	iverilog -g2012 -Wall -DCORE=nor8t_pattern_core -o $@ -s nor8t_clocked_core $(SEQUENCER) $< benches/clocked_core.sv
 
-build/sim/active_bench.vvp: benches/active_bench.sv benches/active_core.sv $(SEQUENCER)
+build/sim/active_clocked.vvp: benches/active_core.sv benches/clocked_core.sv $(SEQUENCER)
 	@mkdir -p build/sim
-	iverilog -g2012 -Wall -o $@ -s nor8t_active_bench $(SEQUENCER) benches/active_core.sv $<
+	iverilog -g2012 -Wall -DCORE=nor8t_active_core -DLANE_SWITCH -o $@ -s nor8t_clocked_core $(SEQUENCER) $< benches/clocked_core.sv
 
 logic:
 	tclsh benches/logic/run.tcl

@@ -30,4 +30,12 @@ module nor8t_clocked_core (
         .sae(sae), .cyc(cyc), .addr(addr), .din(din), .ben(ben)
     );
 
+`ifdef LANE_SWITCH
+    // active core: writes enable lane 0 up to 300 ns, both lanes up to 540 ns, then no lane
+    initial begin
+        #300 core.lanes = 2'b11;
+        #240 core.lanes = 2'b00;
+    end
+`endif
+
 endmodule

@@ -23,8 +23,15 @@ about 0.65 V. That is above the right inverter's static trip (0.57 V), but N2 th
 0.1 V of overdrive and cannot pull qb down within the phase, so the write does not complete.
 A longer N1 (L = 3 to 8 um) did not help, because its gate capacitance loads qb and slows the
 same pull-down. This case stays open in ``signoff/pending`` (write_time, write_margin and the
-pattern at ss and fs). The fixes left to try are a lower trip from a wider lvt N2 with a weaker
-P2, and a vvss capacitor sized against the single-0 column rather than as large as it is now.
+pattern at ss and fs).
+
+Three sizings were tried against it. An N1 of L = 4 to 8 um stalled q at 0.60 to 0.65 V. An N1
+of L = 3 um with an lvt N2 of 2.0/0.5 um lowered the trip to 0.54 V at ss and let the write
+finish at ss in 5.3 ns, after the wordline had closed, but it still failed at fs, and the
+larger N2 gate on q slowed the write of 0 beside 15 ones to 2.88 ns at tt, over the 2.5 ns limit,
+so it was not kept. What is left to try is a vvss capacitor sized against the single-0 column
+rather than as large as it is now, and an N3 wide enough to pass more current near the trip
+with a P1 widened to match.
 
 Pattern bench time
 ------------------
@@ -41,6 +48,14 @@ With the clock inside the Verilog, ngspice's Icarus shim printed "time reversal"
 rejected analog step ended on a Verilog event, and a run with any ngspice error is void. The
 shim only reports a back-up of more than one Verilog time unit, so the co-simulated Verilog
 uses a 100 ps precision.
+
+Active current over the limit
+-----------------------------
+
+The first control buffers tapered to a 50 um output PMOS, sized for 250 fF. The column controls
+carry 50 to 130 fF, so most of the buffers' switched charge was their own. The active_current
+bench gave 212.7 uA at tt against 200 uA. With the buffers scaled down by about three (16 um
+output PMOS) it gives 173.3 uA, and the full-word figure fell from 172.3 to 129.9 uA.
 
 Standby operating point
 -----------------------
