@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 ARRAY := spice/nor8t_column.spice spice/nor8t_macro.spice spice/ic_pattern.spice spice/ic_active.spice \
     spice/ic_standby_ones.spice spice/ic_standby_zeros.spice
 SEQUENCER := rtl/nor8t_sequencer.sv
-CORES := build/sim/pattern_core.vvp build/sim/active_core.vvp build/sim/pattern_clocked.vvp build/sim/active_clocked.vvp
+CORES := build/sim/pattern_core.vvp build/sim/pattern_clocked.vvp build/sim/active_clocked.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 # one sign-off job for each 3.5 GB available: a macro transient holds about 2.2 GB

@@ -1,6 +1,6 @@
 `timescale 1ns / 100ps
 
-// +lanes=N (0 to 3) sets ben of the writes, in place of the LANES parameter
+// LANES sets ben of the writes; the clocked core of the active bench switches it in time
 module nor8t_active_core #(
     parameter logic [1:0] LANES = 2'b01
 ) (
@@ -22,7 +22,7 @@ module nor8t_active_core #(
     // the d_cosim inputs start at 0, so rst_n has no falling edge at time 0
     logic ce = 1'b0;
     logic we = 1'b0;
-    logic [1:0] lanes;
+    logic [1:0] lanes = LANES;
     logic [3:0] word = '0;
     logic pass = 1'b0;
     logic write_next = 1'b1;
@@ -32,13 +32,6 @@ module nor8t_active_core #(
         .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en),
         .wa_en(wa_en), .sae(sae), .cyc(cyc)
     );
-
-    initial begin
-        int value;
-        lanes = LANES;
-        if ($value$plusargs("lanes=%d", value))
-            lanes = value[1:0];
-    end
 
     // each word is written and then read back; its data flip on every pass, so
     // successive writes alternate between 0x5555 and 0xaaaa
