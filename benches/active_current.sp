@@ -6,6 +6,7 @@ nor8t active supply current, reads alternating with byte-lane writes at 50 MHz
 .include spice/nor8t_column.spice
 .include spice/nor8t_macro.spice
 .include benches/core_pins.inc
+.include benches/sense_steps.inc
 
 vdd vdd 0 {vdd}
 vmacro vdd_macro 0 {vdd}

@@ -8,6 +8,7 @@ nor8t pattern: checkerboard and inverse through both byte lanes, whole macro on 
 .include spice/nor8t_macro.spice
 
 .include benches/core_pins.inc
+.include benches/sense_steps.inc
 
 vdd vdd 0 {vdd}
 

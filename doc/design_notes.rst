@@ -63,3 +63,20 @@ Standby operating point
 With two macros and the transistor-level sequencer, the operating point did not converge within
 several minutes with ngspice's default sparse solver. The sign-off configuration runs every
 bench with KLU, with which it converges at once.
+
+Wrong reads at ff in the pattern bench
+--------------------------------------
+
+The whole sign-off run of CI gave 4 bit errors in the pattern at ff, 1.98 V, 85 C, where every
+bench of the column and the sense amplifier had passed. A rerun that saved the inner nodes gave 5:
+in the read of word 14 in the last pass, five columns read 1 over a read bitline at 0 V against
+a vref of 0.4 V, while the other columns with the same bitline level read 0. The run had taken
+steps of 0.4 to 0.45 ns straight through the sense amplifiers' decision, so both StrongARM outputs
+rose together to 0.85 V and fell to whichever side the rounding gave. The bench runs with
+``reltol=3e-3`` and ``trtol=7`` for its run time (see "Pattern bench time"); a rerun without
+device bypass gave 8 errors, so bypass was not the cause. The pattern and active benches now
+include ``benches/sense_steps.inc``: two unconnected pulse sources whose corners, every 0.25 ns
+from 10.25 to 12 ns of each cycle, make ngspice shorten its step while sae rises and the sense
+amplifiers resolve. With them ``signoff sim`` of the pattern reads all 768 bits at ff and at tt,
+at the corner's supply and at 1.5 V, and a run takes about 43 % more time points (9863 against
+6887 at ff) and 523 s on one core at ss.
