@@ -130,7 +130,164 @@ dout is sampled by the system at 19 ns of a read cycle.
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+Figures of the ``signoff run`` of CI on a clean clone on 25 December 2026, on the schematics
+with estimated wire loads, at the specification's corners: tt at 1.8 V and 27 C, ss and fs at
+1.6 V and -40 C, ff at 1.98 V and 85 C, sf at 1.6 V and 85 C. The hold SNM and write margin are
+taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples. "no write" means that the
+write of 1 beside 15 zeros never completes; "wrong word" means that the read returned the
+word that the failed write left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+   * - Pattern bit errors, 768 bits read
+     - bits
+     - 0
+     - 384
+     - 0
+     - 0
+     - 384
+     - 0 at most
+   * - Pattern bit errors at 1.5 V (stretch)
+     - bits
+     - 0
+     - 384
+     - 0
+     - 0
+     - 384
+     - 0 at most
+   * - Read bitline rise of 300 mV from rwl_n 50 %
+     - ns
+     - 0.27
+     - 0.60
+     - 0.16
+     - 0.47
+     - 0.31
+     - 4.0 at most
+   * - Write time, worse of the two backgrounds
+     - ns
+     - 2.11
+     - no write
+     - 2.09
+     - 2.69
+     - no write
+     - 2.5 at most
+   * - Hold SNM at 1.6 V, mean - 3 sigma
+     - mV
+     - 513
+     - 512
+     - 484
+     - 461
+     - 568
+     - 200 at least
+   * - Write margin at 1.6 V, mean - 3 sigma
+     - mV
+     - 15
+     - -135
+     - 108
+     - 146
+     - -123
+     - 100 at least
+   * - Passed level minus trip
+     - mV
+     - 416
+     - 262
+     - 554
+     - 413
+     - 215
+     - 300 at least
+   * - Row half-select: q above the trip
+     - mV
+     - 801
+     - 259
+     - 922
+     - 727
+     - 612
+     - 300 at least
+   * - Single 0 below the trip beside a write of 1
+     - mV
+     - 399
+     - 122
+     - 557
+     - 346
+     - 175
+     - 200 at least
+   * - Single 1 above the trip beside a write of 0
+     - mV
+     - 557
+     - 633
+     - 503
+     - 576
+     - 515
+     - 300 at least
+   * - Read 1 margin over vref
+     - mV
+     - 1391
+     - 1169
+     - 1576
+     - 1184
+     - 1186
+     - 250 at least
+   * - Read 0 margin under vref
+     - mV
+     - 352
+     - 378
+     - 329
+     - 361
+     - 370
+     - 250 at least
+   * - sae 50 % to dout 50 %
+     - ns
+     - 0.34
+     - 0.71
+     - 0.29
+     - 0.46
+     - 0.45
+     - 1.0 at most
+   * - Clock to dout, read of word 1 after word 0
+     - ns
+     - 11.02
+     - wrong word
+     - 10.93
+     - 11.22
+     - wrong word
+     - dout sampled at 19 ns
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+   * - Standby current, clock stopped, worse of all ones and all zeros, sequencer included
+     - ff, 1.98 V, 85 C
+     - 0.036 uA (macro holding ones 0.031 uA, sequencer 0.006 uA)
+     - 3 uA at most
+   * - Supply current, reads alternating with lane-0 writes beside a lane 1 of ones
+     - tt, 1.8 V, 27 C
+     - 170.2 uA
+     - 200 uA at most
+   * - The same with both lanes written
+     - tt, 1.8 V, 27 C
+     - 127.8 uA
+     -
+   * - The same with no lane enabled
+     - tt, 1.8 V, 27 C
+     - 167.0 uA
+     -
+   * - Hold SNM at 1.0 V, mean - 3 sigma (stretch)
+     - tt, 27 C
+     - 280 mV
+     - 100 mV at least
 
 Plots
 -----

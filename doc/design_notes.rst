@@ -80,3 +80,14 @@ from 10.25 to 12 ns of each cycle, make ngspice shorten its step while sae rises
 amplifiers resolve. With them ``signoff sim`` of the pattern reads all 768 bits at ff and at tt,
 at the corner's supply and at 1.5 V, and a run takes about 43 % more time points (9863 against
 6887 at ff) and 523 s on one core at ss.
+
+Negative sequencer current in the standby bench
+-----------------------------------------------
+
+The standby bench gave the sequencer's supply a current of -3 nA, which lowered the figure. Its
+supply currents, saved step by step, alternated in sign at every 1 ns step: by about 0.3 uA on
+the macro holding ones and 1.3 uA on the sequencer, around true leakages of tens of nA. That is
+the ringing of the trapezoidal rule on a circuit at rest, and the 100 ns averages kept part of
+it. The bench now integrates with Gear's method. ``signoff sim`` at ff then gives 5.5 nA for the
+sequencer, near the 5.2 nA of the operating point, 30.5 nA for the macro holding ones and
+27.3 nA for the one holding zeros.

@@ -17,7 +17,34 @@ nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the t
 
 ## Results
 
-RESULTS_TABLE
+Worst figure of each row over its corners, from the `signoff run` of CI on a clean clone on 25 December 2026, on the schematics with estimated wire loads. No figure comes from an extracted layout or from the model yet.
+
+| Row | Limit | Worst figure | At | Source | Status |
+|---|---|---|---|---|---|
+| main_typical: pattern at tt | 0 bits | 0 of 768 | tt | schematic | met |
+| pattern, every corner | 0 bits | 384 of 768 (fs 384; tt, ff and sf 0) | ss | schematic | pending |
+| read_bitline | 4.0 ns | 0.60 ns | ss | schematic | met |
+| write_time | 2.5 ns | the write of 1 never completes (34.3 ns, the bench's window); sf 2.69, tt 2.11, ff 2.09 ns | fs, ss | schematic | pending |
+| hold_snm at 1.6 V, mean - 3 sigma | 200 mV | 461 mV | sf | schematic, 30 samples | met |
+| write_margin at 1.6 V, mean - 3 sigma | 100 mV | -135 mV (fs -123, tt 15, ff 108, sf 146) | ss | schematic, 30 samples | pending |
+| standby_current | 3 uA | 0.036 uA (macro with ones 0.031, sequencer 0.006) | ff | schematic | met |
+| active_current | 200 uA | 170.2 uA (full word 127.8, no lane 167.0) | tt | schematic | met |
+| model_agreement | 15 % | not measured: no model yet | - | - | pending |
+| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | - | RTL in Icarus | met |
+| flow_slow_slack, flow_fast_slack | 0 ns | 0.205 ns, 0.268 ns | - | routed sequencer | met |
+| flow_violations | 0 | 0 | - | routed sequencer | met |
+| pattern_1v5 (stretch) | 0 bits | 384 of 768 (fs 384; tt, ff and sf 0) | ss | schematic | missed |
+| hold_snm_1v0 (stretch) | 100 mV | 280 mV | tt | schematic, 30 samples | met |
+| pass_margin (project) | 300 mV | 215 mV (ss 262) | fs | schematic | pending |
+| row_half_select (project) | 300 mV | 259 mV | ss | schematic | pending |
+| vvss_retention (project) | 200 mV | 122 mV (fs 175) | ss | schematic | pending |
+| vvdd_retention (project) | 300 mV | 503 mV | ff | schematic | met |
+| read1_margin (project) | 250 mV | 1169 mV | ss | schematic | met |
+| read0_margin (project) | 250 mV | 329 mV | ff | schematic | met |
+| sense_decision, sense_time (project) | 0 reads, 1.0 ns | 0 wrong reads, 0.71 ns | ss | schematic | met |
+| row_decode, wordline_enable (project) | 0 | 0 wrong rows, 0 wrong wordlines | every corner | schematic | met |
+
+Clock to dout from the cycle start, for the read of word 1 after word 0 in the pattern bench (same run): 11.02 ns at tt, 10.93 ns at ff and 11.22 ns at sf. At ss and fs that read returns the wrong word, because the write of 1 failed, and the bench reports the whole 20 ns cycle.
 
 Figures come from `signoff run signoff/nor8t.toml` on the schematics with estimated wire loads (no block is drawn yet), at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
