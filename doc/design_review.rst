@@ -25,7 +25,7 @@ open stand in ``signoff/pending``.
        is generated inside the Verilog, so no analog clock edge restarts the step, and the
        pattern and active benches run with ``xtrtol=7`` and ``reltol=3e-3`` (XSPICE otherwise
        forces ``trtol`` to 1).
-     - ``signoff sim`` of the pattern at ss and at 1.5 V, timed. CI of 25 December 2026: the pattern at ss took 484 s of analysis on one core (8.1 core-minutes) and at ss and 1.5 V 441 s (7.3 core-minutes), with six runs at once; the whole CI took 25 minutes of wall time and about 136 core-minutes (the sum of its runs' times, single-threaded, and the flow on two cores). Met.
+     - ``signoff sim`` of the pattern at ss and at 1.5 V, timed. CI of 25 December 2026: the pattern at ss took 499 s of analysis on one core (8.3 core-minutes) and at ss and 1.5 V 509 s (8.5 core-minutes), with six runs at once; the whole CI took 29 minutes of wall time and about 154 core-minutes (the sum of its runs' times, single-threaded, and the flow on two cores). Met.
    * - R2
      - high
      - Write of 1 at ss and fs, 1.6 V, -40 C. The passed level of N3 barely clears the trip.
