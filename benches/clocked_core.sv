@@ -18,10 +18,17 @@ module nor8t_clocked_core (
     output logic [1:0]  ben
 );
 
-    // rising edges at 5 ns and every 5 ns after; reset released at 8 ns
+    // Rising edges at 5 ns and every 5 ns after, less the lead in ns given as +clock_lead=, which
+    // a deck sets to the delay that its d_cosim adds to every output. Reset released at 8 ns.
     logic clk = 1'b1;
     logic rst_n = 1'b0;
-    always #2.5 clk = ~clk;
+    real clock_lead = 0.0;
+    initial begin
+        if (!$value$plusargs("clock_lead=%f", clock_lead))
+            clock_lead = 0.0;
+        #(2.5 - clock_lead) clk = 1'b0;
+        forever #2.5 clk = ~clk;
+    end
     initial #8 rst_n = 1'b1;
 
     `CORE core (

@@ -52,24 +52,34 @@ module nor8t_sequencer (
         end
     end
 
-    // registered controls
+    // wordline enables and sense, cleared as soon as reset is asserted
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pdis  <= 1'b1;
             rd_en <= 1'b0;
             wr_en <= 1'b0;
-            wd_en <= 1'b0;
-            wa_en <= 1'b0;
             sae   <= 1'b0;
             cyc   <= 1'b0;
         end else begin
-            pdis  <= ~(read_next & (phase_next == PHASE_B || phase_next == PHASE_C));
-            rd_en <= read_next & (phase_next == PHASE_B);
-            sae   <= read_next & (phase_next == PHASE_C);
+            rd_en <= (read_next & (phase_next == PHASE_B)) | (write_next & (phase_next == PHASE_A));
             wr_en <= write_next & (phase_next == PHASE_B);
+            sae   <= read_next & (phase_next == PHASE_C);
+            cyc   <= (phase_next == PHASE_D) | (phase_next == PHASE_A & cyc);
+        end
+    end
+
+    // Bitline drive, rails and pre-discharge are reset on the clock, one edge after the
+    // wordlines. A write cut by reset then closes wwl while wbl still carries the data and
+    // the written-back bits of the other lane, as at the end of a normal cycle.
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            pdis  <= 1'b1;
+            wd_en <= 1'b0;
+            wa_en <= 1'b0;
+        end else begin
+            pdis  <= ~((read_next & (phase_next == PHASE_B || phase_next == PHASE_C))
+                       | (write_next & (phase_next != PHASE_D)));
             wd_en <= write_next & (phase_next != PHASE_D);
             wa_en <= write_next & (phase_next == PHASE_B || phase_next == PHASE_C);
-            cyc   <= (phase_next == PHASE_D) | (phase_next == PHASE_A & cyc);
         end
     end
 

@@ -25,13 +25,17 @@ module nor8t_sequencer_reset_tb;
     bit watching = 1'b0;
 
     // any x or z on an output, sampled on both clock edges and between them
+    task automatic sample();
+        samples++;
+        foreach (unknown[bit_index])
+            if ($isunknown(outputs[bit_index]))
+                unknown[bit_index] = 1'b1;
+    endtask
+
     always @(clk) begin
         if (watching) begin
             #0.5;
-            samples++;
-            foreach (unknown[bit_index])
-                if ($isunknown(outputs[bit_index]))
-                    unknown[bit_index] = 1'b1;
+            sample();
         end
     end
 
@@ -48,8 +52,12 @@ module nor8t_sequencer_reset_tb;
     end
 
     initial begin
+        // pdis, wd_en and wa_en are reset on the clock, so they are known from the first
+        // rising edge in reset
         #3.7 rst_n = 1'b0;
+        @(posedge clk);
         #0.3 watching = 1'b1;
+        sample();
         repeat (4) @(posedge clk);
         #1.2 rst_n = 1'b1;
         repeat (200) @(posedge clk);

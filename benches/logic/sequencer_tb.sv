@@ -124,9 +124,9 @@ module nor8t_sequencer_tb;
         write = kind == WRITE;
         // pdis rd_en wr_en wd_en wa_en sae cyc
         case (phase)
-            2'd0: return {1'b1, 1'b0, 1'b0, write, 1'b0, 1'b0, cycle_out};
-            2'd1: return {!read, read, write, write, write, 1'b0, cycle_out};
-            2'd2: return {!read, 1'b0, 1'b0, write, write, read, cycle_out};
+            2'd0: return {!write, write, 1'b0, write, 1'b0, 1'b0, cycle_out};
+            2'd1: return {!(read || write), read, write, write, write, 1'b0, cycle_out};
+            2'd2: return {!(read || write), 1'b0, 1'b0, write, write, read, cycle_out};
             default: return {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, cycle_out};
         endcase
     endfunction
@@ -161,14 +161,29 @@ module nor8t_sequencer_tb;
         end
     end
 
-    // behavioural array: a lane is written while its word line is open and its rails float,
-    // from din if wd_en drives the bit line and as 0 otherwise
-    always @(wr_en or wd_en or wa_en or addr or din or ben) begin
-        if (wr_en && wa_en) begin
-            if (ben[0])
-                memory[addr][7:0] = wd_en ? din[7:0] : 8'h00;
-            if (ben[1])
-                memory[addr][15:8] = wd_en ? din[15:8] : 8'h00;
+    // behavioural column: rbl is discharged while pdis is high and takes the 1s of the open
+    // read row while rd_en is high, then holds
+    logic [15:0] rbl = '0;
+
+    always @(pdis or rd_en or addr) begin
+        if (pdis === 1'b1)
+            rbl = '0;
+        else if (rd_en === 1'b1)
+            rbl = rbl | memory[addr];
+    end
+
+    // behavioural array: with the word line open, an enabled lane is written while its rails
+    // float and is undefined while they are on; a lane without ben keeps its rails and takes
+    // its wbl, which carries the written-back rbl while wd_en is high and 0 otherwise
+    always @(wr_en or wd_en or wa_en or addr or din or ben or rbl) begin
+        if (wr_en) begin
+            for (int lane = 0; lane < 2; lane++) begin
+                if (ben[lane])
+                    memory[addr][8 * lane +: 8] = !wa_en ? 8'hxx
+                                                : wd_en ? din[8 * lane +: 8] : 8'h00;
+                else
+                    memory[addr][8 * lane +: 8] = wd_en ? rbl[8 * lane +: 8] : 8'h00;
+            end
         end
     end
 
@@ -179,6 +194,88 @@ module nor8t_sequencer_tb;
             check(memory[addr] === shadow[addr],
                   $sformatf("read of word %0d gives %h, expected %h", addr, memory[addr],
                             shadow[addr]));
+            check(rbl === shadow[addr],
+                  $sformatf("rbl of word %0d at sae is %h, expected %h", addr, rbl,
+                            shadow[addr]));
+        end
+    end
+
+    // wbl and the rails must outlast wwl, and wbl must carry its data before wwl opens
+    always @(negedge wd_en or negedge wa_en) begin
+        check(wr_en === 1'b0,
+              $sformatf("wd_en or wa_en falls before wr_en in operation %0d", model_op));
+    end
+
+    always @(posedge wr_en) begin
+        check(wd_en === 1'b1, $sformatf("wr_en rises before wd_en in operation %0d", model_op));
+    end
+
+    // Edges of the phase controls in each cycle, by the phase in which they come, against
+    // the cycle table. A cycle that reset has cut is left out.
+    localparam int CONTROLS = 6;
+    string edges [CONTROLS];
+    string control_names [CONTROLS] = '{"pdis", "rd_en", "wr_en", "wd_en", "wa_en", "sae"};
+    realtime cycle_start = 0.0;
+    bit cycle_cut = 1'b1;
+
+    function automatic string wanted_edges(input int kind, input int control);
+        case (control)
+            0: return kind == WRITE ? "fA rD" : kind == READ ? "fB rD" : "";
+            1: return kind == WRITE ? "rA fB" : kind == READ ? "rB fC" : "";
+            2: return kind == WRITE ? "rB fC" : "";
+            3: return kind == WRITE ? "rA fD" : "";
+            4: return kind == WRITE ? "rB fD" : "";
+            default: return kind == READ ? "rC fD" : "";
+        endcase
+    endfunction
+
+    task automatic note_edge(input int control, input logic value);
+        int phase_index;
+        string name;
+        phase_index = int'($floor(($realtime - cycle_start) / 5.0));
+        case (phase_index)
+            0: name = "A";
+            1: name = "B";
+            2: name = "C";
+            3: name = "D";
+            default: name = "?";
+        endcase
+        if (edges[control] != "")
+            edges[control] = {edges[control], " "};
+        edges[control] = {edges[control], value === 1'b1 ? "r" : value === 1'b0 ? "f" : "x",
+                          name};
+    endtask
+
+    always @(pdis) note_edge(0, pdis);
+    always @(rd_en) note_edge(1, rd_en);
+    always @(wr_en) note_edge(2, wr_en);
+    always @(wd_en) note_edge(3, wd_en);
+    always @(wa_en) note_edge(4, wa_en);
+    always @(sae) note_edge(5, sae);
+
+    always @(negedge rst_n) cycle_cut = 1'b1;
+
+    always @(posedge clk) begin
+        if (model_phase == 2'd3) begin
+            cycle_start = $realtime;
+            cycle_cut = !rst_n;
+            foreach (edges[control])
+                edges[control] = "";
+        end
+    end
+
+    always @(negedge clk) begin
+        if (model_phase == 2'd3 && !cycle_cut) begin
+            string got, want;
+            got = "";
+            want = "";
+            foreach (edges[control]) begin
+                got = {got, control_names[control], " [", edges[control], "] "};
+                want = {want, control_names[control], " [", wanted_edges(model_kind, control),
+                        "] "};
+            end
+            check(got == want, $sformatf("edges of operation %0d: %s, expected %s", model_op,
+                                         got, want));
         end
     end
 
@@ -196,26 +293,69 @@ module nor8t_sequencer_tb;
         end
     end
 
-    // asynchronous reset, offset from the middle of a phase
-    task automatic reset_in(input int operation, input logic [1:0] phase, input real offset);
+    // pdis, wd_en and wa_en must hold from the reset to the next clock edge
+    bit holding = 1'b0;
+    bit moved = 1'b0;
+
+    always @(pdis or wd_en or wa_en) begin
+        if (holding)
+            moved = 1'b1;
+    end
+
+    // Asynchronous reset, offset from the middle of a phase. rd_en, wr_en and sae fall at
+    // once, pdis, wd_en and wa_en at the next clock edge.
+    // With busy set, ce and we are held high through the reset, as by a core that is not reset
+    // with the sequencer.
+    task automatic reset_in(input int operation, input logic [1:0] phase, input real offset,
+                            input bit busy = 1'b0);
+        logic [2:0] held;
+        logic [15:0] kept;
         while (!(model_op == operation && model_phase == phase))
             @(negedge clk);
         #(offset);
+        held = {pdis, wd_en, wa_en};
+        moved = 1'b0;
+        holding = 1'b1;
         rst_n = 1'b0;
         #0.2;
-        check({pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc} === 7'b1000000,
-              $sformatf("outputs not idle right after reset in phase %0d of operation %0d",
+        check({rd_en, wr_en, sae, cyc} === 4'b0000,
+              $sformatf("rd_en wr_en sae cyc %b right after reset in phase %0d of %0d",
+                        {rd_en, wr_en, sae, cyc}, phase, operation));
+        if (busy) begin
+            ce = 1'b1;
+            we = 1'b1;
+        end
+        @(posedge clk);
+        holding = 1'b0;
+        check(!moved && {pdis, wd_en, wa_en} === held,
+              $sformatf("pdis, wd_en or wa_en moved before the edge, reset in phase %0d of %0d",
                         phase, operation));
-        repeat (3) @(posedge clk);
+        #0.2;
+        check({pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc} === 7'b1000000,
+              $sformatf("outputs not idle after the clock edge, reset in phase %0d of %0d",
+                        phase, operation));
+        repeat (2) @(posedge clk);
+        ce = 1'b0;
+        we = 1'b0;
         #1.3 rst_n = 1'b1;
-        // a write cut by reset leaves its word undefined
+
+        // the lane without ben keeps its word through a write cut by reset
+        if (op_kind[operation] == WRITE) begin
+            kept = ~{{8{op_ben[operation][1]}}, {8{op_ben[operation][0]}}};
+            check((memory[op_addr[operation]] & kept) === (shadow[op_addr[operation]] & kept),
+                  $sformatf("word %0d holds %h after a write, ben %b, cut in phase %0d, %h before",
+                            op_addr[operation], memory[op_addr[operation]], op_ben[operation],
+                            phase, shadow[op_addr[operation]]));
+        end
+
+        // the enabled lane of a write cut by reset is left undefined
         for (int word = 0; word < 16; word++)
             shadow[word] = memory[word];
     endtask
 
     int seed = 7;
     int read_3;
-    int reset_target [4];
+    int reset_target [5];
 
     // the write to 3 followed by a read of 7, once more on the array itself
     initial begin
@@ -260,8 +400,11 @@ module nor8t_sequencer_tb;
         add(IDLE, 0, 0, 0, 1'b1);
         add(READ, 4, 0, 0);
 
-        // targets of the resets below
+        // targets of the resets below, the writes beside a lane of ones
         add(WRITE, 5, 16'h7777, 2'b11);
+        add(WRITE, 6, 16'hff00, 2'b10);
+        add(WRITE, 9, 16'h00ff, 2'b01);
+        add(WRITE, 10, 16'hff00, 2'b11);
         add(READ, 15, 0, 0);
         reset_target[0] = op_count;
         add(WRITE, 6, 16'h6666, 2'b01);
@@ -273,6 +416,9 @@ module nor8t_sequencer_tb;
         reset_target[3] = op_count;
         add(READ, 6, 0, 0);
         add(READ, 9, 0, 0);
+        reset_target[4] = op_count;
+        add(WRITE, 10, 16'h5a5a, 2'b01);
+        add(READ, 10, 0, 0);
 
         // seeded mix
         while (op_count < 400) begin
@@ -285,11 +431,13 @@ module nor8t_sequencer_tb;
         repeat (2) @(posedge clk);
         #1.7 rst_n = 1'b1;
 
-        // a write in phase B, a read in phase C, a write in phase A, a read in phase D
-        reset_in(reset_target[0], 2'd1, 1.0);
+        // a write at 9 ns (phase B) with ce and we high, a read in phase C, a write in phase A,
+        // a read in phase D, a write in phase C
+        reset_in(reset_target[0], 2'd1, 1.5, 1'b1);
         reset_in(reset_target[1], 2'd2, 2.0);
         reset_in(reset_target[2], 2'd0, 0.5);
         reset_in(reset_target[3], 2'd3, 1.5);
+        reset_in(reset_target[4], 2'd2, 1.0);
 
         wait (next_op == op_count && launched_op < 0);
         repeat (12) @(posedge clk);
