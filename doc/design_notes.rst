@@ -22,16 +22,158 @@ their own N1 devices, so vvss barely rises and N1 takes all of N3's current once
 about 0.65 V. That is above the right inverter's static trip (0.57 V), but N2 then has under
 0.1 V of overdrive and cannot pull qb down within the phase, so the write does not complete.
 A longer N1 (L = 3 to 8 um) did not help, because its gate capacitance loads qb and slows the
-same pull-down. This case stays open in ``signoff/pending`` (write_time, write_margin and the
-pattern at ss and fs).
+same pull-down.
 
 Three sizings were tried against it. An N1 of L = 4 to 8 um stalled q at 0.60 to 0.65 V. An N1
 of L = 3 um with an lvt N2 of 2.0/0.5 um lowered the trip to 0.54 V at ss and let the write
 finish at ss in 5.3 ns, after the wordline had closed, but it still failed at fs, and the
 larger N2 gate on q slowed the write of 0 beside 15 ones to 2.88 ns at tt, over the 2.5 ns limit,
-so it was not kept. What is left to try is a vvss capacitor sized against the single-0 column
-rather than as large as it is now, and an N3 wide enough to pass more current near the trip
-with a P1 widened to match.
+so it was not kept. Every one of these cells had to keep row half-select, where P1 holds a 1
+against an open N3 on a grounded wbl, and that ratio kept N3 weak. The write-back of the lane
+not written removes it, and the cell was re-sized without it (next note).
+
+Cell sizing for the write-back
+------------------------------
+
+With the write-back in place, a half-selected cell sees its own value on wbl, so N3 can be as
+strong as the write of 1 needs. The cell was re-sized by a sweep of 22 sizings. Each sizing
+was a copy of the bitcell netlist (and of the write driver, for the vvss capacitor) named in a
+scratch sign-off configuration, and every bench ran through ``signoff sim`` at one corner at a
+time: ``write_margin`` and ``hold_snm`` at 1.6 V, ``column_timing`` and ``half_select`` at the
+corner's supply, and a passed-level case in a column of zeros. The first sizing took N3 and N2
+as wide lvt devices and P1 and N1 small, as the plan's sizing rules suggest. The sweep then
+varied N1's length, N3's and N2's width and length, P2's length and the vvss capacitor. The
+table gives the main steps, with nominal figures (no mismatch) and N1 of 0.42 um and P1 an
+hvt device of 0.42/0.15 um throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N1 L
+     - P2 L
+     - N2 W/L
+     - N3 W/L
+     - vvss cap
+     - write margin, fs
+     - write time, ss
+     - pass level minus trip, zeros, fs
+     - vvss margin, ss
+     - hold SNM, sf
+   * - 0.15
+     - 0.35
+     - 1.0/0.35
+     - 1.0/0.15
+     - 32 fF
+     - 214 mV
+     - 0.92 ns
+     - not run
+     - 97 mV
+     - 483 mV
+   * - 0.5
+     - 0.35
+     - 1.0/0.35
+     - 1.0/0.15
+     - 32 fF
+     - 164 mV
+     - 1.20 ns
+     - not run
+     - 135 mV
+     - 482 mV
+   * - 0.5
+     - 0.35
+     - 1.5/0.35
+     - 2.0/0.15
+     - 64 fF
+     - 230 mV
+     - 0.50 ns
+     - 218 mV
+     - 361 mV
+     - 464 mV
+   * - 0.5
+     - 0.35
+     - 1.5/0.35
+     - 2.0/0.35
+     - 64 fF
+     - 222 mV
+     - 0.68 ns
+     - 215 mV
+     - 315 mV
+     - 464 mV
+   * - 0.5
+     - 1.0
+     - 2.0/0.35
+     - 2.0/0.35
+     - 64 fF
+     - 230 mV
+     - 1.48 ns
+     - 260 mV
+     - 208 mV
+     - 407 mV
+   * - 0.5
+     - 1.0
+     - 3.0/0.35
+     - 2.0/0.35
+     - 64 fF
+     - 242 mV
+     - 1.75 ns
+     - 265 mV
+     - 234 mV
+     - 391 mV
+   * - 0.5
+     - 1.5
+     - 3.0/0.35
+     - 2.5/0.35
+     - 64 fF
+     - 246 mV
+     - 2.26 ns
+     - 282 mV
+     - 239 mV
+     - 379 mV
+   * - 0.5
+     - 2.0
+     - 3.0/0.35
+     - 2.0/0.35
+     - 64 fF
+     - 218 mV
+     - 3.34 ns
+     - 270 mV
+     - 172 mV
+     - 368 mV
+   * - 0.5
+     - 0.7
+     - 3.0/0.35
+     - 2.0/0.35
+     - 96 fF
+     - 238 mV
+     - 1.33 ns
+     - 250 mV
+     - 294 mV
+     - 406 mV
+   * - 0.5
+     - 0.7
+     - 2.0/0.35
+     - 2.0/0.35
+     - 96 fF
+     - 226 mV
+     - 1.11 ns
+     - 245 mV
+     - 274 mV
+     - 421 mV
+
+The last row was kept. A short N1 passes more of N3's current into the floating vvss, so a
+single 0 in a written column rises with vvss toward the trip. A longer N1 cures that, and a
+wider N2 and N3 end the write sooner, which bounds the same charge. N3 and N2 at L = 0.35 um
+carry more current near threshold than at 0.15 um and leak far less at ff, 85 C. A longer P2
+lowers the trip and so raises the pass margin, but it slows the write of 0 (qb rises through
+P2 alone), and beyond L = 1.0 um the write time at ss nears its limit. The kept cell's write
+margin under 30 mismatch samples was 190 mV at fs and 211 mV at ss (mean minus 3 sigma), and
+its hold SNM at sf 407 mV.
+
+The passed level in a column of zeros stays short of the 300 mV that the plan budgets at fs,
+-40 C. At that corner N3 passes about 0.78 V whatever its width, because it ends the phase as
+a source follower near its own threshold, and the right inverter's trip is pinned near 0.5 V by
+the sum of its thresholds. The best sizing of the sweep reached 282 mV at the cost of a 2.26 ns
+write time. The row stays in ``signoff/pending`` with the kept cell's figure.
 
 Pattern bench time
 ------------------

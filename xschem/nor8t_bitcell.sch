@@ -5,36 +5,36 @@ V {}
 S {}
 E {}
 T {left inverter on the assisted rails} -180 -420 0 0 0.3 0.3 {}
-T {wide svt: holds q above 0.9 V against an open N3 at ss; hvt is too weak there} 80 -330 0 0 0.2 0.2 {}
-T {long: weak, so a write of 1 passes little charge into vvss} 80 -130 0 0 0.2 0.2 {}
+T {small hvt: a write of 0 drains little of the floating vvdd} 80 -330 0 0 0.2 0.2 {}
+T {L = 0.5: less charge into vvss during a write of 1, light on qb} 80 -130 0 0 0.2 0.2 {}
 T {right inverter, trip skewed low} 420 -420 0 0 0.3 0.3 {}
-T {hvt: weak pull-up keeps the trip low, 14 uA to raise qb at ss} 680 -330 0 0 0.2 0.2 {}
-T {lvt, short of L = 1 to keep q light: trip 0.56 V at ss} 680 -130 0 0 0.2 0.2 {}
+T {long hvt: keeps the trip near 0.49 V at ss, write of 0 in 1.1 ns} 680 -330 0 0 0.2 0.2 {}
+T {wide lvt at L = 0.35, strongest near threshold: pulls qb down from a passed 1} 680 -130 0 0 0.2 0.2 {}
 T {write access} -180 60 0 0 0.3 0.3 {}
-T {long lvt: passes a 1 above the trip, 60 uA half-select current at tt} 80 140 0 0 0.2 0.2 {}
+T {wide lvt at L = 0.35: passes 0.78 V in a column of zeros at fs, leaks 60 times less than L = 0.15} 80 140 0 0 0.2 0.2 {}
 T {read stack} 420 60 0 0 0.3 0.3 {}
 T {hvt: 11 uA read current at ss, low standby leakage} 680 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1 W=2.5 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -300 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vvdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=qb}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=q}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN1 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=q}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=qb}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=vvss}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -300 0 0 {name=MP2 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -300 0 0 {name=MP2 W=0.42 L=0.7 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 -300 0 0 {name=l10 lab=q}
 C {lab_pin.sym} 620 -270 0 0 {name=l11 lab=qb}
 C {lab_pin.sym} 620 -300 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=MN2 W=0.84 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=MN2 W=2 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l13 lab=qb}
 C {lab_pin.sym} 580 -100 0 0 {name=l14 lab=q}
 C {lab_pin.sym} 620 -70 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 -100 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MN3 W=0.42 L=0.7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MN3 W=2 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=q}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=wwl}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=wbl}
