@@ -1,7 +1,8 @@
 write and read timing of the nor8t column on a loaded wordline
-* cycle 1 writes row 0: column a from all ones to a 0, column b from all zeros to a 1
-* cycle 2 reads row 0 of columns c and d, set up by .ic: c a 1 beside 15 zeros, d a 0 beside 15 ones
-* whose read stack node is left at vdd; c and d are rewritten with their own data in cycle 1
+* cycle 1 writes row 0: column a from all ones to a 0, column b from all zeros to a 1; column c,
+* a 1 beside 15 zeros, is rewritten with its own data, and column d, the same data in a lane that
+* is not written, gets its 1 back on wbl from its own read
+* cycle 2 reads row 0 of columns c and a; the write of 0 left a's read stack node at vdd
 * row 0's wordlines come from a wordline driver loaded by 12 more cells and the wire of 16 columns
 
 .include spice/nor8t_column.spice
@@ -14,8 +15,8 @@ rvref vref_source vref 1k
 vwd wd_source 0 pwl 0 0 0.2n 0 0.35n {vdd} 15n {vdd} 15.15n 0
 vwa wa_source 0 pwl 0 0 5n 0 5.15n {vdd} 15n {vdd} 15.15n 0
 vwr wr_source 0 pwl 0 0 5n 0 5.15n {vdd} 10n {vdd} 10.15n 0
-vrd rd_source 0 pwl 0 0 25n 0 25.15n {vdd} 30n {vdd} 30.15n 0
-vpd pdis_source 0 pwl 0 {vdd} 25n {vdd} 25.15n 0 35n 0 35.15n {vdd}
+vrd rd_source 0 pwl 0 0 0.2n 0 0.35n {vdd} 10n {vdd} 10.15n 0 25n 0 25.15n {vdd} 30n {vdd} 30.15n 0
+vpd pdis_source 0 pwl 0 {vdd} 0.2n {vdd} 0.35n 0 15n 0 15.15n {vdd} 25n {vdd} 25.15n 0 35n 0 35.15n {vdd}
 vsa sae_source 0 pwl 0 0 30n 0 30.15n {vdd} 35n {vdd} 35.15n 0
 vhigh high_source 0 {vdd}
 rwd wd_source wd_en 200
@@ -24,6 +25,7 @@ rpd pdis_source pdis 200
 rsa sae_source sae 200
 rhigh high_source high 200
 rben high_source ben 200
+rben_off 0 ben_off 200
 rrow 0 row_n0 200
 
 xwr_buffer wr_source wr_en vdd 0 nor8t_buffer
@@ -74,13 +76,12 @@ xload_c dout_c 0 0 vdd vdd load_c sky130_fd_sc_hd__inv_1
 .ic v(xc.q12)=0 v(xc.qb12)={vdd} v(xc.q13)=0 v(xc.qb13)={vdd} v(xc.q14)=0 v(xc.qb14)={vdd} v(xc.q15)=0 v(xc.qb15)={vdd}
 xd wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rwl_n0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ 0 ben wd_en wa_en pdis sae vref dout_d vdd 0 nor8t_column
++ 0 ben_off wd_en wa_en pdis sae vref dout_d vdd 0 nor8t_column
 xload_d dout_d 0 0 vdd vdd load_d sky130_fd_sc_hd__inv_1
-.ic v(xd.q0)=0 v(xd.qb0)={vdd} v(xd.q1)={vdd} v(xd.qb1)=0 v(xd.q2)={vdd} v(xd.qb2)=0 v(xd.q3)={vdd} v(xd.qb3)=0
-.ic v(xd.q4)={vdd} v(xd.qb4)=0 v(xd.q5)={vdd} v(xd.qb5)=0 v(xd.q6)={vdd} v(xd.qb6)=0 v(xd.q7)={vdd} v(xd.qb7)=0
-.ic v(xd.q8)={vdd} v(xd.qb8)=0 v(xd.q9)={vdd} v(xd.qb9)=0 v(xd.q10)={vdd} v(xd.qb10)=0 v(xd.q11)={vdd} v(xd.qb11)=0
-.ic v(xd.q12)={vdd} v(xd.qb12)=0 v(xd.q13)={vdd} v(xd.qb13)=0 v(xd.q14)={vdd} v(xd.qb14)=0 v(xd.q15)={vdd} v(xd.qb15)=0
-.ic v(xd.xcell0.rs)={vdd}
+.ic v(xd.q0)={vdd} v(xd.qb0)=0 v(xd.q1)=0 v(xd.qb1)={vdd} v(xd.q2)=0 v(xd.qb2)={vdd} v(xd.q3)=0 v(xd.qb3)={vdd}
+.ic v(xd.q4)=0 v(xd.qb4)={vdd} v(xd.q5)=0 v(xd.qb5)={vdd} v(xd.q6)=0 v(xd.qb6)={vdd} v(xd.q7)=0 v(xd.qb7)={vdd}
+.ic v(xd.q8)=0 v(xd.qb8)={vdd} v(xd.q9)=0 v(xd.qb9)={vdd} v(xd.q10)=0 v(xd.qb10)={vdd} v(xd.q11)=0 v(xd.qb11)={vdd}
+.ic v(xd.q12)=0 v(xd.qb12)={vdd} v(xd.q13)=0 v(xd.qb13)={vdd} v(xd.q14)=0 v(xd.qb14)={vdd} v(xd.q15)=0 v(xd.qb15)={vdd}
 
 .tran 0.1n 40n
 
@@ -89,20 +90,23 @@ xload_d dout_d 0 0 vdd vdd load_d sky130_fd_sc_hd__inv_1
 let write0 = -1
 let write1 = -1
 let rise = -1
+let writeback = -1
 run
 let supply = @vdd[dc]
 let half = supply / 2
 meas tran wwl_rise when v(wwl0)=$&half rise=1
-meas tran rwl_fall when v(rwl_n0)=$&half fall=1
+meas tran rwl_fall when v(rwl_n0)=$&half fall=1 td=20n
 meas tran write0 trig v(wwl0) val=$&half rise=1 targ v(xa.qb0) val=$&half rise=1
 meas tran write1 trig v(wwl0) val=$&half rise=1 targ v(xb.qb0) val=$&half fall=1
-meas tran rise trig v(rwl_n0) val=$&half fall=1 targ v(xc.rbl) val=0.3 rise=1
+meas tran writeback trig v(rwl_n0) val=$&half fall=1 targ v(xd.wbl) val=$&half rise=1
+meas tran writeback_level find v(xd.wbl) when v(wwl0)=$&half rise=1
+meas tran rise trig v(rwl_n0) val=$&half fall=1 td=20n targ v(xc.rbl) val=0.3 rise=1 td=20n
 meas tran rbl1_min min v(xc.rbl) from=30n to=35n
-meas tran rbl0_max max v(xd.rbl) from=30n to=35n
+meas tran rbl0_max max v(xa.rbl) from=30n to=35n
 meas tran rbl1_sae find v(xc.rbl) when v(sae)=$&half rise=1
-meas tran rbl0_sae find v(xd.rbl) when v(sae)=$&half rise=1
+meas tran rbl0_sae find v(xa.rbl) when v(sae)=$&half rise=1
 meas tran vref_sae find v(vref) when v(sae)=$&half rise=1
-meas tran dout_d find v(dout_d) at=39n
+meas tran dout_a find v(dout_a) at=39n
 meas tran dout_c find v(dout_c) at=39n
 if write0 lt 0
   let write0 = 40n - wwl_rise
@@ -113,6 +117,9 @@ end
 if rise lt 0
   let rise = 40n - rwl_fall
 end
+if writeback lt 0
+  let writeback = 20n
+end
 let write0_ns = 1e9 * write0
 let write1_ns = 1e9 * write1
 let write_ns = write0_ns
@@ -120,11 +127,13 @@ if write1_ns gt write_ns
   let write_ns = write1_ns
 end
 let rise_ns = 1e9 * rise
+let writeback_ns = 1e9 * writeback
+let writeback_pct = 100 * writeback_level / supply
 let read1_margin_mv = 1000 * (rbl1_min - vref_sae)
 let read0_margin_mv = 1000 * (vref_sae - rbl0_max)
 let read0_rbl_mv = 1000 * rbl0_sae
-let read_errors = (dout_d gt half) + (dout_c lt half)
-wrdata column_waves.txt v(wwl0) v(xa.qb0) v(xb.qb0) v(rwl_n0) v(xc.rbl) v(xd.rbl) v(sae) v(dout_c)
-print write_ns write0_ns write1_ns rise_ns read1_margin_mv read0_margin_mv read0_rbl_mv read_errors
+let read_errors = (dout_a gt half) + (dout_c lt half)
+wrdata column_waves.txt v(wwl0) v(xa.qb0) v(xb.qb0) v(rwl_n0) v(xc.rbl) v(xa.rbl) v(xd.rbl) v(xd.wbl) v(sae) v(dout_c)
+print write_ns write0_ns write1_ns rise_ns writeback_ns writeback_pct read1_margin_mv read0_margin_mv read0_rbl_mv read_errors
 .endc
 .end

@@ -5,12 +5,9 @@ set rows 16
 set columns 16
 set lanes 2
 
-# estimated wire loads in fF, for 2.5 um rows and a 5 um column pitch
-array set wire {
-    wbl 10 rbl 10 vvdd 8 vvss 8
-    wwl 16 rwl_n 16
-    control 30 vref 40 dout 6
-}
+# estimated wire load in fF of each dout, from the column to the macro pin; every other wire
+# of the array is in the drawn column, whose extraction replaces the schematic column
+set dout_wire 6
 
 proc range {count} {
     set values {}
@@ -36,11 +33,8 @@ foreach r [range $rows] {
     puts $out "xcell$r wwl$r rwl_n$r wbl rbl vvdd vvss vdd vss q$r qb$r nor8t_bitcell"
 }
 puts $out "xpredischarge pdis rbl vss nor8t_predischarge"
-puts $out "xwrite din ben wd_en wa_en wbl vvdd vvss vdd vss nor8t_write_driver"
+puts $out "xwrite din ben wd_en wa_en rbl wbl vvdd vvss vdd vss nor8t_write_driver"
 puts $out "xsense sae rbl vref dout vdd vss nor8t_sense_amp"
-foreach net {wbl rbl vvdd vvss} {
-    puts $out "cw_$net $net vss $wire($net)f"
-}
 puts $out ".ends nor8t_column"
 close $out
 
@@ -52,23 +46,19 @@ puts $out ".subckt nor8t_macro [indexed addr 4] [indexed din $columns] [indexed 
 
 foreach signal [concat $controls [indexed ben $lanes]] {
     puts $out "xbuffer_$signal $signal ${signal}_buffered vdd vss nor8t_buffer"
-    puts $out "cw_$signal ${signal}_buffered vss $wire(control)f"
 }
 
 puts $out "xdecoder [indexed addr 4] [indexed row_n $rows] vdd vss nor8t_row_decoder"
 foreach r [range $rows] {
     puts $out "xdriver$r row_n$r rd_en_buffered wr_en_buffered rwl_n$r wwl$r vdd vss nor8t_wordline_driver"
-    puts $out "cw_wwl$r wwl$r vss $wire(wwl)f"
-    puts $out "cw_rwl_n$r rwl_n$r vss $wire(rwl_n)f"
 }
 
 set per_lane [expr {$columns / $lanes}]
 foreach c [range $columns] {
     set lane [expr {$c / $per_lane}]
     puts $out "xcol$c [indexed wwl $rows] [indexed rwl_n $rows]\n+ din$c ben${lane}_buffered wd_en_buffered wa_en_buffered pdis_buffered sae_buffered vref dout$c vdd vss nor8t_column"
-    puts $out "cw_dout$c dout$c vss $wire(dout)f"
+    puts $out "cw_dout$c dout$c vss ${dout_wire}f"
 }
-puts $out "cw_vref vref vss $wire(vref)f"
 puts $out ".ends nor8t_macro"
 close $out
 

@@ -4,39 +4,61 @@ K {}
 V {}
 S {}
 E {}
-T {bitline gate, wbl_n = nand(din, ben, wd_en)} -100 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=din}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=wbl_n}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {hvt for standby leakage} 80 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=ben}
-C {lab_pin.sym} 620 30 0 0 {name=l7 lab=wbl_n}
-C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=MP3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=wd_en}
-C {lab_pin.sym} 1220 30 0 0 {name=l11 lab=wbl_n}
-C {lab_pin.sym} 1220 0 0 0 {name=l12 lab=vdd}
+T {bitline gate, wbl_n = nand(wd_en, ben ? din : rd)} -100 -220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -150 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 -180 0 0 {name=g1 lab=vdd}
+C {lab_pin.sym} -20 -150 0 0 {name=g2 lab=din}
+C {lab_pin.sym} 20 -120 0 0 {name=g3 lab=stack5}
+C {lab_pin.sym} 20 -150 0 0 {name=g4 lab=vdd}
+T {hvt for standby leakage} 80 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -150 0 0 {name=MP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 620 -180 0 0 {name=g5 lab=vdd}
+C {lab_pin.sym} 580 -150 0 0 {name=g6 lab=ben}
+C {lab_pin.sym} 620 -120 0 0 {name=g7 lab=stack5}
+C {lab_pin.sym} 620 -150 0 0 {name=g8 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -150 0 0 {name=MP3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1220 -180 0 0 {name=g9 lab=vdd}
+C {lab_pin.sym} 1180 -150 0 0 {name=g10 lab=wd_en}
+C {lab_pin.sym} 1220 -120 0 0 {name=g11 lab=wbl_n}
+C {lab_pin.sym} 1220 -150 0 0 {name=g12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP9 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=g13 lab=stack5}
+C {lab_pin.sym} -20 0 0 0 {name=g14 lab=ben_n}
+C {lab_pin.sym} 20 30 0 0 {name=g15 lab=wbl_n}
+C {lab_pin.sym} 20 0 0 0 {name=g16 lab=vdd}
+T {same as MP1: the series pair only holds wbl_n high while wd_en is high} 80 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MP10 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=g17 lab=stack5}
+C {lab_pin.sym} 580 0 0 0 {name=g18 lab=rd}
+C {lab_pin.sym} 620 30 0 0 {name=g19 lab=wbl_n}
+C {lab_pin.sym} 620 0 0 0 {name=g20 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 130 0 0 {name=l13 lab=wbl_n}
-C {lab_pin.sym} -20 160 0 0 {name=l14 lab=din}
-C {lab_pin.sym} 20 190 0 0 {name=l15 lab=stack1}
-C {lab_pin.sym} 20 160 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 20 130 0 0 {name=g21 lab=wbl_n}
+C {lab_pin.sym} -20 160 0 0 {name=g22 lab=din}
+C {lab_pin.sym} 20 190 0 0 {name=g23 lab=stack1}
+C {lab_pin.sym} 20 160 0 0 {name=g24 lab=vss}
 T {three in series} 80 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MN2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 130 0 0 {name=l17 lab=stack1}
-C {lab_pin.sym} 580 160 0 0 {name=l18 lab=ben}
-C {lab_pin.sym} 620 190 0 0 {name=l19 lab=stack2}
-C {lab_pin.sym} 620 160 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 620 130 0 0 {name=g25 lab=stack1}
+C {lab_pin.sym} 580 160 0 0 {name=g26 lab=ben}
+C {lab_pin.sym} 620 190 0 0 {name=g27 lab=stack2}
+C {lab_pin.sym} 620 160 0 0 {name=g28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MN3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 130 0 0 {name=l21 lab=stack2}
-C {lab_pin.sym} 1180 160 0 0 {name=l22 lab=wd_en}
-C {lab_pin.sym} 1220 190 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1220 160 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 1220 130 0 0 {name=g29 lab=stack2}
+C {lab_pin.sym} 1180 160 0 0 {name=g30 lab=wd_en}
+C {lab_pin.sym} 1220 190 0 0 {name=g31 lab=vss}
+C {lab_pin.sym} 1220 160 0 0 {name=g32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN9 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=g33 lab=wbl_n}
+C {lab_pin.sym} -20 300 0 0 {name=g34 lab=rd}
+C {lab_pin.sym} 20 330 0 0 {name=g35 lab=stack4}
+C {lab_pin.sym} 20 300 0 0 {name=g36 lab=vss}
+T {same as MN1, so the write-back is as fast as the write} 80 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MN10 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 0 {name=g37 lab=stack4}
+C {lab_pin.sym} 580 300 0 0 {name=g38 lab=ben_n}
+C {lab_pin.sym} 620 330 0 0 {name=g39 lab=stack2}
+C {lab_pin.sym} 620 300 0 0 {name=g40 lab=vss}
 T {bitline driver} -100 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 480 0 0 {name=MP4 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l25 lab=vdd}
@@ -95,18 +117,54 @@ C {lab_pin.sym} 580 1280 0 0 {name=l62 lab=footer_en}
 C {lab_pin.sym} 620 1310 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 620 1280 0 0 {name=l64 lab=vss}
 T {footer: restores vvss and its capacitor within 1 ns} 680 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1280 0 0 {name=MC1 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1280 0 0 {name=MC1 W=12 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1250 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1180 1280 0 0 {name=l66 lab=vvss}
 C {lab_pin.sym} 1220 1310 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1220 1280 0 0 {name=l68 lab=vdd}
-T {vvss capacitor, 32 fF in inversion: bounds the rise a write of 1 causes} 1280 1260 0 0 0.2 0.2 {}
-C {ipin.sym} -400 1600 0 0 {name=p1 lab=din}
-C {ipin.sym} -400 1640 0 0 {name=p2 lab=ben}
-C {ipin.sym} -400 1680 0 0 {name=p3 lab=wd_en}
-C {ipin.sym} -400 1720 0 0 {name=p4 lab=wa_en}
-C {opin.sym} -400 1760 0 0 {name=p5 lab=wbl}
-C {iopin.sym} -400 1800 0 0 {name=p6 lab=vvdd}
-C {iopin.sym} -400 1840 0 0 {name=p7 lab=vvss}
-C {iopin.sym} -400 1880 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 1920 0 0 {name=p9 lab=vss}
+T {vvss capacitor, 96 fF in inversion: keeps a single 0 beside a written 1 270 mV under the trip at ss} 1280 1260 0 0 0.2 0.2 {}
+T {write-back read of rbl} -100 1420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1480 0 0 {name=MP11 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 1450 0 0 {name=g41 lab=vdd}
+C {lab_pin.sym} -20 1480 0 0 {name=g42 lab=rbl}
+C {lab_pin.sym} 20 1510 0 0 {name=g43 lab=rbl_n}
+C {lab_pin.sym} 20 1480 0 0 {name=g44 lab=vdd}
+T {long and weak: trip 0.45 V at sf to 0.59 V at ff, well above a read 0 of 0.1 V} 80 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1480 0 0 {name=MN11 W=0.64 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1450 0 0 {name=g45 lab=rbl_n}
+C {lab_pin.sym} 580 1480 0 0 {name=g46 lab=rbl}
+C {lab_pin.sym} 620 1510 0 0 {name=g47 lab=vss}
+C {lab_pin.sym} 620 1480 0 0 {name=g48 lab=vss}
+T {lvt for the low trip; L = 0.35 um leaks little in standby, with rbl at 0} 680 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1640 0 0 {name=MP12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 1610 0 0 {name=g49 lab=vdd}
+C {lab_pin.sym} -20 1640 0 0 {name=g50 lab=rbl_n}
+C {lab_pin.sym} 20 1670 0 0 {name=g51 lab=rd}
+C {lab_pin.sym} 20 1640 0 0 {name=g52 lab=vdd}
+T {rd, the read data in true polarity for the gate} 80 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1640 0 0 {name=MN12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1610 0 0 {name=g53 lab=rd}
+C {lab_pin.sym} 580 1640 0 0 {name=g54 lab=rbl_n}
+C {lab_pin.sym} 620 1670 0 0 {name=g55 lab=vss}
+C {lab_pin.sym} 620 1640 0 0 {name=g56 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1800 0 0 {name=MP13 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=g57 lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=g58 lab=ben}
+C {lab_pin.sym} 20 1830 0 0 {name=g59 lab=ben_n}
+C {lab_pin.sym} 20 1800 0 0 {name=g60 lab=vdd}
+T {lane inverter for the write-back branch} 80 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MN13 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=g61 lab=ben_n}
+C {lab_pin.sym} 580 1800 0 0 {name=g62 lab=ben}
+C {lab_pin.sym} 620 1830 0 0 {name=g63 lab=vss}
+C {lab_pin.sym} 620 1800 0 0 {name=g64 lab=vss}
+C {ipin.sym} -400 2100 0 0 {name=p1 lab=din}
+C {ipin.sym} -400 2140 0 0 {name=p2 lab=ben}
+C {ipin.sym} -400 2180 0 0 {name=p3 lab=wd_en}
+C {ipin.sym} -400 2220 0 0 {name=p4 lab=wa_en}
+C {ipin.sym} -400 2260 0 0 {name=p10 lab=rbl}
+C {opin.sym} -400 2300 0 0 {name=p5 lab=wbl}
+C {iopin.sym} -400 2340 0 0 {name=p6 lab=vvdd}
+C {iopin.sym} -400 2380 0 0 {name=p7 lab=vvss}
+C {iopin.sym} -400 2420 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 2460 0 0 {name=p9 lab=vss}
