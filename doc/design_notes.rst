@@ -233,3 +233,26 @@ the ringing of the trapezoidal rule on a circuit at rest, and the 100 ns average
 it. The bench now integrates with Gear's method. ``signoff sim`` at ff then gives 5.5 nA for the
 sequencer, near the 5.2 nA of the operating point, 30.5 nA for the macro holding ones and
 27.3 nA for the one holding zeros.
+
+Write-back too slow on the drawn bitline at ss and 1.5 V
+--------------------------------------------------------
+
+The extracted column's rbl carries 23.5 fF of wiring (10.7 fF to vss and the substrate, 5.8 fF to
+its own wbl), where the schematic had estimated 10 fF. With the read stack of two hvt devices of
+0.42/0.15 um, the read 1 of a half-selected cell then reached the write-back inverter's trip so
+late at ss, 1.5 V, -40 C that its wbl stood at 31 % of VDD when wwl crossed 50 %
+(``write_time``, writeback_pct). Three fixes were tried on copies of the extracted netlist and of
+the layout:
+
+- A lower and faster write-back inverter (its NMOS 1.5 and 3.0 um wide, or its PMOS at L = 0.5
+  or 2 um) raised the level only to 39 to 44 %, because the bitline itself rises too slowly.
+- A read stack of svt devices drew the current, but the svt devices share their diffusion with
+  the hvt P2, and the layout broke the spacing between a pFET and the hvt implant (hvtp.4).
+- A read stack of hvt devices of 0.84/0.15 um gave 100 %, but P2 beside it in the same
+  diffusion stayed 0.42 um wide, and its gate poly ran past the wider diffusion (poly.4).
+
+The kept fix widens P4, P5 and P2 to 0.84 um, so that the p row of the bitcell is one diffusion
+height (the cell grows from 4.51 to 4.93 um). P2 keeps L = 0.7 um. At ss and 1.5 V the
+written-back wbl now stands at 99.7 % of VDD at wwl 50 %, and the read bitline rises 300 mV in
+0.63 ns at ss. The wider P2 costs about 30 mV of nominal write margin at fs (197 mV) and 10 mV of
+pass margin at ss (295 mV).
