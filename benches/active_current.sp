@@ -66,6 +66,7 @@ xload15 dout15 0 0 vdd vdd dout_load15 sky130_fd_sc_hd__inv_1
 .control
 save vdd i(vmacro)
 run
+rusage time
 meas tran charge_lane0 integ i(vmacro) from=70n to=310n
 meas tran charge_full integ i(vmacro) from=310n to=550n
 meas tran charge_none integ i(vmacro) from=550n to=790n

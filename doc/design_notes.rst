@@ -160,14 +160,15 @@ hvt device of 0.42/0.15 um throughout.
      - 274 mV
      - 421 mV
 
-The last row was kept. A short N1 passes more of N3's current into the floating vvss, so a
+The last row was kept, with P2 and the read stack widened later for the drawn bitline (see
+"Write-back too slow on the drawn bitline at ss and 1.5 V"). A short N1 passes more of N3's current into the floating vvss, so a
 single 0 in a written column rises with vvss toward the trip. A longer N1 cures that, and a
 wider N2 and N3 end the write sooner, which bounds the same charge. N3 and N2 at L = 0.35 um
 carry more current near threshold than at 0.15 um and leak far less at ff, 85 C. A longer P2
 lowers the trip and so raises the pass margin, but it slows the write of 0 (qb rises through
-P2 alone), and beyond L = 1.0 um the write time at ss nears its limit. The kept cell's write
-margin under 30 mismatch samples was 190 mV at fs and 211 mV at ss (mean minus 3 sigma), and
-its hold SNM at sf 407 mV.
+P2 alone), and beyond L = 1.0 um the write time at ss nears its limit. Before that widening, the kept cell's
+write margin under 30 mismatch samples was 190 mV at fs and 211 mV at ss (mean minus 3 sigma),
+and its hold SNM at sf 407 mV.
 
 The passed level in a column of zeros stays short of the 300 mV that the plan budgets at fs,
 -40 C. At that corner N3 passes about 0.78 V whatever its width, because it ends the phase as
