@@ -1,10 +1,11 @@
 write margin of the nor8t column with assist
 * two columns written at once: a writes 0 into row 0 with the other 15 rows at 1, b writes 1 into row 0
-* with the other 15 at 0; the lowest wwl level that still flips each cell is found by bisection
+* with the other 15 at 0; each column has its own wwl, and the lowest level that still flips each
+* cell is found by two bisections that share their runs
 
 .include spice/nor8t_column.spice
 
-.param level={vdd}
+.param level_a={vdd} level_b={vdd}
 vdd vdd 0 {vdd}
 vref vref_source 0 0.4
 rvref vref_source vref 1k
@@ -14,17 +15,19 @@ vwd wd_source 0 pwl 0 0 0.2n 0 0.35n {vdd} 15n {vdd} 15.15n 0
 vwa wa_source 0 pwl 0 0 5n 0 5.15n {vdd} 15n {vdd} 15.15n 0
 vpd pdis_source 0 {vdd}
 vben ben_source 0 {vdd}
-vwl wl_source 0 pwl 0 0 5.2n 0 5.35n {level} 10n {level} 10.15n 0
+vwl_a wl_a_source 0 pwl 0 0 5.2n 0 5.35n {level_a} 10n {level_a} 10.15n 0
+vwl_b wl_b_source 0 pwl 0 0 5.2n 0 5.35n {level_b} 10n {level_b} 10.15n 0
 vone one_source 0 {vdd}
 rwd wd_source wd_en 200
 rwa wa_source wa_en 200
 rpd pdis_source pdis 200
 rben ben_source ben 200
-rwl wl_source wwl 300
+rwl_a wl_a_source wwl_a 300
+rwl_b wl_b_source wwl_b 300
 rone one_source one 200
 vsae sae 0 0
 
-xa wwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+xa wwl_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 ben wd_en wa_en pdis sae vref dout_a vdd 0 nor8t_column
 xload_a dout_a 0 0 vdd vdd load_a sky130_fd_sc_hd__inv_1
@@ -32,7 +35,7 @@ xload_a dout_a 0 0 vdd vdd load_a sky130_fd_sc_hd__inv_1
 .ic v(xa.q4)={vdd} v(xa.qb4)=0 v(xa.q5)={vdd} v(xa.qb5)=0 v(xa.q6)={vdd} v(xa.qb6)=0 v(xa.q7)={vdd} v(xa.qb7)=0
 .ic v(xa.q8)={vdd} v(xa.qb8)=0 v(xa.q9)={vdd} v(xa.qb9)=0 v(xa.q10)={vdd} v(xa.qb10)=0 v(xa.q11)={vdd} v(xa.qb11)=0
 .ic v(xa.q12)={vdd} v(xa.qb12)=0 v(xa.q13)={vdd} v(xa.qb13)=0 v(xa.q14)={vdd} v(xa.qb14)=0 v(xa.q15)={vdd} v(xa.qb15)=0
-xb wwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+xb wwl_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + one ben wd_en wa_en pdis sae vref dout_b vdd 0 nor8t_column
 xload_b dout_b 0 0 vdd vdd load_b sky130_fd_sc_hd__inv_1
@@ -47,43 +50,43 @@ xload_b dout_b 0 0 vdd vdd load_b sky130_fd_sc_hd__inv_1
 let supply = @vdd[dc]
 let half = supply / 2
 let steps = 9
-let results = vector(2)
-let case = 0
+let low = vector(2) * 0
+let high = vector(2) * 0 + supply + 0.5
 
-* case 0 writes 0 (qb must rise), case 1 writes 1 (qb must fall)
-while case lt 2
-  let low = 0
-  let high = supply + 0.5
-  let step = 0
-  while step lt steps
-    let middle = (low + high) / 2
-    alterparam level = $&middle
-    reset
-    run
-    if case eq 0
-      meas tran qb_close find v(xa.qb0) at=10.1n
-      meas tran q_end find v(xa.q0) at=19.9n
-      let flipped = (qb_close gt half) and (q_end lt half)
-    else
-      meas tran qb_close find v(xb.qb0) at=10.1n
-      meas tran q_end find v(xb.q0) at=19.9n
-      let flipped = (qb_close lt half) and (q_end gt half)
-    end
-    set flag = "$&flipped"
-    setplot const
-    if $flag
-      let high = middle
-    else
-      let low = middle
-    end
-    let step = step + 1
+* column a writes 0 (qb must rise), column b writes 1 (qb must fall)
+let step = 0
+while step lt steps
+  let middle_a = (low[0] + high[0]) / 2
+  let middle_b = (low[1] + high[1]) / 2
+  alterparam level_a = $&middle_a
+  alterparam level_b = $&middle_b
+  reset
+  run
+  meas tran qb_close_a find v(xa.qb0) at=10.1n
+  meas tran q_end_a find v(xa.q0) at=19.9n
+  meas tran qb_close_b find v(xb.qb0) at=10.1n
+  meas tran q_end_b find v(xb.q0) at=19.9n
+  let flipped_a = (qb_close_a gt half) and (q_end_a lt half)
+  let flipped_b = (qb_close_b lt half) and (q_end_b gt half)
+  set flag_a = "$&flipped_a"
+  set flag_b = "$&flipped_b"
+  setplot const
+  if $flag_a
+    let high[0] = middle_a
+  else
+    let low[0] = middle_a
   end
-  let results[case] = 1000 * (supply - high)
-  let case = case + 1
+  if $flag_b
+    let high[1] = middle_b
+  else
+    let low[1] = middle_b
+  end
+  let step = step + 1
 end
 
-let margin0_mv = results[0]
-let margin1_mv = results[1]
+let margin0_mv = 1000 * (supply - high[0])
+let margin1_mv = 1000 * (supply - high[1])
+let results = 1000 * (supply - high)
 let margin_mv = vecmin(results)
 print margin0_mv margin1_mv margin_mv
 .endc
