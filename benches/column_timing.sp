@@ -15,7 +15,7 @@ rvref vref_source vref 1k
 vwd wd_source 0 pwl 0 0 0.2n 0 0.35n {vdd} 15n {vdd} 15.15n 0
 vwa wa_source 0 pwl 0 0 5n 0 5.15n {vdd} 15n {vdd} 15.15n 0
 vwr wr_source 0 pwl 0 0 5n 0 5.15n {vdd} 10n {vdd} 10.15n 0
-vrd rd_source 0 pwl 0 0 0.2n 0 0.35n {vdd} 10n {vdd} 10.15n 0 25n 0 25.15n {vdd} 30n {vdd} 30.15n 0
+vrd rd_source 0 pwl 0 0 0.2n 0 0.35n {vdd} 5n {vdd} 5.15n 0 25n 0 25.15n {vdd} 30n {vdd} 30.15n 0
 vpd pdis_source 0 pwl 0 {vdd} 0.2n {vdd} 0.35n 0 15n 0 15.15n {vdd} 25n {vdd} 25.15n 0 35n 0 35.15n {vdd}
 vsa sae_source 0 pwl 0 0 30n 0 30.15n {vdd} 35n {vdd} 35.15n 0
 vhigh high_source 0 {vdd}

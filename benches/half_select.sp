@@ -18,7 +18,7 @@ rvref vref_source vref 1k
 vwd wd_source 0 pwl 0 0 0.2n 0 0.35n {vdd} 15n {vdd} 15.15n 0
 vwa wa_source 0 pwl 0 0 5n 0 5.15n {vdd} 15n {vdd} 15.15n 0
 vwl wl_source 0 pwl 0 0 5.2n 0 5.35n {vdd} 10n {vdd} 10.15n 0
-vrwl rwl_source 0 pwl 0 {vdd} 0.2n {vdd} 0.35n 0 10n 0 10.15n {vdd}
+vrwl rwl_source 0 pwl 0 {vdd} 0.2n {vdd} 0.35n 0 5n 0 5.15n {vdd}
 vpd pdis_source 0 pwl 0 {vdd} 0.2n {vdd} 0.35n 0 15n 0 15.15n {vdd}
 vhigh high_source 0 {vdd}
 rwd wd_source wd_en 200
