@@ -19,8 +19,8 @@ acore [dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d
 + addr2_d addr1_d addr0_d din15_d din14_d din13_d din12_d din11_d
 + din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d
 + din2_d din1_d din0_d ben1_d ben0_d] core
-.model core d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/reset_clocked.vvp"]
-+ delay=1p
+.model core d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/reset_clocked.vvp" "+clock_lead=0.5"]
++ delay={core_delay}
 xpins pdis_d rd_en_d wr_en_d wd_en_d wa_en_d sae_d cyc_d addr3_d
 + addr2_d addr1_d addr0_d din15_d din14_d din13_d din12_d din11_d
 + din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d
