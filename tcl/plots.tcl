@@ -45,15 +45,20 @@ plot '$butterfly' using 1:2 with lines lw 2 title 'right inverter, qb(q)', \
      '$butterfly' using 4:3 with lines lw 2 title 'left inverter, q(qb)'
 "
 
-# write of 0 and 1 into row 0, then a read of a 1 and a 0
+# write-back and writes into row 0, then a read of a 1 and a 0
 gnuplot "
-set terminal pngcairo size 900,600 font ',11' noenhanced
+set terminal pngcairo size 900,860 font ',11' noenhanced
 set output 'doc/column_tt.png'
-set multiplot layout 2,1 title 'Column write and read, tt, 1.8 V, 27 C (schematic)'
+set multiplot layout 3,1 title 'Column write and read, tt, 1.8 V, 27 C (extracted column)'
 set ylabel 'V'
 set grid
-set xrange \[4:12\]
 set xlabel 'time (ns)'
+set xrange \[0:12\]
+plot '$waves' using (\$7*1e9):8 with lines lw 2 title 'rwl_n', \
+     '' using (\$13*1e9):14 with lines lw 2 title 'rbl, lane not written, stored 1', \
+     '' using (\$15*1e9):16 with lines lw 2 title 'wbl written back', \
+     '' using (\$1*1e9):2 with lines lw 2 title 'wwl'
+set xrange \[4:12\]
 plot '$waves' using (\$1*1e9):2 with lines lw 2 title 'wwl', \
      '' using (\$3*1e9):4 with lines lw 2 title 'qb, write 0 beside 15 ones', \
      '' using (\$5*1e9):6 with lines lw 2 title 'qb, write 1 beside 15 zeros'
@@ -61,7 +66,7 @@ set xrange \[24:36\]
 plot '$waves' using (\$7*1e9):8 with lines lw 2 title 'rwl_n', \
      '' using (\$9*1e9):10 with lines lw 2 title 'rbl, read 1', \
      '' using (\$11*1e9):12 with lines lw 2 title 'rbl, read 0', \
-     '' using (\$13*1e9):14 with lines lw 2 title 'sae'
+     '' using (\$17*1e9):18 with lines lw 2 title 'sae'
 unset multiplot
 "
 puts "plots: doc/butterfly_tt.png doc/column_tt.png"
