@@ -13,14 +13,15 @@ set crossings {
     tt 85 1.8
 }
 
-# bench, figures shown, and the bound each is held to here
+# bench, figures shown, and the bound each is held to here; row_path prints too many figures
+# for one line, so its entries are rows of the sign-off configuration
 set benches {
     half_select {pass_margin_mv {min 300} row_disturb_mv {max 200} vvss_margin_mv {min 200} vvdd_margin_mv {min 300}}
     write_margin {margin_mv {min 100}}
     hold_snm {snm_mv {min 200}}
     write_time {write_ns {max 2.5} rise_ns {max 4.0} read1_margin_mv {min 250} read0_margin_mv {min 250} writeback_pct {min 90}}
     sense_amp {read_errors {max 0} sense_ns {max 1.0}}
-    row_path {decode_errors {max 0} wordline_errors {max 0}}
+    row_path {row_decode {max 0} wordline_enable {max 0}}
 }
 
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
@@ -33,6 +34,9 @@ proc command {process temp vdd bench} {
 
 proc figure {output name} {
     if {[regexp "\[ ,:\]$name=(\[-+0-9.eE\]+)" $output -> value]} {
+        return $value
+    }
+    if {[regexp -line "^row $name, \[^:\]*: (\[-+0-9.eE\]+) " $output -> value]} {
         return $value
     }
     return ""
@@ -96,16 +100,17 @@ foreach {process temp vdd} $crossings {
         set item [list $process $temp $vdd $bench]
         set output [dict get $results $item]
         set shown {}
-        set verdict met
+        set failures {}
         foreach {name bound} $names {
             set value [figure $output $name]
             set result [judge $value $bound]
             if {$result ne "met"} {
-                set verdict "$name $result"
+                lappend failures "$name $result"
                 incr missed
             }
             lappend shown "$name $value"
         }
+        set verdict [expr {[llength $failures] ? [join $failures {, }] : "met"}]
         puts $out "   * - $process, $temp C, $vdd V"
         puts $out "     - ``[lrange [command {*}$item] 0 end-4]``"
         puts $out "     - [join $shown {, }]"
