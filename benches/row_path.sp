@@ -76,6 +76,8 @@ meas tran driver_i avg i(vdrv) from=0 to=0.4n
 meas tran buffer_i avg i(vbuf) from=0 to=0.4n
 
 * every row 2 ns after each address edge, and how long each edge takes to settle
+* At ff, -40 C and 1.98 V the operating point fails and the transient starts from 0 V, so the
+* buffered addr0 rises through half supply in the first picoseconds; edges are counted from 0.3 ns.
 let decode_errors = 0
 let wordline_errors = 0
 let decode = 0
@@ -83,7 +85,7 @@ let k = 0
 while k < 16
   let edge = k + 1
   let start = k*cycle
-  meas tran pin when v(addr0)=$&half cross=$&edge
+  meas tran pin when v(addr0)=$&half cross=$&edge td=0.3n
   let sample = pin + 2n
   let window = pin + 4n
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
