@@ -22,35 +22,41 @@ charges the read bitline.
      - W/L (um)
      - Role
    * - P1
-     - pfet_01v8
-     - 2.5/0.25
-     - left pull-up on vvdd; holds q against an open N3 with the rails on
+     - pfet_01v8_hvt
+     - 0.42/0.15
+     - left pull-up on vvdd; small, so a write of 0 drains little of the floating vvdd
    * - N1
      - nfet_01v8
-     - 0.42/2
-     - left pull-down on vvss; weak, so a write of 1 passes little charge into vvss
+     - 0.42/0.5
+     - left pull-down on vvss; passes little charge into vvss during a write of 1
    * - P2
      - pfet_01v8_hvt
-     - 0.42/0.35
-     - right pull-up; weak, keeps the trip low
+     - 0.84/0.7
+     - right pull-up; long, keeps the trip near 0.49 V at ss
    * - N2
      - nfet_01v8_lvt
-     - 0.84/0.5
-     - right pull-down; sets the trip near 0.57 V at ss
+     - 2.0/0.35
+     - right pull-down; pulls qb down from a passed 1
    * - N3
      - nfet_01v8_lvt
-     - 0.42/0.7
+     - 2.0/0.35
      - write access from wbl to q, gate wwl
    * - P5, P4
      - pfet_01v8_hvt
-     - 0.42/0.15
+     - 0.84/0.15
      - read stack from vdd to rbl, gates qb and rwl_n
 
 During a write the selected lane's write drivers turn off the vvdd header and the vvss footer
 of their columns, so the left inverters of the whole lane float. Cells of other rows in those
-columns keep their data on the floating rails, and a 32 fF MOS capacitor on each vvss bounds
-its rise. Cells of the unselected lane in the written row see an open N3 on a grounded wbl with
-their rails on.
+columns keep their data on the floating rails, and a 96 fF MOS capacitor on each vvss bounds
+its rise. A write cycle first reads its row onto the read bitlines in phase A, and the write
+driver of every column of a lane that is not written drives its wbl with that read data
+(write-back), through an inverter on rbl with a low trip. The half-selected cells of that lane
+then see their own value on an open N3, with their rails on.
+
+The drawn bitcell is 4.9 um wide (the column pitch) and 4.93 um high. The write wordline and the
+read wordline run on metal 3, and the column lines on metal 2 in the order vss, rbl, wbl, vdd,
+vvdd, vvss, so that no rbl lies beside another rbl in the array.
 
 Ports
 -----
@@ -95,8 +101,10 @@ The sequencer (``rtl/nor8t_sequencer.sv``) has inputs clk (200 MHz), rst_n, ce a
 drives the six phase controls and a 50 MHz cycle output cyc. addr, din, ben, ce and we must be
 launched together on the rising edge of cyc, which comes at 15 ns of a cycle, and held to
 15 ns of the next. The sequencer samples ce and we at the start of each cycle. Reset and ce low
-give the idle state (pdis high, all other controls low). The clock may stop only after a cycle
-with ce low.
+give the idle state (pdis high, all other controls low). Reset clears rd_en, wr_en and sae at
+once and wd_en, wa_en and pdis at the next rising clock edge, so that a write cut by reset
+closes its wordline while wbl still carries its data. rst_n must therefore be held low over at
+least one rising clock edge. The clock may stop only after a cycle with ce low.
 
 Cycle
 -----
@@ -111,19 +119,20 @@ Cycle
    * - A
      - 0 to 5 ns
      - pdis high, address decodes
-     - pdis, wd_en: din reaches wbl of the enabled lanes
+     - pdis low, rd_en: rwl_n low on the row and every rbl takes its cell's data; wd_en: din
+       reaches wbl of the enabled lanes, the read data wbl of the others
    * - B
      - 5 to 10 ns
-     - rd_en: rwl_n low on the row, rbl rises for a 1
+     - pdis low, rd_en: rwl_n low on the row, rbl rises for a 1
      - wr_en, wa_en: wwl high, rails of the enabled lanes float
    * - C
      - 10 to 15 ns
      - sae: the sense amplifiers resolve, dout updates
-     - wwl low, wd_en and wa_en held until wwl has closed
+     - wwl low, rbl holds, wd_en and wa_en held until wwl has closed
    * - D
      - 15 to 20 ns
      - pdis high, dout held
-     - wbl back to 0 V, rails restored
+     - pdis high, wbl back to 0 V, rails restored
 
 dout is sampled by the system at 19 ns of a read cycle.
 
