@@ -18,7 +18,7 @@ module nor8t_clocked_core (
     output logic [1:0]  ben
 );
 
-    // Rising edges at 5 ns and every 5 ns after, less the lead in ns given as +clock_lead=, which
+    // Rising edges at 5 ns and every 5 ns after, less a clock lead in ns given as +clock_lead=, which
     // a deck sets to the delay that its d_cosim adds to every output. Reset released at 8 ns.
     logic clk = 1'b1;
     logic rst_n = 1'b0;
