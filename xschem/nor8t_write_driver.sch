@@ -71,7 +71,7 @@ C {lab_pin.sym} 620 450 0 0 {name=l29 lab=wbl}
 C {lab_pin.sym} 580 480 0 0 {name=l30 lab=wbl_n}
 C {lab_pin.sym} 620 510 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 620 480 0 0 {name=l32 lab=vss}
-T {sinks 60 uA of p1 current with wbl under 20 mV} 680 460 0 0 0.2 0.2 {}
+T {pulls a 0 through N3 against P1 and holds idle wbl at 0 V} 680 460 0 0 0.2 0.2 {}
 T {assist enable, footer_en = nand(wa_en, ben)} -100 740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=MP5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l33 lab=vdd}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 1220 1250 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1180 1280 0 0 {name=l66 lab=vvss}
 C {lab_pin.sym} 1220 1310 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1220 1280 0 0 {name=l68 lab=vdd}
-T {vvss capacitor, 96 fF in inversion: keeps a single 0 beside a written 1 270 mV under the trip at ss} 1280 1260 0 0 0.2 0.2 {}
+T {vvss capacitor, 96 fF in inversion: keeps a single 0 beside a written 1 about 245 mV under the trip at ss} 1280 1260 0 0 0.2 0.2 {}
 T {write-back read of rbl} -100 1420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1480 0 0 {name=MP11 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 0 {name=g41 lab=vdd}
