@@ -17,16 +17,24 @@ vwa wa_source 0 pwl 0 0 5n 0 5.15n {vdd} 15n {vdd} 15.15n 0
 vwr wr_source 0 pwl 0 0 5n 0 5.15n {vdd} 10n {vdd} 10.15n 0
 vrd rd_source 0 pwl 0 0 0.2n 0 0.35n {vdd} 5n {vdd} 5.15n 0 25n 0 25.15n {vdd} 30n {vdd} 30.15n 0
 vpd pdis_source 0 pwl 0 {vdd} 0.2n {vdd} 0.35n 0 15n 0 15.15n {vdd} 25n {vdd} 25.15n 0 35n 0 35.15n {vdd}
-vsa sae_source 0 pwl 0 0 30n 0 30.15n {vdd} 35n {vdd} 35.15n 0
 vhigh high_source 0 {vdd}
 rwd wd_source wd_en 200
 rwa wa_source wa_en 200
 rpd pdis_source pdis 200
-rsa sae_source sae 200
 rhigh high_source high 200
 rben high_source ben 200
 rben_off 0 ben_off 200
 rrow 0 row_n0 200
+
+* sae as in the macro: its register's clock to Q at the read cycle's 10 ns edge, from the kit's
+* Liberty nearest the corner, then the pin buffer and the control buffer
+.include benches/core_pins.inc
+vsa sae_clock 0 pwl 0 0 30n 0 30.01n {vdd} 35n {vdd} 35.01n 0
+asa_clock [sae_clock] [sae_edge] input_bridge
+asa_register sae_edge sae_q reset_register
+asa_bridge [sae_q] [sae_a] output_bridge
+xsa_pin sae_a 0 0 vdd vdd sae_pin sky130_fd_sc_hd__buf_2
+xsa_buffer sae_pin sae vdd 0 nor8t_buffer
 
 xwr_buffer wr_source wr_en vdd 0 nor8t_buffer
 xrd_buffer rd_source rd_en vdd 0 nor8t_buffer
@@ -54,6 +62,8 @@ xa wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rwl_n0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 ben wd_en wa_en pdis sae vref dout_a vdd 0 nor8t_column
 xload_a dout_a 0 0 vdd vdd load_a sky130_fd_sc_hd__inv_1
+* the output latch of column c starts at 0, so that its read of a 1 shows clock to dout
+.ic v(xc.xsense_q)=0 v(xc.xsense_qn)={vdd}
 .ic v(xa.q0)={vdd} v(xa.qb0)=0 v(xa.q1)={vdd} v(xa.qb1)=0 v(xa.q2)={vdd} v(xa.qb2)=0 v(xa.q3)={vdd} v(xa.qb3)=0
 .ic v(xa.q4)={vdd} v(xa.qb4)=0 v(xa.q5)={vdd} v(xa.qb5)=0 v(xa.q6)={vdd} v(xa.qb6)=0 v(xa.q7)={vdd} v(xa.qb7)=0
 .ic v(xa.q8)={vdd} v(xa.qb8)=0 v(xa.q9)={vdd} v(xa.qb9)=0 v(xa.q10)={vdd} v(xa.qb10)=0 v(xa.q11)={vdd} v(xa.qb11)=0
@@ -91,6 +101,7 @@ let write0 = -1
 let write1 = -1
 let rise = -1
 let writeback = -1
+let dout_settle = -1
 run
 let supply = @vdd[dc]
 let half = supply / 2
@@ -107,6 +118,7 @@ meas tran rbl1_sae find v(xc.rbl) when v(sae)=$&half rise=1
 meas tran rbl0_sae find v(xa.rbl) when v(sae)=$&half rise=1
 meas tran vref_sae find v(vref) when v(sae)=$&half rise=1
 meas tran dout_a find v(dout_a) at=39n
+meas tran dout_settle when v(dout_c)=$&half rise=1 td=30n
 meas tran dout_c find v(dout_c) at=39n
 if write0 lt 0
   let write0 = 40n - wwl_rise
@@ -127,6 +139,12 @@ if write1_ns gt write_ns
   let write_ns = write1_ns
 end
 let rise_ns = 1e9 * rise
+* clock to dout from the read cycle's start; a dout that never rises counts as the whole cycle
+let clock_to_dout = 20n
+if dout_settle gt 0
+  let clock_to_dout = dout_settle - 20n
+end
+let clock_to_dout_ns = 1e9 * clock_to_dout
 let writeback_ns = 1e9 * writeback
 let writeback_pct = 100 * writeback_level / supply
 let read1_margin_mv = 1000 * (rbl1_min - vref_sae)
@@ -134,6 +152,6 @@ let read0_margin_mv = 1000 * (vref_sae - rbl0_max)
 let read0_rbl_mv = 1000 * rbl0_sae
 let read_errors = (dout_a gt half) + (dout_c lt half)
 wrdata column_waves.txt v(wwl0) v(xa.qb0) v(xb.qb0) v(rwl_n0) v(xc.rbl) v(xa.rbl) v(xd.rbl) v(xd.wbl) v(sae) v(dout_c)
-print write_ns write0_ns write1_ns rise_ns writeback_ns writeback_pct read1_margin_mv read0_margin_mv read0_rbl_mv read_errors
+print write_ns write0_ns write1_ns rise_ns clock_to_dout_ns writeback_ns writeback_pct read1_margin_mv read0_margin_mv read0_rbl_mv read_errors
 .endc
 .end

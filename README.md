@@ -1,6 +1,6 @@
 # nor8t
 
-nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the tightly coupled scratchpad of a small processor core on SKY130. Every bit is a seven-transistor cell with a single-ended write and a decoupled PMOS read. A write floats both rails of the left inverters in the written byte lane, so one NMOS access on a single write bitline flips the cell through a right inverter whose trip is skewed low. A read goes through a two-PMOS stack gated by the storage node, so it cannot disturb the cell. The macro runs a 50 MHz cycle of four 5 ns phases made by a small sequencer from a 200 MHz clock.
+nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the tightly coupled scratchpad of a small processor core on SKY130. Every bit is a seven-transistor cell with a single-ended write and a decoupled PMOS read. A write floats both rails of the left inverters in the written byte lane, so one NMOS access on a single write bitline flips the cell through a right inverter whose trip is skewed low. A read goes through a two-PMOS stack gated by the storage node, so it cannot disturb the cell. A write cycle first reads its row, and every column of a byte lane that is not written drives its own read data back onto its write bitline, so the half-selected cells of that lane see their own value. The macro runs a 50 MHz cycle of four 5 ns phases made by a small sequencer from a 200 MHz clock.
 
 ```
  clk 200 MHz, rst_n, ce, we        addr[3:0]          din[15:0], ben[1:0]        vref
@@ -10,6 +10,7 @@ nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the t
  |   (logic)   |  via pin buffers   | 16 wordline  |==>|  16 bitcells                       |
  +-------------+                    | drivers      |   |  rbl pre-discharge                 |
                                     +--------------+   |  write driver with assist switches |
+                                                       |  and write-back of its own rbl     |
                                                        |  StrongARM sense amp and latch     |
                                                        +-----------------+------------------+
                                                                          v dout[15:0]
@@ -57,9 +58,9 @@ make macro      # writes and reads the whole array on transistors, typical corne
 make test       # builds everything, runs the Tcl tests and the whole sign-off, prints signoff/pending
 ```
 
-`make macro CORNER=ff VDD=1.98 TEMP=85` runs the pattern at another corner, and `make margins CORNER=ss VDD=1.6 TEMP=-40` sweeps the butterfly curves and the write margin there. `make mc` repeats the margins with 300 fixed-seed mismatch samples. `make plots` redraws the datasheet plots in doc/.
+`make macro CORNER=ff VDD=1.98 TEMP=85` runs the pattern at another corner, and `make margins CORNER=ss VDD=1.6 TEMP=-40` sweeps the butterfly curves and the write margin there. `make mc` repeats the margins with 300 fixed-seed mismatch samples. `make column` draws the column and runs its DRC, LVS and extraction, `make crossings` runs each block's shortest bench at the corner crossings outside the sign-off corners (doc/crossings.rst), and `make plots` redraws the datasheet plots in doc/.
 
-The project needs these tools of the machine: `signoff`, ngspice with d_cosim and Icarus Verilog, xschem, Yosys, OpenROAD-flow-scripts, and Tcl. `.ci/run` installs the Debian packages that it uses and checks that the rest is there.
+The project needs these tools of the machine: `signoff`, ngspice with d_cosim and Icarus Verilog, xschem, Magic, netgen, Yosys, OpenROAD-flow-scripts and Tcl, and for `make plots` and the layout picture gnuplot and the klayout Python module of `$PYTHON_EXE`. `.ci/run` installs the Debian packages that it uses and checks that the rest is there.
 
 `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -69,11 +70,12 @@ The project needs these tools of the machine: `signoff`, ngspice with d_cosim an
 |---|---|
 | xschem/ | leaf cells as xschem schematics (the row decoder is typed out by `gen_row_decoder.tcl`) |
 | spice/ | column and macro netlists and the benches' initial conditions, typed out by `gen_array.tcl` |
+| layout/ | the column drawn in Magic Tcl, one block a file, and the script of its picture |
 | rtl/ | the sequencer in SystemVerilog |
 | synth/ | Yosys synthesis onto sky130_fd_sc_hd and the mapping of its netlist onto the kit's transistor cells |
 | flow/ | the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners |
 | benches/ | ngspice benches, the Verilog bench cores that d_cosim runs, and the sequencer's logic benches |
-| tcl/ | the hold SNM extraction and the plot script |
+| tcl/ | the hold SNM extraction, the crossings runner and the plot script |
 | tests/ | Tcl tests of the SNM extraction, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review and design notes |
+| signoff/ | the sign-off configurations (models for the macro, analog for the drawn column), the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes and the crossings table |
