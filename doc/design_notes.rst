@@ -257,3 +257,20 @@ height (the cell grows from 4.51 to 4.93 um). P2 keeps L = 0.7 um. At ss and 1.5
 written-back wbl now stands at 99.7 % of VDD at wwl 50 %, and the read bitline rises 300 mV in
 0.63 ns at ss. The wider P2 costs about 30 mV of nominal write margin at fs (197 mV) and 10 mV of
 pass margin at ss (295 mV).
+
+Pattern bench cost on the drawn column
+--------------------------------------
+
+A pattern run now costs far more than the 12 core-minutes budgeted for it. At tt it took 1089 s
+of analysis (1285 s at 1.5 V) on the extracted column, against 712 s on the schematic the same
+day and 523 s at ss in the first sign-off. Three causes were measured on copies of a run folder.
+ngspice spends about 5 minutes expanding the subcircuits and parameters of the kit's device
+models for the macro's 3,000 transistors before the transient starts (its ``rusage`` reports
+284 s of expansion and a 674,000-line deck), with the schematic column as much as with the
+extracted one, and with or without the extracted coupling capacitors or the ``.ic`` lines. The
+step guard accounts for about a third of the time points and the per-register Liberty delays
+for about a fifth, because each output edge of a clock now lands at its own time. Grounding
+the 638 coupling capacitors of the column under 0.1 fF did not shorten the run. A guard that
+runs only in read cycles saved about a fifth but moved clock to dout by up to 98 ps, and was
+not kept. The row stays without a fix for now, and the whole CI's core-minutes are over the
+plan's 180.
