@@ -272,5 +272,5 @@ step guard accounts for about a third of the time points and the per-register Li
 for about a fifth, because each output edge of a clock now lands at its own time. Grounding
 the 638 coupling capacitors of the column under 0.1 fF did not shorten the run. A guard that
 runs only in read cycles saved about a fifth but moved clock to dout by up to 98 ps, and was
-not kept. The row stays without a fix for now, and the whole CI's core-minutes are over the
+not kept. The cost is left open for now, and the whole CI's core-minutes are over the
 plan's 180.
