@@ -139,12 +139,13 @@ dout is sampled by the system at 19 ns of a read cycle.
 Characteristics
 ---------------
 
-Figures of the ``signoff run`` of CI on a clean clone on 25 December 2026, on the schematics
-with estimated wire loads, at the specification's corners: tt at 1.8 V and 27 C, ss and fs at
-1.6 V and -40 C, ff at 1.98 V and 85 C, sf at 1.6 V and 85 C. The hold SNM and write margin are
-taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples. "no write" means that the
-write of 1 beside 15 zeros never completes; "wrong word" means that the read returned the
-word that the failed write left.
+Figures at the specification's corners: tt at 1.8 V and 27 C, ss and fs at 1.6 V and -40 C, ff
+at 1.98 V and 85 C, sf at 1.6 V and 85 C. The pattern, hold SNM, write margin and supply current
+come from a ``.ci/run`` on a clean clone on 25 December 2026, and the others from ``signoff sim``
+runs of each bench at every corner on the final netlists the same day.
+"extracted" marks figures simulated on the drawn column's extracted netlist (capacitance only),
+in the macro benches too; "schematic" marks leaf-cell benches. The hold SNM and write margin are
+taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -156,102 +157,124 @@ word that the failed write left.
      - ff
      - sf
      - fs
+     - Source
      - Limit
    * - Pattern bit errors, 768 bits read
      - bits
      - 0
-     - 384
      - 0
      - 0
-     - 384
+     - 0
+     - 0
+     - extracted
      - 0 at most
    * - Pattern bit errors at 1.5 V (stretch)
      - bits
      - 0
-     - 384
      - 0
      - 0
-     - 384
+     - 0
+     - 0
+     - extracted
      - 0 at most
    * - Read bitline rise of 300 mV from rwl_n 50 %
      - ns
-     - 0.27
-     - 0.60
-     - 0.16
-     - 0.47
-     - 0.31
+     - 0.28
+     - 0.64
+     - 0.17
+     - 0.45
+     - 0.36
+     - extracted
      - 4.0 at most
    * - Write time, worse of the two backgrounds
      - ns
-     - 2.11
-     - no write
-     - 2.09
-     - 2.69
-     - no write
+     - 0.49
+     - 0.95
+     - 0.35
+     - 0.71
+     - 1.06
+     - extracted
      - 2.5 at most
    * - Hold SNM at 1.6 V, mean - 3 sigma
      - mV
-     - 513
+     - 470
+     - 470
+     - 444
+     - 427
      - 512
-     - 484
-     - 461
-     - 568
+     - schematic
      - 200 at least
    * - Write margin at 1.6 V, mean - 3 sigma
      - mV
-     - 15
-     - -135
-     - 108
-     - 146
-     - -123
+     - 319
+     - 182
+     - 409
+     - 449
+     - 165
+     - extracted
      - 100 at least
-   * - Passed level minus trip
+   * - Passed level minus trip, column of zeros
      - mV
+     - 428
+     - 295
+     - 609
      - 416
-     - 262
-     - 554
-     - 413
-     - 215
+     - 241
+     - schematic cells
      - 300 at least
-   * - Row half-select: q above the trip
+   * - Row half-select with write-back: q from its rail
      - mV
-     - 801
-     - 259
-     - 922
-     - 727
-     - 612
-     - 300 at least
+     - 68
+     - 57
+     - 73
+     - 75
+     - 54
+     - extracted
+     - 200 at most
    * - Single 0 below the trip beside a write of 1
      - mV
-     - 399
-     - 122
-     - 557
-     - 346
-     - 175
+     - 468
+     - 244
+     - 517
+     - 382
+     - 264
+     - extracted
      - 200 at least
    * - Single 1 above the trip beside a write of 0
      - mV
-     - 557
-     - 633
-     - 503
-     - 576
-     - 515
+     - 915
+     - 828
+     - 1000
+     - 892
+     - 679
+     - extracted
      - 300 at least
+   * - Written-back wbl of a 1 at wwl 50 %
+     - % of VDD
+     - 100.6
+     - 100.5
+     - 100.7
+     - 100.6
+     - 100.7
+     - extracted
+     - 90 at least
    * - Read 1 margin over vref
      - mV
-     - 1391
-     - 1169
-     - 1576
-     - 1184
-     - 1186
+     - 1397
+     - 1173
+     - 1578
+     - 1194
+     - 1196
+     - extracted
      - 250 at least
    * - Read 0 margin under vref
      - mV
-     - 352
-     - 378
-     - 329
-     - 361
-     - 370
+     - 389
+     - 400
+     - 381
+     - 390
+     - 397
+     - extracted
      - 250 at least
    * - sae 50 % to dout 50 %
      - ns
@@ -260,14 +283,16 @@ word that the failed write left.
      - 0.29
      - 0.46
      - 0.45
+     - schematic
      - 1.0 at most
    * - Clock to dout, read of word 1 after word 0
      - ns
-     - 11.02
-     - wrong word
-     - 10.93
-     - 11.22
-     - wrong word
+     - 11.15
+     - 12.13
+     - 10.86
+     - 11.66
+     - 11.66
+     - extracted
      - dout sampled at 19 ns
 
 .. list-table::
@@ -279,24 +304,28 @@ word that the failed write left.
      - Limit
    * - Standby current, clock stopped, worse of all ones and all zeros, sequencer included
      - ff, 1.98 V, 85 C
-     - 0.036 uA (macro holding ones 0.031 uA, sequencer 0.006 uA)
+     - not measured to the end on the final netlists in this release
      - 3 uA at most
    * - Supply current, reads alternating with lane-0 writes beside a lane 1 of ones
      - tt, 1.8 V, 27 C
-     - 170.2 uA
+     - 195.5 uA
      - 200 uA at most
    * - The same with both lanes written
      - tt, 1.8 V, 27 C
-     - 127.8 uA
+     - 197.2 uA
      -
    * - The same with no lane enabled
      - tt, 1.8 V, 27 C
-     - 167.0 uA
+     - 167.7 uA
      -
    * - Hold SNM at 1.0 V, mean - 3 sigma (stretch)
      - tt, 27 C
-     - 280 mV
+     - 229 mV
      - 100 mV at least
+   * - Drawn column area (nor8t_column.area_um2)
+     -
+     - 697.79 um2
+     -
 
 Plots
 -----
@@ -305,7 +334,13 @@ Plots
 
    Hold butterfly curves at tt, 1.6 V (schematic, ``make plots``).
 
+.. figure:: column_layout.png
+
+   The drawn column, from the bitcells at the top to the sense amplifier at the bottom
+   (``make doc/column_layout.png``).
+
 .. figure:: column_tt.png
 
-   A write of 0 beside 15 ones and a write of 1 beside 15 zeros, then a read of a 1 and a 0,
-   at tt, 1.8 V (schematic, the write_time bench, ``make plots``).
+   The write-back of a stored 1 in the lane not written, a write of 0 beside 15 ones and a write
+   of 1 beside 15 zeros, then a read of a 1 and a 0, at tt, 1.8 V (extracted column, the
+   write_time bench, ``make plots``).

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, and again, by
-reading, after the first cut was planned in detail. Each finding below names its failing case,
-the fix taken, and the bench or run that covers it in this project. Results are those of the
-last whole ``signoff run`` on the schematics unless a row says otherwise, and the rows still
-open stand in ``signoff/pending``.
+reading, after the first cut was planned in detail. Its second version, with the write-back of
+the lane not written, was reviewed the same way after the first circuit landed (R13 to R18).
+Each finding below names its failing case, the fix taken, and the bench or run that covers it
+in this project. Results of R1 to R12 that name "CI of 25 December 2026" are those of the first
+circuit on the schematics. Results marked "second version" are those of the whole
+``signoff run`` of a CI run on a clean clone on 25 December 2026 on the drawn column, or of the
+``signoff sim`` runs that a row names, and the rows still open stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,20 +28,20 @@ open stand in ``signoff/pending``.
        is generated inside the Verilog, so no analog clock edge restarts the step, and the
        pattern and active benches run with ``xtrtol=7`` and ``reltol=3e-3`` (XSPICE otherwise
        forces ``trtol`` to 1).
-     - ``signoff sim`` of the pattern at ss and at 1.5 V, timed. CI of 25 December 2026: the pattern at ss took 499 s of analysis on one core (8.3 core-minutes) and at ss and 1.5 V 509 s (8.5 core-minutes), with six runs at once; the whole CI took 29 minutes of wall time and about 154 core-minutes (the sum of its runs' times, single-threaded, and the flow on two cores). Met.
+     - ``signoff sim`` of the pattern at ss and at 1.5 V, timed. CI of 25 December 2026: the pattern at ss took 499 s of analysis on one core (8.3 core-minutes) and at ss and 1.5 V 509 s (8.5 core-minutes), with six runs at once; the whole CI took 29 minutes of wall time and about 154 core-minutes (the sum of its runs' times, single-threaded, and the flow on two cores). Met. Second version: on the extracted column a pattern run took 1252 to 1508 s of analysis in a CI run of 25 December 2026 that shared the machine with other simulations (1343 s at ss, 1418 s at ss and 1.5 V), plus about 5 minutes in which ngspice expands the kit's device models, so about 27 core-minutes at ss against 12. The whole CI is over 180 core-minutes (design notes, "Pattern bench cost on the drawn column"). Open.
    * - R2
      - high
      - Write of 1 at ss and fs, 1.6 V, -40 C. The passed level of N3 barely clears the trip.
      - Long lvt N3, lvt N2 with the trip near 0.56 V at ss, weak long N1, and a row for the
        passed level minus the trip.
      - ``half_select`` (pass_margin), ``write_margin`` and ``write_time`` at every corner.
-       CI of 25 December 2026: passed level minus trip 262 mV at ss and 215 mV at fs against 300 mV, and the write of 1 beside 15 zeros does not complete at ss and fs (design notes, "Write of 1 stalls at the cold slow corners"). Pending.
+       CI of 25 December 2026: passed level minus trip 262 mV at ss and 215 mV at fs against 300 mV, and the write of 1 beside 15 zeros does not complete at ss and fs (design notes, "Write of 1 stalls at the cold slow corners"). Pending. Second version: see R13 and R14.
    * - R3
      - high
      - Column half-select with a single 0: vvss rises further when fewer zeros load it.
      - N1 sized against a column holding a single 0, and a 32 fF MOS capacitor on each vvss
        in the write driver.
-     - ``half_select`` (vvss_retention) with a single victim at every corner. CI of 25 December 2026: a single 0 stays 122 mV below the trip at ss and 175 mV at fs against 200 mV; 346 mV or more at tt, ff and sf. Pending.
+     - ``half_select`` (vvss_retention) with a single victim at every corner. CI of 25 December 2026: a single 0 stays 122 mV below the trip at ss and 175 mV at fs against 200 mV; 346 mV or more at tt, ff and sf. Pending. Second version, 96 fF capacitor: a single 0 stays 244 mV below the trip (ss). Met.
    * - R4
      - high
      - Read 0 at ff: coupling from neighbouring read bitlines, charge of the read-stack node
@@ -47,13 +50,13 @@ open stand in ``signoff/pending``.
        bench) and the sense amplifier's kickback. Kickback cancelling devices and a 30 fF
        vref capacitor sit in each sense amplifier.
      - ``read_bitline`` prints the read-0 bitline at sae and both sense margins, which are
-       rows. The three-column extracted strip waits for the column layout. CI of 25 December 2026: read-0 margin 329 mV at ff, the least; read-1 margin 1169 mV at ss, the least; both met at every corner.
+       rows. The three-column extracted strip waits for the column layout. CI of 25 December 2026: read-0 margin 329 mV at ff, the least; read-1 margin 1169 mV at ss, the least; both met at every corner. Second version: a strip of three abutted columns, drawn by the column script with NOR8T_STRIP=1 and extracted once at ff while the read stack was still 0.42 um wide, gave a read-0 margin of 372 mV for the middle column with both neighbours reading 1 (381 mV with them reading 0). The extracted coupling between neighbouring rbl lines is 0.096 fF of the 23.6 fF on an rbl. Over 250 mV, so no row was added. The strip's bench was not kept in the project.
    * - R5
      - medium
      - A strobe at 11 ns reads the previous word at the slow corners.
      - dout is sampled at 19 ns, and the pattern bench prints clock to dout from the cycle
        start for the read of word 1 after word 0.
-     - ``pattern`` (clock_to_dout_ns) at every corner. CI of 25 December 2026: 11.02 ns at tt, 10.93 ns at ff, 11.22 ns at sf. At ss and fs the read returns the word that the failed write of 1 left, so the bench reports the whole cycle; pending with the pattern.
+     - ``pattern`` (clock_to_dout_ns) at every corner. CI of 25 December 2026: 11.02 ns at tt, 10.93 ns at ff, 11.22 ns at sf. At ss and fs the read returns the word that the failed write of 1 left, so the bench reports the whole cycle; pending with the pattern. Second version: see R15.
    * - R6
      - medium
      - Active current: half-selected q = 1 cells of the unwritten lane conduct through N3
@@ -61,14 +64,14 @@ open stand in ``signoff/pending``.
      - Long N3 (about 60 uA at tt with the rails on), and the active bench writes lane 0
        beside a lane 1 of all ones.
      - ``active_current`` prints the lane-0 figure, the full-word figure and a write with no
-       lane enabled. CI of 25 December 2026: 170.2 uA with lane 0 written against 200 uA, 127.8 uA for the full word, 167.0 uA with no lane enabled. Met.
+       lane enabled. CI of 25 December 2026: 170.2 uA with lane 0 written against 200 uA, 127.8 uA for the full word, 167.0 uA with no lane enabled. Met. Second version, with the write-back and the extracted column: 195.5 uA against 200 uA (full word 197.2 uA, no lane 167.7 uA). Met, with 4.5 uA to spare.
    * - R7
      - medium
      - The extracted rows could never leave the pending list while the column layout was
        deferred.
      - The column is drawn in this release.
      - Not built yet: the column layout stands in ``signoff/pending`` and the extracted
-       items of read_bitline, write_time and pattern with it.
+       items of read_bitline, write_time and pattern with it. Second version: the column is drawn (layout/) and signed off in its own configuration (SIGNOFF PASS: zero DRC errors, an LVS match, and read_bitline at most 0.60 ns (ss) on the column alone), and its extracted netlist stands in every bench that instantiates the column, in the macro too. Met.
    * - R8
      - medium
      - Standby at ff, 1.98 V, 85 C counted only minimum-length devices.
@@ -86,14 +89,14 @@ open stand in ``signoff/pending``.
      - Write of 0 at fs, -40 C: the floating vvdd droops and q = 1 cells of the other rows
        follow it.
      - Wide P1, and a row for the droop with a single 1 in the column.
-     - ``half_select`` (vvdd_retention) at every corner. CI of 25 December 2026: a single 1 stays at least 503 mV above the trip (ff). Met at every corner.
+     - ``half_select`` (vvdd_retention) at every corner. CI of 25 December 2026: a single 1 stays at least 503 mV above the trip (ff). Met at every corner. Second version, small hvt P1: a single 1 stays 679 mV above the trip (fs). Met.
    * - R11
      - high
      - Writing a 0 into a column of ones is the slowest write: every q = 1 cell hangs on
        the floating vvdd through its P1. No bench named its background.
      - write_time and write_margin take the worse of a 0 written beside 15 ones and a 1
        written beside 15 zeros, and the cell is sized against both.
-     - ``write_time`` and ``write_margin`` at every corner. CI of 25 December 2026: the write of 0 beside 15 ones takes 2.11 ns at tt and 2.69 ns at sf against 2.5 ns; the write of 1 beside 15 zeros never completes at ss and fs. Pending.
+     - ``write_time`` and ``write_margin`` at every corner. CI of 25 December 2026: the write of 0 beside 15 ones takes 2.11 ns at tt and 2.69 ns at sf against 2.5 ns; the write of 1 beside 15 zeros never completes at ss and fs. Pending. Second version: the worse write takes at most 1.06 ns (fs) on the extracted column (``signoff sim`` of write_time at every corner). Met.
    * - R12
      - medium
      - A core that launches its whole request on the cycle edge pairs ce and we with the next
@@ -102,3 +105,55 @@ open stand in ``signoff/pending``.
        together on that edge, and they hold to 15 ns of the next cycle.
      - ``logic`` bench (a write to address 3 followed by a read of address 7), and the pattern
        and active cores, which launch on cyc. CI of 25 December 2026: the logic bench found 0 failed checks; the pattern read all 768 bits at tt, ff and sf with cores that launch on cyc. Met.
+   * - R13
+     - high
+     - Write of 1 at ss and fs, 1.6 V, -40 C, beside 15 zeros. The trip is pinned near the
+       sum of its thresholds, and with the unselected lane's wbl at 0 V, P1 had to overpower
+       an open N3, which kept N3 too weak to pass a 1 over it.
+     - Write-back: a write cycle reads its row in phase A, and the write driver of every column
+       of a lane that is not written drives its wbl with its own rbl's data. The cell was
+       re-sized without the half-select ratio (design notes, "Cell sizing for the write-back").
+     - ``write_margin`` (30 samples) and ``write_time`` at five corners, the pattern at five
+       corners and at 1.5 V. Second version: write margin, mean minus 3 sigma, 165 mV at fs and 182 mV at ss (at least 100 mV); write time at most 1.06 ns (fs); the pattern read all 768 bits at every corner. Met.
+   * - R14
+     - high
+     - The passed-level bench held one cell on its own vvss, which floats up, while in a column
+       of zeros the other q nodes pin vvss.
+     - ``half_select`` takes the passed level in a column of zeros built cell by cell, with qb
+       of the written cell held high, and keeps the lone cell as a second case. The row judges
+       the lower.
+     - ``half_select`` (pass_margin) at five corners. Second version: the column of zeros gives 241 mV at fs and 295 mV at ss, the lone cell 329 and 391 mV, against 300 mV. Out of reach after the sizing study of the design notes; pending.
+   * - R15
+     - medium
+     - The co-simulated benches used the typical clock-to-output for every output at every
+       corner, and the step guard was placed from ff timing.
+     - Each output passes an XSPICE buffer with its own register's rising and falling
+       clock-to-Q, from the kit's Liberty nearest the corner (chosen by supply and temperature,
+       so ss and fs share one). The bench core runs its clock 0.5 ns early and d_cosim delays
+       every output by the same 0.5 ns, so that the shim places each edge exactly. The guard
+       runs on to 14 ns below 1.7 V.
+     - clock_to_dout_ns from the pattern bench at every corner. Second version: clock to dout 11.15 ns at tt, 12.13 at ss, 10.86 at ff, 11.66 at sf and 11.66 at fs in the pattern bench, with 0 bit errors at every corner, and 10.99, 11.99, 10.73, 11.51 and 11.56 ns in the column bench (``signoff sim``). Met.
+   * - R16
+     - medium
+     - The sense amplifier was never run under mismatch.
+     - A row on its decisions under 30 samples at every corner, for bitlines from 0.15 V to
+       VDD against the 0.4 V reference, which span the read levels that ``read_bitline``
+       reports at sae.
+     - ``sense_amp`` with 30 samples (sense_decision_mismatch). Second version: 0 wrong decisions in 30 mismatch samples at each of the five corners (``signoff sim`` of sense_amp with 30 samples). Met.
+   * - R17
+     - medium
+     - Reset in phase B of a write dropped wbl with wwl still open, and a half-selected cell of
+       the second version holds only through the write-back.
+     - Reset clears rd_en and wr_en at once, and wd_en, wa_en and pdis at the next clock edge.
+     - The logic bench checks the order with reset in phases A, B and C of a write. The
+       transistor case ``reset_write`` asserts reset 9 ns into a lane-0 write beside a lane 1
+       of ones and counts the lane-1 bits that change (reset_in_write), and the time from wwl
+       closing to the written-back wbl falling (reset_order), because with the old order no
+       bit flipped either, although wbl fell 28 to 123 ps before wwl closed. Second version: no lane-1 bit changed at any corner, and the written-back wbl fell 0.93 ns (fs) to 1.12 ns (tt) after wwl closed (``signoff sim`` of reset_write at every corner). Met.
+   * - R18
+     - medium
+     - The write-back rests on a read 1 passing the write-back inverter's trip before wwl opens.
+     - An inverter with a low trip (0.45 V at sf to 0.59 V at ff) on rbl, and a read stack of
+       0.84 um, because the drawn rbl carries 23.5 fF of wiring (design notes, "Write-back too
+       slow on the drawn bitline at ss and 1.5 V").
+     - ``write_time`` (writeback_pct) at five corners and at 1.5 V. Second version: the written-back wbl stands at 100.5 % of VDD at wwl 50 % at ss, the lowest, and at 99.8 % at ss and 1.5 V (``signoff sim`` of write_time at every corner and at 1.5 V). Met.

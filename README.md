@@ -18,36 +18,40 @@ nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the t
 
 ## Results
 
-Worst figure of each row over its corners, from the `signoff run` of CI on a clean clone on 25 December 2026, on the schematics with estimated wire loads. No figure comes from an extracted layout or from the model yet.
+Worst figure of each row over its corners. The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column and the margins comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics. The pattern, hold SNM, write margin, active current, logic and flow figures come from a `.ci/run` on a clean clone on 25 December 2026. The others come from `signoff sim` runs of each bench at every corner on the final netlists the same day, because the column bench's sae drive was changed after that CI run started, and its standby run was ended by the machine's memory limit while other simulations ran beside it. A rerun of standby on its own was still finding its operating point (gmin stepping, after the model expansion of two macros) when these figures were written, so standby_current has no figure on the final netlists here. The drawn column's own figure comes from `signoff run signoff/nor8t_column.toml`, which ended SIGNOFF PASS. The model is not built yet.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
-| main_typical: pattern at tt | 0 bits | 0 of 768 | tt | schematic | met |
-| pattern, every corner | 0 bits | 384 of 768 (fs 384; tt, ff and sf 0) | ss | schematic | pending |
-| read_bitline | 4.0 ns | 0.60 ns | ss | schematic | met |
-| write_time | 2.5 ns | the write of 1 never completes (34.3 ns, the bench's window); sf 2.69, tt 2.11, ff 2.09 ns | fs, ss | schematic | pending |
-| hold_snm at 1.6 V, mean - 3 sigma | 200 mV | 461 mV | sf | schematic, 30 samples | met |
-| write_margin at 1.6 V, mean - 3 sigma | 100 mV | -135 mV (fs -123, tt 15, ff 108, sf 146) | ss | schematic, 30 samples | pending |
-| standby_current | 3 uA | 0.036 uA (macro with ones 0.031, sequencer 0.006) | ff | schematic | met |
-| active_current | 200 uA | 170.2 uA (full word 127.8, no lane 167.0) | tt | schematic | met |
+| main_typical: pattern at tt | 0 bits | 0 of 768 | tt | extracted column | met |
+| pattern, every corner | 0 bits | 0 of 768 at every corner | - | extracted column | met |
+| read_bitline | 4.0 ns | 0.64 ns | ss | extracted column | met |
+| read_bitline, column alone (drawn column's configuration) | 4.0 ns | 0.60 ns | ss | extracted column | met |
+| write_time | 2.5 ns | 1.06 ns | fs | extracted column | met |
+| hold_snm at 1.6 V, mean - 3 sigma | 200 mV | 427 mV | sf | schematic, 30 samples | met |
+| write_margin at 1.6 V, mean - 3 sigma | 100 mV | 165 mV | fs | extracted column, 30 samples | met |
+| standby_current | 3 uA | not measured to the end on the final netlists (see above) | ff | schematic | not measured |
+| active_current | 200 uA | 195.5 uA (full word 197.2, no lane 167.7) | tt | extracted column | met |
 | model_agreement | 15 % | not measured: no model yet | - | - | pending |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | - | RTL in Icarus | met |
-| flow_slow_slack, flow_fast_slack | 0 ns | 0.205 ns, 0.268 ns | - | routed sequencer | met |
+| flow_slow_slack, flow_fast_slack | 0 ns | 0.629 ns, 0.271 ns | - | routed sequencer | met |
 | flow_violations | 0 | 0 | - | routed sequencer | met |
-| pattern_1v5 (stretch) | 0 bits | 384 of 768 (fs 384; tt, ff and sf 0) | ss | schematic | missed |
-| hold_snm_1v0 (stretch) | 100 mV | 280 mV | tt | schematic, 30 samples | met |
-| pass_margin (project) | 300 mV | 215 mV (ss 262) | fs | schematic | pending |
-| row_half_select (project) | 300 mV | 259 mV | ss | schematic | pending |
-| vvss_retention (project) | 200 mV | 122 mV (fs 175) | ss | schematic | pending |
-| vvdd_retention (project) | 300 mV | 503 mV | ff | schematic | met |
-| read1_margin (project) | 250 mV | 1169 mV | ss | schematic | met |
-| read0_margin (project) | 250 mV | 329 mV | ff | schematic | met |
-| sense_decision, sense_time (project) | 0 reads, 1.0 ns | 0 wrong reads, 0.71 ns | ss | schematic | met |
-| row_decode, wordline_enable (project) | 0 | 0 wrong rows, 0 wrong wordlines | every corner | schematic | met |
+| pattern_1v5 (stretch) | 0 bits | 0 of 768 at every corner | - | extracted column | met |
+| hold_snm_1v0 (stretch) | 100 mV | 229 mV | tt | schematic, 30 samples | met |
+| pass_margin (project) | 300 mV | 241 mV (ss 295) | fs | schematic cells in a column of zeros | pending |
+| row_half_select (project) | 200 mV | 75 mV from its rail | sf | extracted column | met |
+| vvss_retention (project) | 200 mV | 244 mV | ss | extracted column | met |
+| vvdd_retention (project) | 300 mV | 679 mV | fs | extracted column | met |
+| read1_margin, read0_margin (project) | 250 mV | 1173 mV (ss), 381 mV (ff) | - | extracted column | met |
+| writeback_level, writeback_level_1v5 (project) | 90 % | 100.5 % (ss), 99.8 % at 1.5 V (ss) | ss | extracted column | met |
+| reset_in_write, reset_order (project) | 0 bits, 0.5 ns | 0 lane-1 bits changed; wbl fell 0.93 ns (fs) to 1.12 ns (tt) after wwl closed | - | extracted column | met |
+| sense_decision, sense_decision_mismatch, sense_time (project) | 0 reads, 1.0 ns | 0 wrong reads, 0 under 30 samples at every corner, 0.71 ns (ss) | - | schematic, 30 samples | met |
+| row_decode, wordline_enable, row_decode_fast_cold (project) | 0 | 0 wrong rows, 0 wrong wordlines, 0 at ff, -40 C | every corner | schematic | met |
 
-Clock to dout from the cycle start, for the read of word 1 after word 0 in the pattern bench (same run): 11.02 ns at tt, 10.93 ns at ff and 11.22 ns at sf. At ss and fs that read returns the wrong word, because the write of 1 failed, and the bench reports the whole 20 ns cycle.
+Clock to dout from the cycle start, for the read of word 1 after word 0 in the pattern bench (same CI run): 11.15 ns at tt, 12.13 ns at ss, 10.86 ns at ff, 11.66 ns at sf and 11.66 ns at fs. The column bench, whose read does not follow a write, gives 10.99, 11.99, 10.73, 11.51 and 11.56 ns.
 
-Figures come from `signoff run signoff/nor8t.toml` on the schematics with estimated wire loads (no block is drawn yet), at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints.
+The drawn column is 4.9 um wide and 133.69 um high, 697.79 um2 (nor8t_column.area_um2), which is 43.6 um2 a bit with its periphery. The bitcell is 4.9 by 4.93 um (24.2 um2), over the plan's target of 10 um2, and the 16 columns alone take about 11,160 um2, over the macro target of 10,000 um2. The column pitch meets its target of 5 um.
+
+Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn column is signed off on its own by `signoff run signoff/nor8t_column.toml`. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst.
 
 ## Use
 
