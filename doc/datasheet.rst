@@ -304,7 +304,7 @@ taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples.
      - Limit
    * - Standby current, clock stopped, worse of all ones and all zeros, sequencer included
      - ff, 1.98 V, 85 C
-     - not measured to the end on the final netlists in this release
+     - 0.074 uA (macro holding ones 0.068 uA, sequencer 0.006 uA)
      - 3 uA at most
    * - Supply current, reads alternating with lane-0 writes beside a lane 1 of ones
      - tt, 1.8 V, 27 C

@@ -18,7 +18,7 @@ nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the t
 
 ## Results
 
-Worst figure of each row over its corners. The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column and the margins comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics. The pattern, hold SNM, write margin, active current, logic and flow figures come from a `.ci/run` on a clean clone on 25 December 2026. The others come from `signoff sim` runs of each bench at every corner on the final netlists the same day, because the column bench's sae drive was changed after that CI run started, and its standby run was ended by the machine's memory limit while other simulations ran beside it. A rerun of standby on its own was still finding its operating point (gmin stepping, after the model expansion of two macros) when these figures were written, so standby_current has no figure on the final netlists here. The drawn column's own figure comes from `signoff run signoff/nor8t_column.toml`, which ended SIGNOFF PASS. The model is not built yet.
+Worst figure of each row over its corners. The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column and the margins comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics. The pattern, hold SNM, write margin, active current, logic and flow figures come from a `.ci/run` on a clean clone on 25 December 2026. The others come from `signoff sim` runs of each bench at every corner on the final netlists the same day, because the column bench's sae drive was changed after that CI run started, and its standby run was ended by the machine's memory limit while other simulations ran beside it. Standby was then run on its own with `signoff sim`. The drawn column's own figure comes from `signoff run signoff/nor8t_column.toml`, which ended SIGNOFF PASS. The model is not built yet.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Worst figure of each row over its corners. The extracted column (capacitance onl
 | write_time | 2.5 ns | 1.06 ns | fs | extracted column | met |
 | hold_snm at 1.6 V, mean - 3 sigma | 200 mV | 427 mV | sf | schematic, 30 samples | met |
 | write_margin at 1.6 V, mean - 3 sigma | 100 mV | 165 mV | fs | extracted column, 30 samples | met |
-| standby_current | 3 uA | not measured to the end on the final netlists (see above) | ff | schematic | not measured |
+| standby_current | 3 uA | 0.074 uA (macro with ones 0.068, sequencer 0.006) | ff | schematic sequencer, extracted column | met |
 | active_current | 200 uA | 195.5 uA (full word 197.2, no lane 167.7) | tt | extracted column | met |
 | model_agreement | 15 % | not measured: no model yet | - | - | pending |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | - | RTL in Icarus | met |
