@@ -107,7 +107,7 @@ xtrip 0 vdd 0 0 vdd 0 vdd 0 trip_q trip_qb nor8t_bitcell
 vtrip trip_q 0 0
 
 .control
-dc vtrip 0 2 0.002
+dc vtrip 0 2 0.005
 meas dc trip when v(trip_qb)=v(trip_q)
 set trip_value = "$&trip"
 tran 0.1n 20n

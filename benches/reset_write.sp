@@ -59,7 +59,7 @@ xload15 dout15 0 0 vdd vdd dout_load15 sky130_fd_sc_hd__inv_1
 * lane 1 all ones, lane 0 all zeros
 .include spice/ic_active.spice
 
-.tran 0.1n 75n
+.tran 0.5n 75n
 
 .control
 save xmacro.xcol8.q0 xmacro.xcol8.q1 xmacro.xcol8.q2 xmacro.xcol8.q3 xmacro.xcol8.q4 xmacro.xcol8.q5

@@ -140,9 +140,9 @@ Characteristics
 ---------------
 
 Figures at the specification's corners: tt at 1.8 V and 27 C, ss and fs at 1.6 V and -40 C, ff
-at 1.98 V and 85 C, sf at 1.6 V and 85 C. The pattern, hold SNM, write margin and supply current
-come from a ``.ci/run`` on a clean clone on 25 December 2026, and the others from ``signoff sim``
-runs of each bench at every corner on the final netlists the same day.
+at 1.98 V and 85 C, sf at 1.6 V and 85 C. The hold SNM and write margin come from a
+``.ci/run`` on a clean clone on 25 December 2026, and the others from ``signoff sim`` runs of
+each bench at every corner on the final benches and netlists the same day.
 "extracted" marks figures simulated on the drawn column's extracted netlist (capacitance only),
 in the macro benches too; "schematic" marks leaf-cell benches. The hold SNM and write margin are
 taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples.
@@ -287,11 +287,11 @@ taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples.
      - 1.0 at most
    * - Clock to dout, read of word 1 after word 0
      - ns
-     - 11.15
-     - 12.13
-     - 10.86
-     - 11.66
-     - 11.66
+     - 11.20
+     - 12.17
+     - 10.92
+     - 11.76
+     - 11.70
      - extracted
      - dout sampled at 19 ns
 
@@ -308,15 +308,15 @@ taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples.
      - 3 uA at most
    * - Supply current, reads alternating with lane-0 writes beside a lane 1 of ones
      - tt, 1.8 V, 27 C
-     - 195.5 uA
+     - 193.6 uA
      - 200 uA at most
    * - The same with both lanes written
      - tt, 1.8 V, 27 C
-     - 197.2 uA
+     - 194.5 uA
      -
    * - The same with no lane enabled
      - tt, 1.8 V, 27 C
-     - 167.7 uA
+     - 170.5 uA
      -
    * - Hold SNM at 1.0 V, mean - 3 sigma (stretch)
      - tt, 27 C

@@ -222,7 +222,8 @@ include ``benches/sense_steps.inc``: two unconnected pulse sources whose corners
 from 10.25 to 12 ns of each cycle, make ngspice shorten its step while sae rises and the sense
 amplifiers resolve. With them ``signoff sim`` of the pattern reads all 768 bits at ff and at tt,
 at the corner's supply and at 1.5 V, and a run takes about 43 % more time points (9863 against
-6887 at ff) and 523 s on one core at ss.
+6887 at ff) and 523 s on one core at ss. The guard was later started by sae instead (see "Pattern
+bench cost on the drawn column").
 
 Negative sequencer current in the standby bench
 -----------------------------------------------
@@ -261,16 +262,73 @@ pass margin at ss (295 mV).
 Pattern bench cost on the drawn column
 --------------------------------------
 
-A pattern run now costs far more than the 12 core-minutes budgeted for it. At tt it took 1089 s
-of analysis (1285 s at 1.5 V) on the extracted column, against 712 s on the schematic the same
-day and 523 s at ss in the first sign-off. Three causes were measured on copies of a run folder.
-ngspice spends about 5 minutes expanding the subcircuits and parameters of the kit's device
-models for the macro's 3,000 transistors before the transient starts (its ``rusage`` reports
-284 s of expansion and a 674,000-line deck), with the schematic column as much as with the
-extracted one, and with or without the extracted coupling capacitors or the ``.ic`` lines. The
-step guard accounts for about a third of the time points and the per-register Liberty delays
-for about a fifth, because each output edge of a clock now lands at its own time. Grounding
-the 638 coupling capacitors of the column under 0.1 fF did not shorten the run. A guard that
-runs only in read cycles saved about a fifth but moved clock to dout by up to 98 ps, and was
-not kept. The cost is left open for now, and the whole CI's core-minutes are over the
-plan's 180.
+A pattern run on the extracted column cost far more than the 12 core-minutes budgeted for it:
+1343 s of analysis at ss in CI, against 523 s at ss in the first sign-off. The cost is in the
+transient, not in reading the deck. Under signoff's start-up file ``rusage`` reports 11 s of
+subcircuit and parameter expansion for the 507,726-line deck of the final netlists. The 284 s of
+expansion noted earlier were not seen again.
+
+The transient was measured on copies of an ss run folder cut to the first 675 ns (32 cycles),
+with ``rusage all``. Every load evaluates about 3,500 kit transistors (13.7 ms), and ngspice
+takes close to five Newton iterations a time point. Device bypass saves a fifth of the load
+time. The time points come from three places in each cycle: the breakpoints of the bridged
+register outputs at each clock edge (each register's rise and fall land at their own times),
+the truncation-error steps while the bitlines and the write-back move, and the step guard.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck change (ss, first 675 ns)
+     - Time points
+     - Analysis, s
+   * - as in CI, fixed guard every 0.25 ns over 10.25 to 14 ns of every cycle
+     - 5239
+     - 399
+   * - no guard
+     - 3058
+     - 276
+   * - no guard, no device bypass
+     - 3058
+     - 324
+   * - fixed guard, vntol 0.1 mV and abstol 0.1 nA
+     - 5215
+     - 379
+   * - fixed guard, Gear integration
+     - 6422
+     - 460
+   * - no guard, reltol 5e-3
+     - 2713
+     - 253
+   * - no guard, trtol 15 without xtrtol (ngspice sets 1)
+     - 6879
+     - 513
+   * - no guard, 300 ps bridge edges
+     - 2936
+     - 281
+   * - no guard, one register delay for every output and edge
+     - 2223
+     - 219
+   * - guard started by sae
+     - 3310
+     - 290
+   * - guard started by sae, step cap 1 ns
+     - 3138
+     - 285
+
+The guard now starts from the core's own sae (``benches/sense_steps.inc``): three XSPICE pulses
+into an unconnected dac_bridge put a breakpoint every 0.25 ns for 2.75 ns after the sae
+register's clock to Q, in read cycles only. The pattern's step cap went from 0.5 to 1 ns. Both
+were kept. Looser tolerances and a single register delay were not, because they trade the
+accuracy of the figures or the per-output delays of the review for time. A copy at ff without
+any guard read its first 256 bits right, but the wrong reads of "Wrong reads at ff in the
+pattern bench" came later in the run, so the guard stays.
+
+Clock to dout of the read of word 1 after word 0 at ss moved from 12.127 ns (fixed guard) to
+12.174 ns (sae guard). A copy of the first 400 ns at reltol 1e-4, trtol 1 and a 0.05 ns step
+cap gave 12.202 ns, so the new guard is the nearer of the two. With both changes
+``signoff sim`` of the whole pattern at ss took 764 s of analysis and 773 s in all, or
+12.9 core-minutes with four runs at once, against the 12 of the plan. A further run gave each
+register output the slower of its register's two edges for both, which halves the distinct edge
+times. It took 758 s at ss and moved clock to dout 0.21 ns later, so it was not kept. The other
+eight corners took 858 to 1001 s of analysis with eight runs at once, and all ten read their
+768 bits right.

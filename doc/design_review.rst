@@ -28,7 +28,7 @@ circuit on the schematics. Results marked "second version" are those of the whol
        is generated inside the Verilog, so no analog clock edge restarts the step, and the
        pattern and active benches run with ``xtrtol=7`` and ``reltol=3e-3`` (XSPICE otherwise
        forces ``trtol`` to 1).
-     - ``signoff sim`` of the pattern at ss and at 1.5 V, timed. CI of 25 December 2026: the pattern at ss took 499 s of analysis on one core (8.3 core-minutes) and at ss and 1.5 V 509 s (8.5 core-minutes), with six runs at once; the whole CI took 29 minutes of wall time and about 154 core-minutes (the sum of its runs' times, single-threaded, and the flow on two cores). Met. Second version: on the extracted column a pattern run took 1252 to 1508 s of analysis in a CI run of 25 December 2026 that shared the machine with other simulations (1343 s at ss, 1418 s at ss and 1.5 V), plus about 5 minutes in which ngspice expands the kit's device models, so about 27 core-minutes at ss against 12. The whole CI is over 180 core-minutes (design notes, "Pattern bench cost on the drawn column"). Open.
+     - ``signoff sim`` of the pattern at ss and at 1.5 V, timed. CI of 25 December 2026: the pattern at ss took 499 s of analysis on one core (8.3 core-minutes) and at ss and 1.5 V 509 s (8.5 core-minutes), with six runs at once; the whole CI took 29 minutes of wall time and about 154 core-minutes (the sum of its runs' times, single-threaded, and the flow on two cores). Met. Second version: on the extracted column a pattern run took 1252 to 1508 s of analysis in a CI run of 25 December 2026 that shared the machine with other simulations (1343 s at ss, 1418 s at ss and 1.5 V), so about 23 core-minutes at ss against 12. With the step guard started by sae and a 1 ns step cap, ``signoff sim`` of 25 December 2026 took 764 s of analysis at ss (12.9 core-minutes in all, four runs at once) and 794 s at ss and 1.5 V, with 0 bit errors at all ten corners (design notes, "Pattern bench cost on the drawn column"). The 12 core-minutes and the 180 of the whole CI are still missed. Open.
    * - R2
      - high
      - Write of 1 at ss and fs, 1.6 V, -40 C. The passed level of N3 barely clears the trip.
@@ -64,7 +64,7 @@ circuit on the schematics. Results marked "second version" are those of the whol
      - Long N3 (about 60 uA at tt with the rails on), and the active bench writes lane 0
        beside a lane 1 of all ones.
      - ``active_current`` prints the lane-0 figure, the full-word figure and a write with no
-       lane enabled. CI of 25 December 2026: 170.2 uA with lane 0 written against 200 uA, 127.8 uA for the full word, 167.0 uA with no lane enabled. Met. Second version, with the write-back and the extracted column: 195.5 uA against 200 uA (full word 197.2 uA, no lane 167.7 uA). Met, with 4.5 uA to spare.
+       lane enabled. CI of 25 December 2026: 170.2 uA with lane 0 written against 200 uA, 127.8 uA for the full word, 167.0 uA with no lane enabled. Met. Second version, with the write-back and the extracted column: 193.6 uA against 200 uA (full word 194.5 uA, no lane 170.5 uA; ``signoff sim`` of 25 December 2026 with the guard started by sae, 195.5 uA with the fixed guard). Met, with 6.4 uA to spare.
    * - R7
      - medium
      - The extracted rows could never leave the pending list while the column layout was
@@ -131,8 +131,9 @@ circuit on the schematics. Results marked "second version" are those of the whol
        clock-to-Q, from the kit's Liberty nearest the corner (chosen by supply and temperature,
        so ss and fs share one). The bench core runs its clock 0.5 ns early and d_cosim delays
        every output by the same 0.5 ns, so that the shim places each edge exactly. The guard
-       runs on to 14 ns below 1.7 V.
-     - clock_to_dout_ns from the pattern bench at every corner. Second version: clock to dout 11.15 ns at tt, 12.13 at ss, 10.86 at ff, 11.66 at sf and 11.66 at fs in the pattern bench, with 0 bit errors at every corner, and 10.99, 11.99, 10.73, 11.51 and 11.56 ns in the column bench (``signoff sim``). Met.
+       starts from the sae register's own edge and covers the 2.75 ns after it at every
+       corner.
+     - clock_to_dout_ns from the pattern bench at every corner. Second version, guard started by sae (``signoff sim`` of 25 December 2026): clock to dout 11.20 ns at tt, 12.17 at ss, 10.92 at ff, 11.76 at sf and 11.70 at fs in the pattern bench, and 11.64, 13.31, 11.88, 12.09 and 12.29 ns at 1.5 V, with 0 bit errors at every corner, and 10.99, 11.99, 10.73, 11.51 and 11.56 ns in the column bench (``signoff sim``). Met.
    * - R16
      - medium
      - The sense amplifier was never run under mismatch.
@@ -149,7 +150,7 @@ circuit on the schematics. Results marked "second version" are those of the whol
        transistor case ``reset_write`` asserts reset 9 ns into a lane-0 write beside a lane 1
        of ones and counts the lane-1 bits that change (reset_in_write), and the time from wwl
        closing to the written-back wbl falling (reset_order), because with the old order no
-       bit flipped either, although wbl fell 28 to 123 ps before wwl closed. Second version: no lane-1 bit changed at any corner, and the written-back wbl fell 0.93 ns (fs) to 1.12 ns (tt) after wwl closed (``signoff sim`` of reset_write at every corner). Met.
+       bit flipped either, although wbl fell 28 to 123 ps before wwl closed. Second version: no lane-1 bit changed at any corner, and the written-back wbl fell 0.94 ns (fs) to 1.12 ns (tt) after wwl closed (``signoff sim`` of reset_write at every corner). Met.
    * - R18
      - medium
      - The write-back rests on a read 1 passing the write-back inverter's trip before wwl opens.

@@ -18,7 +18,7 @@ nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the t
 
 ## Results
 
-Worst figure of each row over its corners. The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column and the margins comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics. The pattern, hold SNM, write margin, active current, logic and flow figures come from a `.ci/run` on a clean clone on 25 December 2026. The others come from `signoff sim` runs of each bench at every corner on the final netlists the same day, because the column bench's sae drive was changed after that CI run started, and its standby run was ended by the machine's memory limit while other simulations ran beside it. Standby was then run on its own with `signoff sim`. The drawn column's own figure comes from `signoff run signoff/nor8t_column.toml`, which ended SIGNOFF PASS. The model is not built yet.
+Worst figure of each row over its corners. The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column and the margins comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics. The hold SNM, write margin, logic and flow figures come from a `.ci/run` on a clean clone on 25 December 2026. The others come from `signoff sim` runs of each bench at every corner on the final benches and netlists the same day, because the column bench's sae drive and the macro benches' step guard were changed after that CI run, and its standby run was ended by the machine's memory limit while other simulations ran beside it. Standby was then run on its own with `signoff sim`. The drawn column's own figure comes from `signoff run signoff/nor8t_column.toml`, which ended SIGNOFF PASS. The model is not built yet.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Worst figure of each row over its corners. The extracted column (capacitance onl
 | hold_snm at 1.6 V, mean - 3 sigma | 200 mV | 427 mV | sf | schematic, 30 samples | met |
 | write_margin at 1.6 V, mean - 3 sigma | 100 mV | 165 mV | fs | extracted column, 30 samples | met |
 | standby_current | 3 uA | 0.074 uA (macro with ones 0.068, sequencer 0.006) | ff | schematic sequencer, extracted column | met |
-| active_current | 200 uA | 195.5 uA (full word 197.2, no lane 167.7) | tt | extracted column | met |
+| active_current | 200 uA | 193.6 uA (full word 194.5, no lane 170.5) | tt | extracted column | met |
 | model_agreement | 15 % | not measured: no model yet | - | - | pending |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | - | RTL in Icarus | met |
 | flow_slow_slack, flow_fast_slack | 0 ns | 0.629 ns, 0.271 ns | - | routed sequencer | met |
@@ -43,11 +43,11 @@ Worst figure of each row over its corners. The extracted column (capacitance onl
 | vvdd_retention (project) | 300 mV | 679 mV | fs | extracted column | met |
 | read1_margin, read0_margin (project) | 250 mV | 1173 mV (ss), 381 mV (ff) | - | extracted column | met |
 | writeback_level, writeback_level_1v5 (project) | 90 % | 100.5 % (ss), 99.8 % at 1.5 V (ss) | ss | extracted column | met |
-| reset_in_write, reset_order (project) | 0 bits, 0.5 ns | 0 lane-1 bits changed; wbl fell 0.93 ns (fs) to 1.12 ns (tt) after wwl closed | - | extracted column | met |
+| reset_in_write, reset_order (project) | 0 bits, 0.5 ns | 0 lane-1 bits changed; wbl fell 0.94 ns (fs) to 1.12 ns (tt) after wwl closed | - | extracted column | met |
 | sense_decision, sense_decision_mismatch, sense_time (project) | 0 reads, 1.0 ns | 0 wrong reads, 0 under 30 samples at every corner, 0.71 ns (ss) | - | schematic, 30 samples | met |
 | row_decode, wordline_enable, row_decode_fast_cold (project) | 0 | 0 wrong rows, 0 wrong wordlines, 0 at ff, -40 C | every corner | schematic | met |
 
-Clock to dout from the cycle start, for the read of word 1 after word 0 in the pattern bench (same CI run): 11.15 ns at tt, 12.13 ns at ss, 10.86 ns at ff, 11.66 ns at sf and 11.66 ns at fs. The column bench, whose read does not follow a write, gives 10.99, 11.99, 10.73, 11.51 and 11.56 ns.
+Clock to dout from the cycle start, for the read of word 1 after word 0 in the pattern bench: 11.20 ns at tt, 12.17 ns at ss, 10.92 ns at ff, 11.76 ns at sf and 11.70 ns at fs. The column bench, whose read does not follow a write, gives 10.99, 11.99, 10.73, 11.51 and 11.56 ns.
 
 The drawn column is 4.9 um wide and 133.69 um high, 697.79 um2 (nor8t_column.area_um2), which is 43.6 um2 a bit with its periphery. The bitcell is 4.9 by 4.93 um (24.2 um2), over the plan's target of 10 um2, and the 16 columns alone take about 11,160 um2, over the macro target of 10,000 um2. The column pitch meets its target of 5 um.
 
