@@ -315,20 +315,20 @@ the truncation-error steps while the bitlines and the write-back move, and the s
      - 3138
      - 285
 
-The guard now starts from the core's own sae (``benches/sense_steps.inc``): three XSPICE pulses
-into an unconnected dac_bridge put a breakpoint every 0.25 ns for 2.75 ns after the sae
-register's clock to Q, in read cycles only. The pattern's step cap went from 0.5 to 1 ns. Both
-were kept. Looser tolerances and a single register delay were not, because they trade the
-accuracy of the figures or the per-output delays of the review for time. A copy at ff without
-any guard read its first 256 bits right, but the wrong reads of "Wrong reads at ff in the
-pattern bench" came later in the run, so the guard stays.
+A first attempt ran the fixed guard in read cycles only. It saved about a fifth of the time but
+moved clock to dout by up to 98 ps, and was not kept. The guard now starts from the core's own sae
+(``benches/sense_steps.inc``): three XSPICE pulses into an unconnected dac_bridge put a breakpoint
+every 0.25 ns for 2.75 ns after the sae register's clock to Q, in read cycles only. The pattern's
+step cap went from 0.5 to 1 ns. This second attempt was kept. Looser tolerances and a single
+register delay were not, because they trade the accuracy of the figures or the per-output delays
+of the review for time. A copy at ff without any guard read its first 256 bits right, but the
+wrong reads of "Wrong reads at ff in the pattern bench" came later in the run, so the guard stays.
 
 Clock to dout of the read of word 1 after word 0 at ss moved from 12.127 ns (fixed guard) to
-12.174 ns (sae guard). A copy of the first 400 ns at reltol 1e-4, trtol 1 and a 0.05 ns step
-cap gave 12.202 ns, so the new guard is the nearer of the two. With both changes
-``signoff sim`` of the whole pattern at ss took 764 s of analysis and 773 s in all, or
-12.9 core-minutes with four runs at once, against the 12 of the plan. A further run gave each
-register output the slower of its register's two edges for both, which halves the distinct edge
-times. It took 758 s at ss and moved clock to dout 0.21 ns later, so it was not kept. The other
-eight corners took 858 to 1001 s of analysis with eight runs at once, and all ten read their
-768 bits right.
+12.174 ns (sae guard). A copy of the first 400 ns at reltol 1e-4, trtol 1 and a 0.05 ns step cap
+gave 12.202 ns, so the new guard is the nearer of the two. With both changes ``signoff sim`` of
+the whole pattern at ss took 764 s of analysis and 773 s in all, or 12.9 core-minutes with four
+runs at once, against the 12 of the plan. A third attempt gave each register output the slower of
+its register's two edges for both, which halves the distinct edge times. It took 758 s at ss and
+moved clock to dout 0.21 ns later, so it was not kept. The other eight corners took 858 to 1001 s
+of analysis with eight runs at once, and all ten read their 768 bits right.
