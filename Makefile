@@ -11,9 +11,9 @@ CORES := build/sim/pattern_core.vvp build/sim/pattern_clocked.vvp build/sim/acti
     build/sim/reset_clocked.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
-# one sign-off job for each 3 GB available: a macro transient holds about 2.3 GB and the
+# one sign-off job for each 3.2 GB available: a macro transient holds about 2.3 GB and the
 # standby bench, with two macros, 4.6 GB
-JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3000000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3200000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 VDD ?=
 TEMP ?=
 

@@ -1,11 +1,10 @@
 * time-step guard for the macro transients
-* The pattern and active benches run with loose tolerances (reltol=3e-3). Under them ngspice
-* stepped 0.4 ns at a time through the sense amplifiers' decision, and at ff columns holding the
-* same bitline levels resolved to different words. ngspice cuts its step at every breakpoint, so
-* the core's own sae puts a breakpoint every 0.25 ns from the moment its register drives the pin
-* for 2.75 ns: three pulses of 0.5 ns, 1 ns apart, into an unconnected dac_bridge with 0.25 ns
-* edges. That covers the pin and control buffers and the decision at every corner (dout settles
-* about 2 ns after the register at ss and 1.5 V), and costs nothing in write cycles.
+* Under reltol=3e-3 ngspice stepped 0.4 ns at a time through the sense amplifiers' decision, and
+* at ff columns holding the same bitline level read different words. Every breakpoint cuts the
+* step, so sae's own register edge starts a breakpoint every 0.25 ns for 2.75 ns: three 0.5 ns
+* pulses, 1 ns apart, into an unconnected dac_bridge with 0.25 ns edges. That spans the decision
+* at every corner (dout settles 2.3 ns after the register at ss and 1.5 V) and adds nothing to
+* write cycles.
 .model guard_late d_inverter rise_delay=0.5n fall_delay=0.5n input_load=1f
 .model guard_first d_and rise_delay={dfrtp_rise} fall_delay={dfrtp_rise} input_load=1f
 .model guard_second d_and rise_delay={dfrtp_rise + 1n} fall_delay={dfrtp_rise + 1n} input_load=1f
