@@ -62,7 +62,7 @@ xload15 dout15 0 0 vdd vdd dout_load15 sky130_fd_sc_hd__inv_1
 .include spice/ic_pattern.spice
 
 .option reltol=3e-3 xtrtol=7
-.tran 1n 1955n
+.tran 0.5n 1955n
 
 .control
 save vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15

@@ -110,7 +110,9 @@ xzeros_load15 zeros_dout15 0 0 vdd_zeros vdd_zeros zeros_dout_load15 sky130_fd_s
 * Gear integration: under the trapezoidal rule the supply currents rang from step to step, by
 * +-0.3 uA on a macro and +-1.3 uA on the sequencer around a leakage of tens of nA, and the
 * sequencer's average came out negative
-.option method=gear
+* noopiter: with two macros the operating point's direct Newton iterations fail after many
+* minutes, so it goes straight to gmin stepping (the same currents in about half the time)
+.option method=gear noopiter
 .tran 1n 400n
 
 .control

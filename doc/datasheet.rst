@@ -142,7 +142,7 @@ Characteristics
 Figures at the specification's corners: tt at 1.8 V and 27 C, ss and fs at 1.6 V and -40 C, ff
 at 1.98 V and 85 C, sf at 1.6 V and 85 C. The hold SNM and write margin come from a
 ``.ci/run`` on a clean clone on 25 December 2026, and the others from ``signoff sim`` runs of
-each bench at every corner on the final benches and netlists the same day.
+each bench at every corner on the final benches and netlists on 25 and 26 December 2026.
 "extracted" marks figures simulated on the drawn column's extracted netlist (capacitance only),
 in the macro benches too; "schematic" marks leaf-cell benches. The hold SNM and write margin are
 taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples.
@@ -288,10 +288,10 @@ taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples.
    * - Clock to dout, read of word 1 after word 0
      - ns
      - 11.20
-     - 12.17
-     - 10.92
-     - 11.76
-     - 11.70
+     - 12.15
+     - 10.93
+     - 11.64
+     - 11.66
      - extracted
      - dout sampled at 19 ns
 

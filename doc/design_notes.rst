@@ -207,6 +207,14 @@ With two macros and the transistor-level sequencer, the operating point did not 
 several minutes with ngspice's default sparse solver. The sign-off configuration runs every
 bench with KLU, with which it converges at once.
 
+On the drawn column the operating point took most of the run again. In the CI run of
+26 December 2026 the standby bench took 1853 s, and its log shows dynamic gmin stepping starting
+only after about 14 minutes of failed direct Newton iterations. With ``noopiter`` ngspice goes
+straight to gmin stepping: a copy of that run folder took 1011 s and gave the same currents to
+every printed digit (0.0738 uA in all). A copy started from the initial conditions alone
+(``uic``, 117 s) gave 0.0784 uA, and its current was still falling at 800 ns, because latches
+without an initial condition start between their states. That was not kept.
+
 Wrong reads at ff in the pattern bench
 --------------------------------------
 
@@ -316,19 +324,26 @@ the truncation-error steps while the bitlines and the write-back move, and the s
      - 285
 
 A first attempt ran the fixed guard in read cycles only. It saved about a fifth of the time but
-moved clock to dout by up to 98 ps, and was not kept. The guard now starts from the core's own sae
-(``benches/sense_steps.inc``): three XSPICE pulses into an unconnected dac_bridge put a breakpoint
-every 0.25 ns for 2.75 ns after the sae register's clock to Q, in read cycles only. The pattern's
-step cap went from 0.5 to 1 ns. This second attempt was kept. Looser tolerances and a single
-register delay were not, because they trade the accuracy of the figures or the per-output delays
-of the review for time. A copy at ff without any guard read its first 256 bits right, but the
-wrong reads of "Wrong reads at ff in the pattern bench" came later in the run, so the guard stays.
+moved clock to dout by up to 98 ps, and was not kept.
 
-Clock to dout of the read of word 1 after word 0 at ss moved from 12.127 ns (fixed guard) to
-12.174 ns (sae guard). A copy of the first 400 ns at reltol 1e-4, trtol 1 and a 0.05 ns step cap
-gave 12.202 ns, so the new guard is the nearer of the two. With both changes ``signoff sim`` of
-the whole pattern at ss took 764 s of analysis and 773 s in all, or 12.9 core-minutes with four
-runs at once, against the 12 of the plan. A third attempt gave each register output the slower of
-its register's two edges for both, which halves the distinct edge times. It took 758 s at ss and
-moved clock to dout 0.21 ns later, so it was not kept. The other eight corners took 858 to 1001 s
-of analysis with eight runs at once, and all ten read their 768 bits right.
+The second attempt starts the guard from the core's own sae (``benches/sense_steps.inc``): three
+XSPICE pulses into an unconnected dac_bridge put a breakpoint every 0.25 ns for 2.75 ns after the
+sae register's clock to Q, in read cycles only. It was kept. Clock to dout of the read of word 1
+after word 0 at ss moved from 12.127 ns (fixed guard) to 12.174 ns (sae guard, 1 ns step cap). A
+copy of the first 400 ns at reltol 1e-4, trtol 1 and a 0.05 ns step cap gave 12.202 ns, so the new
+guard is the nearer of the two. Looser tolerances and a single register delay were not kept,
+because they trade the accuracy of the figures or the per-output delays of the review for time. A
+copy at ff without any guard read its first 256 bits right, but the wrong reads of "Wrong reads at
+ff in the pattern bench" came later in the run, so the guard stays.
+
+With a 1 ns step cap as well, ``signoff sim`` of the whole pattern at ss took 764 s of analysis
+(12.9 core-minutes with four runs at once), but the runs at sf and at ff, fs and sf at 1.5 V were
+void: the Icarus shim reported time reversals of 0.15 to 0.34 ns at the bench core's clock edges,
+where a rejected 1 ns step had backed up over a Verilog event. The cap went back to 0.5 ns, under
+which no run has reported one. The whole pattern at ss then took 942 s of analysis (15.9
+core-minutes with four runs at once) and 959 s at 1.5 V, and all ten corners read their 768 bits
+right.
+
+A third attempt gave each register output the slower of its register's two edges for both, which
+halves the distinct edge times. It took 758 s at ss (1 ns cap) against 764 s and moved clock to
+dout 0.21 ns later, so it was not kept.

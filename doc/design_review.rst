@@ -28,7 +28,7 @@ circuit on the schematics. Results marked "second version" are those of the whol
        is generated inside the Verilog, so no analog clock edge restarts the step, and the
        pattern and active benches run with ``xtrtol=7`` and ``reltol=3e-3`` (XSPICE otherwise
        forces ``trtol`` to 1).
-     - ``signoff sim`` of the pattern at ss and at 1.5 V, timed. CI of 25 December 2026: the pattern at ss took 499 s of analysis on one core (8.3 core-minutes) and at ss and 1.5 V 509 s (8.5 core-minutes), with six runs at once; the whole CI took 29 minutes of wall time and about 154 core-minutes (the sum of its runs' times, single-threaded, and the flow on two cores). Met. Second version: on the extracted column a pattern run took 1252 to 1508 s of analysis in a CI run of 25 December 2026 that shared the machine with other simulations (1343 s at ss, 1418 s at ss and 1.5 V), so about 23 core-minutes at ss against 12. With the step guard started by sae and a 1 ns step cap, ``signoff sim`` of 25 December 2026 took 764 s of analysis at ss (12.9 core-minutes in all, four runs at once) and 794 s at ss and 1.5 V, with 0 bit errors at all ten corners (design notes, "Pattern bench cost on the drawn column"). The 12 core-minutes and the 180 of the whole CI are still missed. Open.
+     - ``signoff sim`` of the pattern at ss and at 1.5 V, timed. CI of 25 December 2026: the pattern at ss took 499 s of analysis on one core (8.3 core-minutes) and at ss and 1.5 V 509 s (8.5 core-minutes), with six runs at once; the whole CI took 29 minutes of wall time and about 154 core-minutes (the sum of its runs' times, single-threaded, and the flow on two cores). Met. Second version: on the extracted column a pattern run took 1252 to 1508 s of analysis in a CI run of 25 December 2026 that shared the machine with other simulations (1343 s at ss, 1418 s at ss and 1.5 V), so about 23 core-minutes at ss against 12. With the step guard started by sae, ``signoff sim`` of 26 December 2026 took 942 s of analysis at ss (15.9 core-minutes in all, four runs at once) and 959 s at ss and 1.5 V, with 0 bit errors at all ten corners; a 1 ns step cap took 764 s at ss but voided four runs with time reversals in the Icarus shim (design notes, "Pattern bench cost on the drawn column"). The 12 core-minutes and the 180 of the whole CI are still missed, after three recorded attempts. Open.
    * - R2
      - high
      - Write of 1 at ss and fs, 1.6 V, -40 C. The passed level of N3 barely clears the trip.
@@ -133,7 +133,7 @@ circuit on the schematics. Results marked "second version" are those of the whol
        every output by the same 0.5 ns, so that the shim places each edge exactly. The guard
        starts from the sae register's own edge and covers the 2.75 ns after it at every
        corner.
-     - clock_to_dout_ns from the pattern bench at every corner. Second version, guard started by sae (``signoff sim`` of 25 December 2026): clock to dout 11.20 ns at tt, 12.17 at ss, 10.92 at ff, 11.76 at sf and 11.70 at fs in the pattern bench, and 11.64, 13.31, 11.88, 12.09 and 12.29 ns at 1.5 V, with 0 bit errors at every corner, and 10.99, 11.99, 10.73, 11.51 and 11.56 ns in the column bench (``signoff sim``). Met.
+     - clock_to_dout_ns from the pattern bench at every corner. Second version, guard started by sae (``signoff sim`` of 26 December 2026): clock to dout 11.20 ns at tt, 12.15 at ss, 10.93 at ff, 11.64 at sf and 11.66 at fs in the pattern bench, and 11.68, 13.27, 11.87, 12.08 and 12.36 ns at 1.5 V, with 0 bit errors at every corner, and 10.99, 11.99, 10.73, 11.51 and 11.56 ns in the column bench (``signoff sim``). Met.
    * - R16
      - medium
      - The sense amplifier was never run under mismatch.

@@ -18,7 +18,7 @@ nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the t
 
 ## Results
 
-Worst figure of each row over its corners. The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column and the margins comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics. The hold SNM, write margin, logic and flow figures come from a `.ci/run` on a clean clone on 25 December 2026. The others come from `signoff sim` runs of each bench at every corner on the final benches and netlists the same day, because the column bench's sae drive and the macro benches' step guard were changed after that CI run, and its standby run was ended by the machine's memory limit while other simulations ran beside it. Standby was then run on its own with `signoff sim`. The drawn column's own figure comes from `signoff run signoff/nor8t_column.toml`, which ended SIGNOFF PASS. The model is not built yet.
+Worst figure of each row over its corners. The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column and the margins comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics. The hold SNM, write margin, logic and flow figures come from a `.ci/run` on a clean clone on 25 December 2026. The others come from `signoff sim` runs of each bench at every corner on the final benches and netlists on 25 and 26 December 2026, because the column bench's sae drive and the macro benches' step guard were changed after that CI run, and its standby run was ended by the machine's memory limit while other simulations ran beside it. Standby was then run on its own with `signoff sim`. The drawn column's own figure comes from `signoff run signoff/nor8t_column.toml`, which ended SIGNOFF PASS. The model is not built yet.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Worst figure of each row over its corners. The extracted column (capacitance onl
 | sense_decision, sense_decision_mismatch, sense_time (project) | 0 reads, 1.0 ns | 0 wrong reads, 0 under 30 samples at every corner, 0.71 ns (ss) | - | schematic, 30 samples | met |
 | row_decode, wordline_enable, row_decode_fast_cold (project) | 0 | 0 wrong rows, 0 wrong wordlines, 0 at ff, -40 C | every corner | schematic | met |
 
-Clock to dout from the cycle start, for the read of word 1 after word 0 in the pattern bench: 11.20 ns at tt, 12.17 ns at ss, 10.92 ns at ff, 11.76 ns at sf and 11.70 ns at fs. The column bench, whose read does not follow a write, gives 10.99, 11.99, 10.73, 11.51 and 11.56 ns.
+Clock to dout from the cycle start, for the read of word 1 after word 0 in the pattern bench: 11.20 ns at tt, 12.15 ns at ss, 10.93 ns at ff, 11.64 ns at sf and 11.66 ns at fs. The column bench, whose read does not follow a write, gives 10.99, 11.99, 10.73, 11.51 and 11.56 ns.
 
 The drawn column is 4.9 um wide and 133.69 um high, 697.79 um2 (nor8t_column.area_um2), which is 43.6 um2 a bit with its periphery. The bitcell is 4.9 by 4.93 um (24.2 um2), over the plan's target of 10 um2, and the 16 columns alone take about 11,160 um2, over the macro target of 10,000 um2. The column pitch meets its target of 5 um.
 
