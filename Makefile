@@ -17,7 +17,7 @@ JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3200000
 VDD ?=
 TEMP ?=
 
-.PHONY: all netlists array layout column rtl logic flow tcltest margins mc macro crossings plots signoff test
+.PHONY: all netlists array layout column model rtl logic flow tcltest margins mc macro crossings datasheet signoff test
 all: netlists array layout rtl
 
 # leaf cells
@@ -58,6 +58,18 @@ column: layout
 # generates doc/column_layout.png from the drawn column
 doc/column_layout.png: build/layout/nor8t_column.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@ --width 140
+
+# real-number model parameters at each corner, from the model bench's block runs; a missed row
+# still leaves its parameters, a failed run none
+MODEL_CORNERS := tt ss ff sf fs
+model: all
+	@for corner in $(MODEL_CORNERS); do \
+	    rm -rf build/model/$$corner; \
+	    signoff sim signoff/nor8t.toml model --corner $$corner --out build/model/$$corner; \
+	    test -s build/model/$$corner/spec/model/$$corner/nor8t_model_params.svh || exit 1; \
+	    mkdir -p model/$$corner; \
+	    cp build/model/$$corner/spec/model/$$corner/nor8t_model_params.svh model/$$corner/; \
+	done
 
 # sequencer: synthesis, transistor netlist, bench cores for d_cosim
 rtl: build/synth/nor8t_sequencer.spice $(CORES)
@@ -112,9 +124,9 @@ macro: all
 crossings: all
 	tclsh tcl/crossings.tcl
 
-# datasheet plots in doc/, from a typical-corner run
-plots: all
-	tclsh tcl/plots.tcl
+# datasheet figures in doc/ from fresh runs, and the run behind each in doc/figures.rst
+datasheet: all doc/column_layout.png
+	tclsh tcl/datasheet.tcl
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
