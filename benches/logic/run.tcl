@@ -13,10 +13,12 @@ if {[lindex $argv 0] eq "gates"} {
     puts stderr "usage: tclsh benches/logic/run.tcl ?gates?"
     exit 1
 }
+# bench, top, extra sources, figures
 set benches {
-    sequencer_tb nor8t_sequencer_tb {failures checks}
-    reset_tb nor8t_sequencer_reset_tb {unknown_outputs samples}
+    sequencer_tb nor8t_sequencer_tb {model/nor8t_model.sv} {failures checks reads}
+    reset_tb nor8t_sequencer_reset_tb {} {unknown_outputs samples}
 }
+set model_options {-I model/tt}
 
 proc fail {message} {
     puts stderr "logic: $message"
@@ -25,11 +27,12 @@ proc fail {message} {
 
 file mkdir build/sim
 set figures [dict create]
+set errors 0
 
-foreach {name top names} $benches {
+foreach {name top extra names} $benches {
     set image build/sim/$name$suffix.vvp
     set log build/sim/$name$suffix.log
-    if {[catch {exec iverilog -g2012 -Wall {*}$options -o $image -s $top {*}$sources benches/logic/$name.sv >& $log}]} {
+    if {[catch {exec iverilog -g2012 -Wall {*}$options {*}$model_options -o $image -s $top {*}$sources {*}$extra benches/logic/$name.sv >& $log}]} {
         fail "$name does not compile, see $log"
     }
     if {[catch {exec vvp -n $image >>& $log}]} {
@@ -44,11 +47,17 @@ foreach {name top names} $benches {
         }
         dict set figures $figure $value
     }
+
+    # misuse reported by the model counts as a failure
+    incr errors [regexp -all -line {^ERROR: } $output]
 }
+dict incr figures failures $errors
 
 # a bench that checked nothing has not run
-if {[dict get $figures checks] == 0 || [dict get $figures samples] == 0} {
-    fail "no checks were made"
+foreach figure {checks reads samples} {
+    if {[dict get $figures $figure] == 0} {
+        fail "no $figure were made"
+    }
 }
 
 puts "failures = [dict get $figures failures]"

@@ -15,11 +15,23 @@ module nor8t_sequencer_tb;
     logic [15:0] din = '0;
     logic [1:0] ben = '0;
     logic pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc;
+    logic [15:0] dout;
+
+    // reference and supply as a small core ties them
+    real vref = 0.4;
+    real vdd = macro.vdd_v;
+    real vss = 0.0;
 
     nor8t_sequencer dut (
         .clk(clk), .rst_n(rst_n), .ce(ce), .we(we),
         .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en),
         .wa_en(wa_en), .sae(sae), .cyc(cyc)
+    );
+
+    nor8t_model macro (
+        .addr(addr), .din(din), .ben(ben),
+        .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en), .wa_en(wa_en), .sae(sae),
+        .vref(vref), .dout(dout), .vdd(vdd), .vss(vss)
     );
 
     always #2.5 clk = ~clk;
@@ -54,9 +66,8 @@ module nor8t_sequencer_tb;
         op_count++;
     endtask
 
-    // core model: launches the next operation on each cyc rise
-    logic [15:0] memory [16];
-    logic [15:0] shadow [16];
+    // Core model, launching the next operation on each cyc rise. Reset leaves addr, din and
+    // ben alone, because a write cut by reset must close its wordline on its own data.
     int next_op = 0;
     int launched_op = -1;
     int launched_kind = IDLE;
@@ -65,9 +76,6 @@ module nor8t_sequencer_tb;
         if (!rst_n) begin
             ce <= 1'b0;
             we <= 1'b0;
-            addr <= '0;
-            din <= '0;
-            ben <= '0;
             launched_op <= -1;
             launched_kind <= IDLE;
         end else if (next_op < op_count) begin
@@ -78,12 +86,6 @@ module nor8t_sequencer_tb;
             ben <= op_ben[next_op];
             launched_op <= next_op;
             launched_kind <= op_kind[next_op];
-            if (op_kind[next_op] == WRITE) begin
-                if (op_ben[next_op][0])
-                    shadow[op_addr[next_op]][7:0] = op_data[next_op][7:0];
-                if (op_ben[next_op][1])
-                    shadow[op_addr[next_op]][15:8] = op_data[next_op][15:8];
-            end
             next_op++;
         end else begin
             ce <= 1'b0;
@@ -161,42 +163,42 @@ module nor8t_sequencer_tb;
         end
     end
 
-    // behavioural column: rbl is discharged while pdis is high and takes the 1s of the open
-    // read row while rd_en is high, then holds
-    logic [15:0] rbl = '0;
-
-    always @(pdis or rd_en or addr) begin
-        if (pdis === 1'b1)
-            rbl = '0;
-        else if (rd_en === 1'b1)
-            rbl = rbl | memory[addr];
-    end
-
-    // behavioural array: with the word line open, an enabled lane is written while its rails
-    // float and is undefined while they are on; a lane without ben keeps its rails and takes
-    // its wbl, which carries the written-back rbl while wd_en is high and 0 otherwise
-    always @(wr_en or wd_en or wa_en or addr or din or ben or rbl) begin
-        if (wr_en) begin
-            for (int lane = 0; lane < 2; lane++) begin
-                if (ben[lane])
-                    memory[addr][8 * lane +: 8] = !wa_en ? 8'hxx
-                                                : wd_en ? din[8 * lane +: 8] : 8'h00;
-                else
-                    memory[addr][8 * lane +: 8] = wd_en ? rbl[8 * lane +: 8] : 8'h00;
-            end
-        end
-    end
-
     always @(posedge sae) begin
-        if (model_op >= 0) begin
+        if (model_op >= 0)
             check(addr === op_addr[model_op],
                   $sformatf("sense of operation %0d at addr %0d", model_op, addr));
-            check(memory[addr] === shadow[addr],
-                  $sformatf("read of word %0d gives %h, expected %h", addr, memory[addr],
-                            shadow[addr]));
-            check(rbl === shadow[addr],
-                  $sformatf("rbl of word %0d at sae is %h, expected %h", addr, rbl,
-                            shadow[addr]));
+    end
+
+    // Scoreboard. A write lands at the end of its phase C, and a read is checked on every
+    // dout bit at 19 ns. Bits left unknown by a write cut by reset are not compared.
+    logic [15:0] scoreboard [16];
+    int reads = 0;
+
+    task automatic check_read(input int operation, input logic [15:0] want);
+        logic [15:0] known;
+        foreach (want[index])
+            known[index] = !$isunknown(want[index]);
+        reads++;
+        check(((dout ^ want) & known) === 16'h0000,
+              $sformatf("read of word %0d in operation %0d gives %h, expected %h",
+                        op_addr[operation], operation, dout, want));
+    endtask
+
+    always @(posedge clk) begin
+        int operation;
+        logic [15:0] want;
+        if (rst_n && model_phase == 2'd2 && model_op >= 0) begin
+            operation = model_op;
+            if (model_kind == WRITE) begin
+                for (int lane = 0; lane < 2; lane++)
+                    if (op_ben[operation][lane])
+                        scoreboard[op_addr[operation]][8 * lane +: 8]
+                            = op_data[operation][8 * lane +: 8];
+            end else if (model_kind == READ) begin
+                want = scoreboard[op_addr[operation]];
+                #4;
+                check_read(operation, want);
+            end
         end
     end
 
@@ -309,7 +311,6 @@ module nor8t_sequencer_tb;
     task automatic reset_in(input int operation, input logic [1:0] phase, input real offset,
                             input bit busy = 1'b0);
         logic [2:0] held;
-        logic [15:0] kept;
         while (!(model_op == operation && model_phase == phase))
             @(negedge clk);
         #(offset);
@@ -339,36 +340,21 @@ module nor8t_sequencer_tb;
         we = 1'b0;
         #1.3 rst_n = 1'b1;
 
-        // the lane without ben keeps its word through a write cut by reset
-        if (op_kind[operation] == WRITE) begin
-            kept = ~{{8{op_ben[operation][1]}}, {8{op_ben[operation][0]}}};
-            check((memory[op_addr[operation]] & kept) === (shadow[op_addr[operation]] & kept),
-                  $sformatf("word %0d holds %h after a write, ben %b, cut in phase %0d, %h before",
-                            op_addr[operation], memory[op_addr[operation]], op_ben[operation],
-                            phase, shadow[op_addr[operation]]));
-        end
-
-        // the enabled lane of a write cut by reset is left undefined
-        for (int word = 0; word < 16; word++)
-            shadow[word] = memory[word];
+        // the enabled lanes of a write cut by reset are unknown until written again
+        if (op_kind[operation] == WRITE && phase != 2'd3)
+            for (int lane = 0; lane < 2; lane++)
+                if (op_ben[operation][lane])
+                    scoreboard[op_addr[operation]][8 * lane +: 8] = 'x;
     endtask
 
     int seed = 7;
-    int read_3;
     int reset_target [5];
 
-    // the write to 3 followed by a read of 7, once more on the array itself
     initial begin
-        wait (read_3 > 0 && model_op > read_3);
-        check(memory[3] === 16'ha5c3, $sformatf("word 3 holds %h", memory[3]));
-        check(memory[7] === 16'h0f0f,
-              $sformatf("word 7 holds %h after a write to 3 and a read of 7", memory[7]));
-    end
-
-    initial begin
+        // the cells power up unknown, so every word is written first
         for (int word = 0; word < 16; word++) begin
-            memory[word] = 16'h0000;
-            shadow[word] = 16'h0000;
+            scoreboard[word] = 'x;
+            add(WRITE, word, {4{word[3:0]}} ^ 16'h3c5a, 2'b11);
         end
 
         // every kind after every kind, every lane pattern
@@ -391,8 +377,21 @@ module nor8t_sequencer_tb;
         add(WRITE, 7, 16'h0f0f, 2'b11);
         add(WRITE, 3, 16'ha5c3, 2'b11);
         add(READ, 7, 0, 0);
-        read_3 = op_count;
         add(READ, 3, 0, 0);
+
+        // back-to-back writes to one row, both lanes and one lane at a time
+        add(WRITE, 8, 16'hffff, 2'b11);
+        add(WRITE, 8, 16'h0000, 2'b01);
+        add(WRITE, 8, 16'h0000, 2'b10);
+        add(WRITE, 8, 16'ha55a, 2'b01);
+        add(WRITE, 8, 16'h3cc3, 2'b10);
+        add(WRITE, 8, 16'h0000, 2'b00);
+        add(READ, 8, 0, 0);
+        add(WRITE, 8, 16'h0ff0, 2'b11);
+        add(WRITE, 8, 16'hf00f, 2'b01);
+        add(READ, 8, 0, 0);
+        add(WRITE, 12, 16'h9c63, 2'b11);
+        add(READ, 12, 0, 0);
 
         // ce and we moving after phase A
         add(READ, 3, 0, 0, 1'b1);
@@ -415,7 +414,11 @@ module nor8t_sequencer_tb;
         add(WRITE, 9, 16'h9999, 2'b10);
         reset_target[3] = op_count;
         add(READ, 6, 0, 0);
+        // the reset in phase D drops the operation launched at 15 ns
+        add(IDLE, 0, 0, 0);
         add(READ, 9, 0, 0);
+        add(READ, 6, 0, 0);
+        add(READ, 5, 0, 0);
         reset_target[4] = op_count;
         add(WRITE, 10, 16'h5a5a, 2'b01);
         add(READ, 10, 0, 0);
@@ -443,6 +446,7 @@ module nor8t_sequencer_tb;
         repeat (12) @(posedge clk);
 
         $display("checks = %0d", checks);
+        $display("reads = %0d", reads);
         $display("failures = %0d", failures);
         $finish;
     end
