@@ -117,9 +117,9 @@ meas tran rbl0_max max v(xa.rbl) from=30n to=35n
 meas tran rbl1_sae find v(xc.rbl) when v(sae)=$&half rise=1
 meas tran rbl0_sae find v(xa.rbl) when v(sae)=$&half rise=1
 meas tran vref_sae find v(vref) when v(sae)=$&half rise=1
-meas tran dout_a find v(dout_a) at=39n
+meas tran dout_a_end find v(dout_a) at=39n
 meas tran dout_settle when v(dout_c)=$&half rise=1 td=30n
-meas tran dout_c find v(dout_c) at=39n
+meas tran dout_c_end find v(dout_c) at=39n
 if write0 lt 0
   let write0 = 40n - wwl_rise
 end
@@ -150,8 +150,8 @@ let writeback_pct = 100 * writeback_level / supply
 let read1_margin_mv = 1000 * (rbl1_min - vref_sae)
 let read0_margin_mv = 1000 * (vref_sae - rbl0_max)
 let read0_rbl_mv = 1000 * rbl0_sae
-let read_errors = (dout_a gt half) + (dout_c lt half)
-wrdata column_waves.txt v(wwl0) v(xa.qb0) v(xb.qb0) v(rwl_n0) v(xc.rbl) v(xa.rbl) v(xd.rbl) v(xd.wbl) v(sae) v(dout_c)
+let read_errors = (dout_a_end gt half) + (dout_c_end lt half)
+wrdata column_waves.txt v(wwl0) v(xa.qb0) v(xb.qb0) v(rwl_n0) v(xc.rbl) v(xa.rbl) v(xd.rbl) v(xd.wbl) v(sae) v(dout_c) v(xb.q0) v(xb.vvss) v(xb.vvdd) v(vref) v(load_c) v(load_a) v(dout_a)
 print write_ns write0_ns write1_ns rise_ns clock_to_dout_ns writeback_ns writeback_pct read1_margin_mv read0_margin_mv read0_rbl_mv read_errors
 .endc
 .end
