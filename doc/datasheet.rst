@@ -134,18 +134,168 @@ Cycle
      - pdis high, dout held
      - pdis high, wbl back to 0 V, rails restored
 
-dout is sampled by the system at 19 ns of a read cycle.
+The controls at the macro pins over one cycle, one character for every 0.5 ns:
+
+.. code-block:: text
+
+                 A         B         C         D
+               0         5         10        15        20 ns
+   read cycle
+   pdis        ----------____________________----------
+   rd_en       __________----------____________________
+   sae         ____________________----------__________
+   dout        =======================X================   new data at the clock to dout
+   write cycle
+   pdis        ______________________________----------
+   rd_en       ----------______________________________
+   wd_en       ------------------------------__________
+   wr_en       __________----------____________________
+   wa_en       __________--------------------__________
+   both
+   addr, din,  ==============================X=========   launched on cyc at 15 ns
+   ben, ce, we
+
+dout is sampled by the system at 19 ns of a read cycle. The clock to dout, from the start of the
+cycle, is at most 12.15 ns at the five corners and 13.27 ns at ss and 1.5 V (pattern bench, read
+of word 1 after word 0).
+
+Real-number model
+-----------------
+
+``model/nor8t_model.sv`` is a real-number SystemVerilog model of the macro with the ports of the
+transistor macro (addr, din, ben and dout as vectors, vref, vdd and vss as reals). It is written
+in the terms of the circuit:
+
+- The wordlines rwl_n and wwl of the addressed row follow rd_en and wr_en after the wordline
+  delay t_wl.
+- A read stack conducts from the end of its wordline's edge, t_edge / 2 after rwl_n 50%, because
+  the falling pdis and rwl_n couple rbl down while the access device turns on.
+- While pdis is low, every read bitline charges as dV/dt = (n1 I_read + I_leak) / C_rbl, where n1
+  is the number of conducting cells that hold a 1, up to vdd. It is held at vss while pdis is
+  high and holds its level when no row conducts.
+- At each rising sae every sense amplifier decides rbl > vref, and dout takes the decision
+  t_sense later and holds it until the next read.
+- While wd_en is high, wbl is din in a lane with ben high and rbl > V_trip in a lane with ben
+  low (the write-back). Otherwise it is 0 V.
+- A cell on an open wwl takes its wbl once wbl has been steady for t_write with wwl open, and in
+  a written lane with wa_en high over that time. A cell that had to flip and whose wwl closes
+  earlier is left unknown.
+- A moving address, data or byte enable while a control is high, or an unknown control, is
+  reported as an error and makes the affected data unknown. A vdd port more than 50 mV from the
+  parameters' supply is reported once.
+
+The parameters are reals with their units in their names, one include file a corner
+(``model/CORNER/nor8t_model_params.svh``). ``make model`` writes them from the block runs of the
+model bench (``benches/model/run.tcl``) at each corner: the read stack current of a cell holding
+a 1 and the leakage of a column of zeros into the extracted column's rbl held at 150 mV (DC),
+the rbl capacitance at 150 mV from its admittance at 10 MHz (AC), the write-back inverter's trip
+(DC sweep of rbl), and, from a transient of the extracted column behind the macro's control
+buffers and a wordline driver loaded as in the array, the wordline delay (mean of both edges of
+rwl_n and wwl), the rwl_n fall time from 90% to 10%, the write time (worse of a write of 1 beside
+zeros and a write of 0) and the sense delay from sae at the pin to dout 50% (worse of a read of
+1 and of 0). The same transient reads row 0 of the extracted column on transistors, and the
+model bench compares that 300 mV time with the model's own, which Icarus runs with the
+sequencer. Figures from ``make model`` on 26 December 2026:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - vdd_v (V)
+     - 1.8
+     - 1.6
+     - 1.98
+     - 1.6
+     - 1.6
+   * - read_current_ua
+     - 52.4
+     - 21.8
+     - 83.4
+     - 32.0
+     - 40.1
+   * - leak_current_ua
+     - 3.7e-5
+     - 2.6e-5
+     - 1.5e-4
+     - 3.2e-5
+     - 2.7e-5
+   * - rbl_capacitance_ff (of which wire 25.4)
+     - 39.05
+     - 39.29
+     - 38.75
+     - 39.72
+     - 38.61
+   * - wordline_delay_ns
+     - 0.493
+     - 0.784
+     - 0.408
+     - 0.631
+     - 0.590
+   * - wordline_edge_ns
+     - 0.115
+     - 0.154
+     - 0.105
+     - 0.146
+     - 0.133
+   * - write_time_ns
+     - 0.466
+     - 0.947
+     - 0.338
+     - 0.679
+     - 1.046
+   * - sense_delay_ns
+     - 0.694
+     - 1.320
+     - 0.552
+     - 0.890
+     - 0.869
+   * - writeback_trip_v
+     - 0.568
+     - 0.413
+     - 0.588
+     - 0.453
+     - 0.498
+   * - Model bitline time, 300 mV after rwl_n 50% (ns)
+     - 0.282
+     - 0.618
+     - 0.193
+     - 0.445
+     - 0.356
+   * - The same on the extracted column (ns)
+     - 0.275
+     - 0.627
+     - 0.172
+     - 0.439
+     - 0.348
+   * - Model error (%)
+     - 2.34
+     - 1.38
+     - 12.02
+     - 1.42
+     - 2.43
+
+The model_agreement row holds the error to 15 % at tt, and the model's own bitline time is held
+to the read bitline limit of 4.0 ns at every corner. At ff the model is 21 ps slow, because its
+edge term of 53 ps is longer than the 33 ps by which the transistors' rise there exceeds
+C_rbl 0.3 V / I_read. The sequencer's self-checking testbench
+(``benches/logic/sequencer_tb.sv``) runs the sequencer RTL with this model at tt and checks every
+dout of every read against a scoreboard.
 
 Characteristics
 ---------------
 
 Figures at the specification's corners: tt at 1.8 V and 27 C, ss and fs at 1.6 V and -40 C, ff
-at 1.98 V and 85 C, sf at 1.6 V and 85 C. The hold SNM and write margin come from a
-``.ci/run`` on a clean clone on 25 December 2026, and the others from ``signoff sim`` runs of
-each bench at every corner on the final benches and netlists on 25 and 26 December 2026.
-"extracted" marks figures simulated on the drawn column's extracted netlist (capacitance only),
-in the macro benches too; "schematic" marks leaf-cell benches. The hold SNM and write margin are
-taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples.
+at 1.98 V and 85 C, sf at 1.6 V and 85 C, from the ``signoff run`` of ``.ci/run`` named in the
+README. "extracted" marks figures simulated on the drawn column's extracted netlist (capacitance
+only), in the macro benches too, "schematic" marks leaf-cell benches, and "model" marks figures of
+the real-number model. The hold SNM and write margin are taken at 1.6 V at every corner, over 30
+fixed-seed mismatch samples. The passed level minus the trip misses its limit of 300 mV at ss and
+fs, and stands in the pending list after the cell sizing study of the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +336,33 @@ taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples.
      - 0.36
      - extracted
      - 4.0 at most
+   * - Model bitline rise of 300 mV from rwl_n 50 %
+     - ns
+     - 0.28
+     - 0.62
+     - 0.19
+     - 0.44
+     - 0.36
+     - model
+     - 4.0 at most
+   * - Model against the extracted column, the same rise
+     - %
+     - 2.3
+     - 1.4
+     - 12.0
+     - 1.4
+     - 2.4
+     - model
+     - 15 at most at tt
+   * - Enable at the pin to wordline 50 %, opening edge
+     - ns
+     - 0.47
+     - 0.72
+     - 0.39
+     - 0.59
+     - 0.59
+     - schematic
+     - 1.0 at most
    * - Write time, worse of the two backgrounds
      - ns
      - 0.49
@@ -327,20 +504,47 @@ taken at 1.6 V at every corner, over 30 fixed-seed mismatch samples.
      - 697.79 um2
      -
 
-Plots
------
+Stability, start-up and noise
+-----------------------------
 
-.. figure:: butterfly_tt.png
+The macro contains no feedback amplifier and no self-biased block. The sense amplifier is a
+StrongARM latch that is reset in every cycle, and vref comes from outside the macro. No stability
+or start-up rows apply. The design has no analog noise row, so no noise figures are given. The
+sense margins of at least 250 mV are held instead against the sense amplifier's decisions under
+30 mismatch samples at every corner.
 
-   Hold butterfly curves at tt, 1.6 V (schematic, ``make plots``).
+Figures
+-------
+
+The figures are drawn by ``make datasheet`` from fresh runs, which doc/figures.rst lists with the
+command, corner, samples and commit of each.
+
+.. figure:: butterfly.png
+
+   Hold butterfly curves at the five corners, 1.6 V (schematic cell).
+
+.. figure:: write_ss.png
+
+   A write of 1 into row 0 of a column of zeros at ss, 1.6 V, -40 C, with the floated rails of
+   the column (extracted column).
+
+.. figure:: read.png
+
+   The read of a 1 and a 0 in row 0 at tt and ss: rwl_n, both read bitlines, vref, sae and dout
+   (extracted column).
+
+.. figure:: hold_snm_samples.png
+
+   Hold SNM at 1.6 V of the 30 mismatch samples at each corner, with mean minus three sigma and
+   the limit (schematic cell).
+
+.. figure:: write_margin_samples.png
+
+   Write margin at 1.6 V of the 30 mismatch samples at each corner, with mean minus three sigma
+   and the limit (extracted column).
 
 .. figure:: column_layout.png
 
-   The drawn column, from the bitcells at the top to the sense amplifier at the bottom
-   (``make doc/column_layout.png``).
+   The drawn column, from the bitcells at the top to the sense amplifier at the bottom.
 
-.. figure:: column_tt.png
-
-   The write-back of a stored 1 in the lane not written, a write of 0 beside 15 ones and a write
-   of 1 beside 15 zeros, then a read of a 1 and a 0, at tt, 1.8 V (extracted column, the
-   write_time bench, ``make plots``).
+.. include:: figures.rst

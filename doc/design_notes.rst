@@ -347,3 +347,28 @@ right.
 A third attempt gave each register output the slower of its register's two edges for both, which
 halves the distinct edge times. It took 758 s at ss (1 ns cap) against 764 s and moved clock to
 dout 0.21 ns later, so it was not kept.
+
+Model bitline time short by a fifth
+-----------------------------------
+
+The first model started the read stack's current at the read wordline's 50% point. At tt its
+300 mV time was 0.224 ns against 0.275 ns on the extracted column (18.7 %), 13.7 % at ss and
+16.8 % at fs, so the model_agreement limit of 15 % was missed. The slope of rbl in the
+transistor run was 1.34 V/ns, exactly the block run's 52.4 uA into 39.1 fF, but rbl started
+about 45 ps after rwl_n crossed 50%, from 22 mV below ground. The falling pdis and rwl_n couple
+rbl down while the hvt access device turns on, and these cancel the stack's first charge until
+the wordline edge has ended. The model now starts the current at the end of the edge, half the
+rwl_n 90% to 10% fall time (0.115 ns at tt) after its 50% point, and the timing block run
+measures that fall time. ``make model`` then gave 0.282 ns at tt (2.34 %), 0.618 ns against
+0.627 ns at ss, 0.445 ns against 0.439 ns at sf and 0.356 ns against 0.348 ns at fs. At ff it
+gave 0.193 ns against 0.172 ns (12.0 %), because the transistors' rise there exceeds
+C_rbl 0.3 V / I_read by 33 ps and the edge term is 53 ps.
+
+Sense amplifier bench void under a stuck latch
+----------------------------------------------
+
+With a reset device of the sense amplifier's outputs gated by sae (a planted fault), the
+sense_amp bench at ss, ff, sf and fs gave no value, because its sense measure found no dout edge
+and signoff voids a run whose failed measure other lines use. The bench already keeps a 1 s
+placeholder for a missing edge, so the measure is now listed in the bench's may_fail, and such a
+run reports its wrong reads and a sense time of 1e9 ns.

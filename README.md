@@ -18,7 +18,7 @@ nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the t
 
 ## Results
 
-Worst figure of each row over its corners. The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column and the margins comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics. The hold SNM, write margin, logic and flow figures come from a `.ci/run` on a clean clone on 25 December 2026. The others come from `signoff sim` runs of each bench at every corner on the final benches and netlists on 25 and 26 December 2026, because the column bench's sae drive and the macro benches' step guard were changed after that CI run, and its standby run was ended by the machine's memory limit while other simulations ran beside it. Standby was then run on its own with `signoff sim`. The drawn column's own figure comes from `signoff run signoff/nor8t_column.toml`, which ended SIGNOFF PASS. The model is not built yet.
+Worst figure of each row over its corners, from `.ci/run` on a clean clone (see the closing lines of this section for the run). The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column, the margins and the model comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
@@ -31,8 +31,10 @@ Worst figure of each row over its corners. The extracted column (capacitance onl
 | write_margin at 1.6 V, mean - 3 sigma | 100 mV | 165 mV | fs | extracted column, 30 samples | met |
 | standby_current | 3 uA | 0.074 uA (macro with ones 0.068, sequencer 0.006) | ff | schematic sequencer, extracted column | met |
 | active_current | 200 uA | 193.6 uA (full word 194.5, no lane 170.5) | tt | extracted column | met |
-| model_agreement | 15 % | not measured: no model yet | - | - | pending |
-| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | - | RTL in Icarus | met |
+| model_agreement | 15 % | 2.34 % (0.282 ns against 0.275 ns) | tt | model against extracted column | met |
+| model_bitline (project) | 4.0 ns | 0.618 ns | ss | model, parameters from the extracted column | met |
+| wordline_open (project) | 1.0 ns | 0.724 ns | ss | schematic driver and buffers | met |
+| logic_bench, logic_reset | 0 | 0 failed checks of 3396 (139 reads against the scoreboard), 0 unknown outputs | - | sequencer RTL with the model, in Icarus | met |
 | flow_slow_slack, flow_fast_slack | 0 ns | 0.629 ns, 0.271 ns | - | routed sequencer | met |
 | flow_violations | 0 | 0 | - | routed sequencer | met |
 | pattern_1v5 (stretch) | 0 bits | 0 of 768 at every corner | - | extracted column | met |
@@ -53,6 +55,8 @@ The drawn column is 4.9 um wide and 133.69 um high, 697.79 um2 (nor8t_column.are
 
 Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn column is signed off on its own by `signoff run signoff/nor8t_column.toml`. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst.
 
+Four planted faults are `[[fault]]` entries that signoff applies to a copy of the project, each a patch in tests/faults/ whose first line says that it is a deliberate test bug. The read wordline's pull-down device drawn at 1.5 um for 0.15 um moves the model's wordline delay and bitline time and is caught by wordline_open. A reset device of the sense amplifier's outputs gated by sae is caught by sense_decision. A via left out between the pre-discharge device's drain and rbl in the layout script is caught by the drawn column's LVS. A wa_en that covers phase B alone is caught by logic_bench.
+
 ## Use
 
 Two commands do everything on a fresh machine of the project's kind, from the project root with `PDK_ROOT` set:
@@ -62,9 +66,9 @@ make macro      # writes and reads the whole array on transistors, typical corne
 make test       # builds everything, runs the Tcl tests and the whole sign-off, prints signoff/pending
 ```
 
-`make macro CORNER=ff VDD=1.98 TEMP=85` runs the pattern at another corner, and `make margins CORNER=ss VDD=1.6 TEMP=-40` sweeps the butterfly curves and the write margin there. `make mc` repeats the margins with 300 fixed-seed mismatch samples. `make column` draws the column and runs its DRC, LVS and extraction, `make crossings` runs each block's shortest bench at the corner crossings outside the sign-off corners (doc/crossings.rst), and `make plots` redraws the datasheet plots in doc/.
+`make macro CORNER=ff VDD=1.98 TEMP=85` runs the pattern at another corner, and `make margins CORNER=ss VDD=1.6 TEMP=-40` sweeps the butterfly curves and the write margin there. `make mc` repeats the margins with 300 fixed-seed mismatch samples. `make column` draws the column and runs its DRC, LVS and extraction, and `make crossings` runs each block's shortest bench at the corner crossings outside the sign-off corners (doc/crossings.rst). `make model` runs the model bench at the five corners and writes the real-number model's parameters into model/CORNER/, `make rtl` synthesises the sequencer, `make flow` takes it through the stock OpenROAD flow, and `make datasheet` redraws the datasheet's figures in doc/ from fresh runs and lists those runs in doc/figures.rst.
 
-The project needs these tools of the machine: `signoff`, ngspice with d_cosim and Icarus Verilog, xschem, Magic, netgen, Yosys, OpenROAD-flow-scripts and Tcl, and for `make plots` and the layout picture gnuplot and the klayout Python module of `$PYTHON_EXE`. `.ci/run` installs the Debian packages that it uses and checks that the rest is there.
+The project needs these tools of the machine: `signoff`, ngspice with d_cosim and Icarus Verilog, xschem, Magic, netgen, Yosys, OpenROAD-flow-scripts and Tcl, and for `make datasheet` and the layout picture gnuplot and the klayout Python module of `$PYTHON_EXE`. `.ci/run` installs the Debian packages that it uses and checks that the rest is there.
 
 `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -76,10 +80,11 @@ The project needs these tools of the machine: `signoff`, ngspice with d_cosim an
 | spice/ | column and macro netlists and the benches' initial conditions, typed out by `gen_array.tcl` |
 | layout/ | the column drawn in Magic Tcl, one block a file, and the script of its picture |
 | rtl/ | the sequencer in SystemVerilog |
+| model/ | the real-number SystemVerilog model of the macro, and its parameters at each corner, written by `make model` |
 | synth/ | Yosys synthesis onto sky130_fd_sc_hd and the mapping of its netlist onto the kit's transistor cells |
 | flow/ | the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners |
-| benches/ | ngspice benches, the Verilog bench cores that d_cosim runs, and the sequencer's logic benches |
-| tcl/ | the hold SNM extraction, the crossings runner and the plot script |
-| tests/ | Tcl tests of the SNM extraction, with their inputs in tests/cases/ |
+| benches/ | ngspice benches, the Verilog bench cores that d_cosim runs, the model bench and the sequencer's logic benches |
+| tcl/ | the hold SNM extraction, the crossings runner and the datasheet's figure script |
+| tests/ | Tcl tests of the SNM extraction, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (models for the macro, analog for the drawn column), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and the crossings table |
