@@ -372,3 +372,8 @@ sense_amp bench at ss, ff, sf and fs gave no value, because its sense measure fo
 and signoff voids a run whose failed measure other lines use. The bench already keeps a 1 s
 placeholder for a missing edge, so the measure is now listed in the bench's may_fail, and such a
 run reports its wrong reads and a sense time of 1e9 ns.
+
+The model bench (77 to 133 s a corner) and the planted faults (378 s of wall time for the three
+of the macro's configuration) came after these attempts. The ``.ci/run`` of commit c436f08 on a
+clean clone took 54 minutes of wall time and about 330 core-minutes with seven sign-off jobs,
+and its pattern run at ss took 1201 s of analysis.

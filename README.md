@@ -18,7 +18,7 @@ nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the t
 
 ## Results
 
-Worst figure of each row over its corners, from `.ci/run` on a clean clone (see the closing lines of this section for the run). The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column, the margins and the model comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics.
+Worst figure of each row over its corners, from `.ci/run` on a clean clone of commit c436f08 on 26 December 2026, with nothing beside the clone, which exited 0 in 54 minutes on an 8-core machine. The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column, the margins and the model comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ Clock to dout from the cycle start, for the read of word 1 after word 0 in the p
 
 The drawn column is 4.9 um wide and 133.69 um high, 697.79 um2 (nor8t_column.area_um2), which is 43.6 um2 a bit with its periphery. The bitcell is 4.9 by 4.93 um (24.2 um2), over the plan's target of 10 um2, and the 16 columns alone take about 11,160 um2, over the macro target of 10,000 um2. The column pitch meets its target of 5 um.
 
-Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn column is signed off on its own by `signoff run signoff/nor8t_column.toml`. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst.
+The model's parameters in model/ come from `make model` on the same day, whose figures that CI run repeated to every digit. Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn column is signed off on its own by `signoff run signoff/nor8t_column.toml`. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst.
 
 Four planted faults are `[[fault]]` entries that signoff applies to a copy of the project, each a patch in tests/faults/ whose first line says that it is a deliberate test bug. The read wordline's pull-down device drawn at 1.5 um for 0.15 um moves the model's wordline delay and bitline time and is caught by wordline_open. A reset device of the sense amplifier's outputs gated by sae is caught by sense_decision. A via left out between the pre-discharge device's drain and rbl in the layout script is caught by the drawn column's LVS. A wa_en that covers phase B alone is caught by logic_bench.
 
