@@ -59,8 +59,8 @@ column: layout
 doc/column_layout.png: build/layout/nor8t_column.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@ --width 140
 
-# real-number model parameters at each corner, from the model bench's block runs; a missed row
-# still leaves its parameters, a failed run none
+# real-number model parameters at each corner, from the model bench's block runs
+# a missed row still leaves its parameters, and a failed run leaves none
 MODEL_CORNERS := tt ss ff sf fs
 model: all
 	@for corner in $(MODEL_CORNERS); do \

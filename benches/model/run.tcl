@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
 
-# block runs of the extracted column give the real-number model its parameters at the corner,
-# Icarus runs the model, and the model's bitline time is held against the transistors'
-
 proc fail {message} {
     puts stderr "model: $message"
     exit 1

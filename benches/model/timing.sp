@@ -1,7 +1,7 @@
 Timing block runs of the extracted nor8t column for the real-number model
-* cycles of 20 ns from 2 ns: write a 1 into row 0 of a column of zeros, read it, write the 0
-* back, read it; each control reaches its macro pin through a kit buffer and the column through
-* its own control buffer, and row 0 carries the wordline load of 16 columns
+* Four 20 ns cycles from 2 ns write a 1 into row 0 of a column of zeros, read it, write the 0
+* back and read it. Each control reaches its macro pin through a kit buffer and the column
+* through its own control buffer, and row 0 carries the wordline load of 16 columns.
 
 vdd vdd 0 {vdd}
 vref vref_source 0 0.4
