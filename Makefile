@@ -4,7 +4,7 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
-ARRAY := spice/nor8t_column.spice spice/nor8t_macro.spice spice/ic_pattern.spice spice/ic_active.spice \
+ARRAY := spice/nor8t_column.spice spice/nor8t_replica_column.spice spice/nor8t_macro.spice spice/ic_pattern.spice spice/ic_active.spice \
     spice/ic_standby_ones.spice spice/ic_standby_zeros.spice
 SEQUENCER := rtl/nor8t_sequencer.sv
 CORES := build/sim/pattern_core.vvp build/sim/pattern_clocked.vvp build/sim/active_clocked.vvp \

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# types out spice/nor8t_column.spice and spice/nor8t_macro.spice
+# types out the column, replica column and macro netlists and the macro benches' initial conditions
 
 set rows 16
 set columns 16
@@ -36,6 +36,26 @@ puts $out "xpredischarge pdis rbl vss nor8t_predischarge"
 puts $out "xwrite din ben wd_en wa_en rbl wbl vvdd vvss vdd vss nor8t_write_driver"
 puts $out "xsense sae rbl vref dout vdd vss nor8t_sense_amp"
 puts $out ".ends nor8t_column"
+close $out
+
+# replica column: the data column's cells and rbl loads, one cell on the replica read wordline
+# with its storage nodes tied (q to vdd, qb to vss), the other rows' read wordlines off, and the
+# write driver and sense amplifier idle
+set replica_row [expr {$rows - 1}]
+set out [open spice/nor8t_replica_column.spice w]
+header $out
+puts $out ".subckt nor8t_replica_column rwl_rep_n pdis rbl_rep vdd vss"
+foreach r [range $rows] {
+    if {$r == $replica_row} {
+        puts $out "xcell$r vss rwl_rep_n wbl rbl_rep vvdd vvss vdd vss vdd vss nor8t_bitcell"
+    } else {
+        puts $out "xcell$r vss vdd wbl rbl_rep vvdd vvss vdd vss q$r qb$r nor8t_bitcell"
+    }
+}
+puts $out "xpredischarge pdis rbl_rep vss nor8t_predischarge"
+puts $out "xwrite vss vss vss vss rbl_rep wbl vvdd vvss vdd vss nor8t_write_driver"
+puts $out "xsense vss rbl_rep vss dout vdd vss nor8t_sense_amp"
+puts $out ".ends nor8t_replica_column"
 close $out
 
 # macro
