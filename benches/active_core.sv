@@ -13,6 +13,7 @@ module nor8t_active_core #(
     output logic        wd_en,
     output logic        wa_en,
     output logic        sae,
+    output logic        sense_window,
     output logic        cyc,
     output logic [3:0]  addr = '0,
     output logic [15:0] din = '0,
@@ -30,7 +31,7 @@ module nor8t_active_core #(
     nor8t_sequencer sequencer (
         .clk(clk), .rst_n(rst_n), .ce(ce), .we(we),
         .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en),
-        .wa_en(wa_en), .sae(sae), .cyc(cyc)
+        .wa_en(wa_en), .sae(sae), .sense_window(sense_window), .cyc(cyc)
     );
 
     // each word is written and then read back; its data flip on every pass, so

@@ -12,6 +12,7 @@ module nor8t_clocked_core (
     output logic        wd_en,
     output logic        wa_en,
     output logic        sae,
+    output logic        sense_window,
     output logic        cyc,
     output logic [3:0]  addr,
     output logic [15:0] din,
@@ -34,7 +35,7 @@ module nor8t_clocked_core (
     `CORE core (
         .clk(clk), .rst_n(rst_n), .dout(dout),
         .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en), .wa_en(wa_en),
-        .sae(sae), .cyc(cyc), .addr(addr), .din(din), .ben(ben)
+        .sae(sae), .sense_window(sense_window), .cyc(cyc), .addr(addr), .din(din), .ben(ben)
     );
 
 `ifdef LANE_SWITCH

@@ -10,6 +10,7 @@ module nor8t_pattern_core (
     output logic        wd_en,
     output logic        wa_en,
     output logic        sae,
+    output logic        sense_window,
     output logic        cyc,
     output logic [3:0]  addr = '0,
     output logic [15:0] din = '0,
@@ -26,7 +27,7 @@ module nor8t_pattern_core (
     nor8t_sequencer sequencer (
         .clk(clk), .rst_n(rst_n), .ce(ce), .we(we),
         .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en),
-        .wa_en(wa_en), .sae(sae), .cyc(cyc)
+        .wa_en(wa_en), .sae(sae), .sense_window(sense_window), .cyc(cyc)
     );
 
     // bit j of word r is (r + j) mod 2

@@ -25,18 +25,18 @@ adout [0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
 * ports in declaration order, vectors most significant bit first
 acore [clk_d rst_n_d dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d
 + dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
-+ [pdis_d rd_en_d wr_en_d wd_en_d wa_en_d sae_d cyc_d addr3_d
++ [pdis_d rd_en_d wr_en_d wd_en_d wa_en_d sae_d sense_window_d cyc_d addr3_d
 + addr2_d addr1_d addr0_d din15_d din14_d din13_d din12_d din11_d
 + din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d
 + din2_d din1_d din0_d ben1_d ben0_d] core
 .model core d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/pattern_core.vvp"]
 + delay={tco - edge / 2}
 
-aoutputs [pdis_d rd_en_d wr_en_d wd_en_d wa_en_d sae_d cyc_d addr3_d
+aoutputs [pdis_d rd_en_d wr_en_d wd_en_d wa_en_d sae_d sense_window_d cyc_d addr3_d
 + addr2_d addr1_d addr0_d din15_d din14_d din13_d din12_d din11_d
 + din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d
 + din2_d din1_d din0_d ben1_d ben0_d]
-+ [pdis_a rd_en_a wr_en_a wd_en_a wa_en_a sae_a cyc_a addr3_a
++ [pdis_a rd_en_a wr_en_a wd_en_a wa_en_a sae_a sense_window_a cyc_a addr3_a
 + addr2_a addr1_a addr0_a din15_a din14_a din13_a din12_a din11_a
 + din10_a din9_a din8_a din7_a din6_a din5_a din4_a din3_a
 + din2_a din1_a din0_a ben1_a ben0_a] output_bridge
@@ -56,6 +56,8 @@ xbuffer_wa_en wa_en_a 0 0 vdd vdd wa_en sky130_fd_sc_hd__buf_2
 cload_wa_en wa_en 0 100f
 xbuffer_sae sae_a 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 cload_sae sae 0 100f
+xbuffer_sense_window sense_window_a 0 0 vdd vdd sense_window sky130_fd_sc_hd__buf_2
+cload_sense_window sense_window 0 100f
 xbuffer_cyc cyc_a 0 0 vdd vdd cyc sky130_fd_sc_hd__buf_2
 cload_cyc cyc 0 100f
 xbuffer_addr3 addr3_a 0 0 vdd vdd addr3 sky130_fd_sc_hd__buf_2

@@ -19,7 +19,7 @@ rce ce_source ce 100
 vwe we_source 0 pwl(0 0 25.5n 0 25.65n {vdd} 45.5n {vdd} 45.65n 0 85.5n 0 85.65n {vdd} 145.5n {vdd} 145.65n 0)
 rwe we_source we 100
 
-xdut clk rst_n ce we pdis rd_en wr_en wd_en wa_en sae cyc vdd 0 nor8t_sequencer
+xdut clk rst_n ce we pdis rd_en wr_en wd_en wa_en sae sense_window cyc vdd 0 nor8t_sequencer
 
 * each output drives one kit inverter
 xload_pdis pdis 0 0 vdd vdd pdis_load sky130_fd_sc_hd__inv_1
@@ -28,6 +28,7 @@ xload_wr_en wr_en 0 0 vdd vdd wr_en_load sky130_fd_sc_hd__inv_1
 xload_wd_en wd_en 0 0 vdd vdd wd_en_load sky130_fd_sc_hd__inv_1
 xload_wa_en wa_en 0 0 vdd vdd wa_en_load sky130_fd_sc_hd__inv_1
 xload_sae sae 0 0 vdd vdd sae_load sky130_fd_sc_hd__inv_1
+xload_sense_window sense_window 0 0 vdd vdd sense_window_load sky130_fd_sc_hd__inv_1
 xload_cyc cyc 0 0 vdd vdd cyc_load sky130_fd_sc_hd__inv_1
 
 .tran 0.1n 175n

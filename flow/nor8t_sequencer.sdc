@@ -1,7 +1,7 @@
 create_clock -name clk -period 5.0 [get_ports clk]
 
 set inputs [get_ports {rst_n ce we}]
-set outputs [get_ports {pdis rd_en wr_en wd_en wa_en sae cyc}]
+set outputs [get_ports {pdis rd_en wr_en wd_en wa_en sae sense_window cyc}]
 
 # core and macro pin buffers
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n ce we}]

@@ -11,6 +11,7 @@ module nor8t_sequencer (
     output logic wd_en,
     output logic wa_en,
     output logic sae,
+    output logic sense_window,
     output logic cyc
 );
 
@@ -55,15 +56,18 @@ module nor8t_sequencer (
     // wordline enables and sense, cleared as soon as reset is asserted
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            rd_en <= 1'b0;
-            wr_en <= 1'b0;
-            sae   <= 1'b0;
-            cyc   <= 1'b0;
+            rd_en        <= 1'b0;
+            wr_en        <= 1'b0;
+            sae          <= 1'b0;
+            sense_window <= 1'b0;
+            cyc          <= 1'b0;
         end else begin
-            rd_en <= (read_next & (phase_next == PHASE_B)) | (write_next & (phase_next == PHASE_A));
-            wr_en <= write_next & (phase_next == PHASE_B);
-            sae   <= read_next & (phase_next == PHASE_C);
-            cyc   <= (phase_next == PHASE_D) | (phase_next == PHASE_A & cyc);
+            rd_en        <= (read_next & (phase_next == PHASE_B))
+                            | (write_next & (phase_next == PHASE_A));
+            wr_en        <= write_next & (phase_next == PHASE_B);
+            sae          <= read_next & (phase_next == PHASE_C);
+            sense_window <= read_next & (phase_next == PHASE_B || phase_next == PHASE_C);
+            cyc          <= (phase_next == PHASE_D) | (phase_next == PHASE_A & cyc);
         end
     end
 

@@ -7,20 +7,20 @@ module nor8t_sequencer_reset_tb;
     logic rst_n;
     logic ce;
     logic we;
-    logic pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc;
+    logic pdis, rd_en, wr_en, wd_en, wa_en, sae, sense_window, cyc;
 
     nor8t_sequencer dut (
         .clk(clk), .rst_n(rst_n), .ce(ce), .we(we),
         .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en),
-        .wa_en(wa_en), .sae(sae), .cyc(cyc)
+        .wa_en(wa_en), .sae(sae), .sense_window(sense_window), .cyc(cyc)
     );
 
     always #2.5 clk = ~clk;
 
-    logic [6:0] outputs;
-    assign outputs = {pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc};
+    logic [7:0] outputs;
+    assign outputs = {pdis, rd_en, wr_en, wd_en, wa_en, sae, sense_window, cyc};
 
-    logic [6:0] unknown = '0;
+    logic [7:0] unknown = '0;
     int samples = 0;
     bit watching = 1'b0;
 

@@ -14,7 +14,7 @@ module nor8t_sequencer_tb;
     logic [3:0] addr = '0;
     logic [15:0] din = '0;
     logic [1:0] ben = '0;
-    logic pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc;
+    logic pdis, rd_en, wr_en, wd_en, wa_en, sae, sense_window, cyc;
     logic [15:0] dout;
 
     // reference and supply as a small core ties them
@@ -25,7 +25,7 @@ module nor8t_sequencer_tb;
     nor8t_sequencer dut (
         .clk(clk), .rst_n(rst_n), .ce(ce), .we(we),
         .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en),
-        .wa_en(wa_en), .sae(sae), .cyc(cyc)
+        .wa_en(wa_en), .sae(sae), .sense_window(sense_window), .cyc(cyc)
     );
 
     nor8t_model macro (
@@ -119,30 +119,31 @@ module nor8t_sequencer_tb;
         end
     end
 
-    function automatic logic [6:0] expected(input int kind, input logic [1:0] phase,
+    function automatic logic [7:0] expected(input int kind, input logic [1:0] phase,
                                             input logic cycle_out);
         logic read, write;
         read = kind == READ;
         write = kind == WRITE;
-        // pdis rd_en wr_en wd_en wa_en sae cyc
+        // pdis rd_en wr_en wd_en wa_en sae sense_window cyc
         case (phase)
-            2'd0: return {!write, write, 1'b0, write, 1'b0, 1'b0, cycle_out};
-            2'd1: return {!(read || write), read, write, write, write, 1'b0, cycle_out};
-            2'd2: return {!(read || write), 1'b0, 1'b0, write, write, read, cycle_out};
-            default: return {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, cycle_out};
+            2'd0: return {!write, write, 1'b0, write, 1'b0, 1'b0, 1'b0, cycle_out};
+            2'd1: return {!(read || write), read, write, write, write, 1'b0, read, cycle_out};
+            2'd2: return {!(read || write), 1'b0, 1'b0, write, write, read, read, cycle_out};
+            default: return {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, cycle_out};
         endcase
     endfunction
 
-    function automatic string show(input logic [6:0] value);
-        return $sformatf("pdis %b rd_en %b wr_en %b wd_en %b wa_en %b sae %b cyc %b",
-                         value[6], value[5], value[4], value[3], value[2], value[1], value[0]);
+    function automatic string show(input logic [7:0] value);
+        return $sformatf({"pdis %b rd_en %b wr_en %b wd_en %b wa_en %b sae %b sense_window %b",
+                          " cyc %b"}, value[7], value[6], value[5], value[4], value[3], value[2],
+                         value[1], value[0]);
     endfunction
 
     // every output in the middle of every phase
     always @(negedge clk) begin
-        logic [6:0] want, got;
+        logic [7:0] want, got;
         want = expected(model_kind, model_phase, model_cyc);
-        got = {pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc};
+        got = {pdis, rd_en, wr_en, wd_en, wa_en, sae, sense_window, cyc};
         check(got === want, $sformatf("phase %0d of operation %0d: %s, expected %s",
                                       model_phase, model_op, show(got), show(want)));
         if (rst_n && (wd_en || wa_en) && model_op >= 0) begin
@@ -167,6 +168,18 @@ module nor8t_sequencer_tb;
         if (model_op >= 0)
             check(addr === op_addr[model_op],
                   $sformatf("sense of operation %0d at addr %0d", model_op, addr));
+    end
+
+    // the replica's window opens with the read wordline and holds it until sae has risen
+    always @(posedge sense_window) begin
+        check(rd_en === 1'b1 && wr_en === 1'b0 && wd_en === 1'b0,
+              $sformatf("sense_window opens outside a read in operation %0d", model_op));
+    end
+
+    always @(negedge sense_window) begin
+        if (rst_n)
+            check(sae === 1'b0 && rd_en === 1'b0,
+                  $sformatf("sense_window falls before sae in operation %0d", model_op));
     end
 
     // Scoreboard. A write lands at the end of its phase C, and a read is checked on every
@@ -214,9 +227,10 @@ module nor8t_sequencer_tb;
 
     // Edges of the phase controls in each cycle, by the phase in which they come, against
     // the cycle table. A cycle that reset has cut is left out.
-    localparam int CONTROLS = 6;
+    localparam int CONTROLS = 7;
     string edges [CONTROLS];
-    string control_names [CONTROLS] = '{"pdis", "rd_en", "wr_en", "wd_en", "wa_en", "sae"};
+    string control_names [CONTROLS] = '{"pdis", "rd_en", "wr_en", "wd_en", "wa_en", "sae",
+                                        "sense_window"};
     realtime cycle_start = 0.0;
     bit cycle_cut = 1'b1;
 
@@ -227,7 +241,8 @@ module nor8t_sequencer_tb;
             2: return kind == WRITE ? "rB fC" : "";
             3: return kind == WRITE ? "rA fD" : "";
             4: return kind == WRITE ? "rB fD" : "";
-            default: return kind == READ ? "rC fD" : "";
+            5: return kind == READ ? "rC fD" : "";
+            default: return kind == READ ? "rB fD" : "";
         endcase
     endfunction
 
@@ -254,6 +269,7 @@ module nor8t_sequencer_tb;
     always @(wd_en) note_edge(3, wd_en);
     always @(wa_en) note_edge(4, wa_en);
     always @(sae) note_edge(5, sae);
+    always @(sense_window) note_edge(6, sense_window);
 
     always @(negedge rst_n) cycle_cut = 1'b1;
 
@@ -304,8 +320,8 @@ module nor8t_sequencer_tb;
             moved = 1'b1;
     end
 
-    // Asynchronous reset, offset from the middle of a phase. rd_en, wr_en and sae fall at
-    // once, pdis, wd_en and wa_en at the next clock edge.
+    // Asynchronous reset, offset from the middle of a phase. rd_en, wr_en, sae and
+    // sense_window fall at once, pdis, wd_en and wa_en at the next clock edge.
     // With busy set, ce and we are held high through the reset, as by a core that is not reset
     // with the sequencer.
     task automatic reset_in(input int operation, input logic [1:0] phase, input real offset,
@@ -319,9 +335,9 @@ module nor8t_sequencer_tb;
         holding = 1'b1;
         rst_n = 1'b0;
         #0.2;
-        check({rd_en, wr_en, sae, cyc} === 4'b0000,
-              $sformatf("rd_en wr_en sae cyc %b right after reset in phase %0d of %0d",
-                        {rd_en, wr_en, sae, cyc}, phase, operation));
+        check({rd_en, wr_en, sae, sense_window, cyc} === 5'b00000,
+              $sformatf("rd_en wr_en sae sense_window cyc %b right after reset in phase %0d of %0d",
+                        {rd_en, wr_en, sae, sense_window, cyc}, phase, operation));
         if (busy) begin
             ce = 1'b1;
             we = 1'b1;
@@ -332,7 +348,7 @@ module nor8t_sequencer_tb;
               $sformatf("pdis, wd_en or wa_en moved before the edge, reset in phase %0d of %0d",
                         phase, operation));
         #0.2;
-        check({pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc} === 7'b1000000,
+        check({pdis, rd_en, wr_en, wd_en, wa_en, sae, sense_window, cyc} === 8'b10000000,
               $sformatf("outputs not idle after the clock edge, reset in phase %0d of %0d",
                         phase, operation));
         repeat (2) @(posedge clk);
@@ -348,7 +364,7 @@ module nor8t_sequencer_tb;
     endtask
 
     int seed = 7;
-    int reset_target [5];
+    int reset_target [6];
 
     initial begin
         // the cells power up unknown, so every word is written first
@@ -422,6 +438,9 @@ module nor8t_sequencer_tb;
         reset_target[4] = op_count;
         add(WRITE, 10, 16'h5a5a, 2'b01);
         add(READ, 10, 0, 0);
+        reset_target[5] = op_count;
+        add(READ, 9, 0, 0);
+        add(READ, 9, 0, 0);
 
         // seeded mix
         while (op_count < 400) begin
@@ -435,12 +454,13 @@ module nor8t_sequencer_tb;
         #1.7 rst_n = 1'b1;
 
         // a write at 9 ns (phase B) with ce and we high, a read in phase C, a write in phase A,
-        // a read in phase D, a write in phase C
+        // a read in phase D, a write in phase C, a read in phase B with sense_window high
         reset_in(reset_target[0], 2'd1, 1.5, 1'b1);
         reset_in(reset_target[1], 2'd2, 2.0);
         reset_in(reset_target[2], 2'd0, 0.5);
         reset_in(reset_target[3], 2'd3, 1.5);
         reset_in(reset_target[4], 2'd2, 1.0);
+        reset_in(reset_target[5], 2'd1, 1.0);
 
         wait (next_op == op_count && launched_op < 0);
         repeat (12) @(posedge clk);
