@@ -19,11 +19,11 @@
 .model plain_register d_buffer rise_delay={dfxtp_rise - edge / 2} fall_delay={dfxtp_fall - edge / 2}
 + input_load=1f
 
-.subckt nor8t_core_pins pdis_d rd_en_d wr_en_d wd_en_d wa_en_d sae_d cyc_d addr3_d
+.subckt nor8t_core_pins pdis_d rd_en_d wr_en_d wd_en_d wa_en_d sae_d sense_window_d cyc_d addr3_d
 + addr2_d addr1_d addr0_d din15_d din14_d din13_d din12_d din11_d
 + din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d
 + din2_d din1_d din0_d ben1_d ben0_d
-+ pdis rd_en wr_en wd_en wa_en sae addr3 addr2
++ pdis rd_en wr_en wd_en wa_en sae sense_window addr3 addr2
 + addr1 addr0 din15 din14 din13 din12 din11 din10
 + din9 din8 din7 din6 din5 din4 din3 din2
 + din1 din0 ben1 ben0 vdd vss
@@ -35,6 +35,7 @@ adelay_wr_en wr_en_d wr_en_q reset_register
 adelay_wd_en wd_en_d wd_en_q plain_register
 adelay_wa_en wa_en_d wa_en_q plain_register
 adelay_sae sae_d sae_q reset_register
+adelay_sense_window sense_window_d sense_window_q reset_register
 adelay_cyc cyc_d cyc_q reset_register
 adelay_addr3 addr3_d addr3_q reset_register
 adelay_addr2 addr2_d addr2_q reset_register
@@ -60,11 +61,11 @@ adelay_ben1 ben1_d ben1_q reset_register
 adelay_ben0 ben0_d ben0_q reset_register
 
 * bridges and pin buffers
-aoutputs [pdis_q rd_en_q wr_en_q wd_en_q wa_en_q sae_q cyc_q addr3_q
+aoutputs [pdis_q rd_en_q wr_en_q wd_en_q wa_en_q sae_q sense_window_q cyc_q addr3_q
 + addr2_q addr1_q addr0_q din15_q din14_q din13_q din12_q din11_q
 + din10_q din9_q din8_q din7_q din6_q din5_q din4_q din3_q
 + din2_q din1_q din0_q ben1_q ben0_q]
-+ [pdis_a rd_en_a wr_en_a wd_en_a wa_en_a sae_a cyc_a addr3_a
++ [pdis_a rd_en_a wr_en_a wd_en_a wa_en_a sae_a sense_window_a cyc_a addr3_a
 + addr2_a addr1_a addr0_a din15_a din14_a din13_a din12_a din11_a
 + din10_a din9_a din8_a din7_a din6_a din5_a din4_a din3_a
 + din2_a din1_a din0_a ben1_a ben0_a] output_bridge
@@ -74,6 +75,7 @@ xpin_wr_en wr_en_a vss vss vdd vdd wr_en sky130_fd_sc_hd__buf_2
 xpin_wd_en wd_en_a vss vss vdd vdd wd_en sky130_fd_sc_hd__buf_2
 xpin_wa_en wa_en_a vss vss vdd vdd wa_en sky130_fd_sc_hd__buf_2
 xpin_sae sae_a vss vss vdd vdd sae sky130_fd_sc_hd__buf_2
+xpin_sense_window sense_window_a vss vss vdd vdd sense_window sky130_fd_sc_hd__buf_2
 xpin_addr3 addr3_a vss vss vdd vdd addr3 sky130_fd_sc_hd__buf_2
 xpin_addr2 addr2_a vss vss vdd vdd addr2 sky130_fd_sc_hd__buf_2
 xpin_addr1 addr1_a vss vss vdd vdd addr1 sky130_fd_sc_hd__buf_2

@@ -1,7 +1,7 @@
 * clock to Q of the registers behind the bench cores' outputs, rising and falling, from the kit's
 * Liberty (sky130_fd_sc_hd, libs.ref/sky130_fd_sc_hd/lib), read from the CLK rising_edge tables of
 * pin Q at a 0.1 ns clock slew with the file's own buf_2 A capacitance as load
-* rd_en, wr_en, sae, cyc and the cores' addr, din and ben leave reset flops (dfrtp_1), and pdis,
+* rd_en, wr_en, sae, sense_window, cyc and the cores' addr, din and ben leave reset flops (dfrtp_1), and pdis,
 * wd_en and wa_en leave flops reset on the clock (dfxtp_1)
 
 * sky130_fd_sc_hd__ss_n40C_1v44.lib, load 1.46 fF

@@ -15,28 +15,29 @@ adout [0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
 + dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] input_bridge
 acore [dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d
 + dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
-+ [pdis_d rd_en_d wr_en_d wd_en_d wa_en_d sae_d cyc_d addr3_d
++ [pdis_d rd_en_d wr_en_d wd_en_d wa_en_d sae_d sense_window_d cyc_d addr3_d
 + addr2_d addr1_d addr0_d din15_d din14_d din13_d din12_d din11_d
 + din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d
 + din2_d din1_d din0_d ben1_d ben0_d] core
 .model core d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/reset_clocked.vvp" "+clock_lead=0.5"]
 + delay={core_delay}
-xpins pdis_d rd_en_d wr_en_d wd_en_d wa_en_d sae_d cyc_d addr3_d
+xpins pdis_d rd_en_d wr_en_d wd_en_d wa_en_d sae_d sense_window_d cyc_d addr3_d
 + addr2_d addr1_d addr0_d din15_d din14_d din13_d din12_d din11_d
 + din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d
 + din2_d din1_d din0_d ben1_d ben0_d
-+ pdis rd_en wr_en wd_en wa_en sae addr3 addr2
++ pdis rd_en wr_en wd_en wa_en sae sense_window addr3 addr2
 + addr1 addr0 din15 din14 din13 din12 din11 din10
 + din9 din8 din7 din6 din5 din4 din3 din2
 + din1 din0 ben1 ben0 vdd 0 nor8t_core_pins
 
 vref vref_source 0 0.4
 rvref vref_source vref 1k
+rself_timed vdd self_timed 200
 
 xmacro addr0 addr1 addr2 addr3 din0 din1 din2 din3
 + din4 din5 din6 din7 din8 din9 din10 din11
 + din12 din13 din14 din15 ben0 ben1
-+ pdis rd_en wr_en wd_en wa_en sae vref
++ pdis rd_en wr_en wd_en wa_en sae sense_window self_timed vref
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 nor8t_macro
 xload0 dout0 0 0 vdd vdd dout_load0 sky130_fd_sc_hd__inv_1
@@ -59,7 +60,10 @@ xload15 dout15 0 0 vdd vdd dout_load15 sky130_fd_sc_hd__inv_1
 * lane 1 all ones, lane 0 all zeros
 .include spice/ic_active.spice
 
-.tran 0.5n 75n
+* uic: the transient starts from the .ic lines without an operating point, whose per-iteration
+* handling of every .ic node cost about a minute a run. Nodes without an .ic start at 0 V and
+* settle within the first nanoseconds, well before the first clock edge.
+.tran 0.5n 75n uic
 
 .control
 save xmacro.xcol8.q0 xmacro.xcol8.q1 xmacro.xcol8.q2 xmacro.xcol8.q3 xmacro.xcol8.q4 xmacro.xcol8.q5

@@ -14,6 +14,8 @@ vzeros vdd_zeros 0 {vdd}
 vseq vdd_seq 0 {vdd}
 vref vref_source 0 0.4
 rvref vref_source vref 1k
+rself_timed_ones vdd_ones self_timed_ones 200
+rself_timed_zeros vdd_zeros self_timed_zeros 200
 
 * clock edges at 10, 15, 20, 25 and 30 ns, then stopped low; reset released at 8 ns
 vclk clk_source 0 pwl 0 0 9.9n 0 10.1n {vdd} 12.4n {vdd} 12.6n 0 14.9n 0 15.1n {vdd} 17.4n {vdd}
@@ -25,7 +27,8 @@ rrst rst_source rst_n 200
 rce ce 0 200
 rwe we 0 200
 
-xsequencer clk rst_n ce we pdis_seq rd_en_seq wr_en_seq wd_en_seq wa_en_seq sae_seq cyc vdd_seq 0 nor8t_sequencer
+xsequencer clk rst_n ce we pdis_seq rd_en_seq wr_en_seq wd_en_seq wa_en_seq sae_seq sense_window_seq cyc
++ vdd_seq 0 nor8t_sequencer
 xcyc_load cyc 0 0 vdd_seq vdd_seq cyc_load sky130_fd_sc_hd__inv_1
 xpin_pdis pdis_seq 0 0 vdd_seq vdd_seq pdis sky130_fd_sc_hd__buf_2
 xpin_rd_en rd_en_seq 0 0 vdd_seq vdd_seq rd_en sky130_fd_sc_hd__buf_2
@@ -33,6 +36,7 @@ xpin_wr_en wr_en_seq 0 0 vdd_seq vdd_seq wr_en sky130_fd_sc_hd__buf_2
 xpin_wd_en wd_en_seq 0 0 vdd_seq vdd_seq wd_en sky130_fd_sc_hd__buf_2
 xpin_wa_en wa_en_seq 0 0 vdd_seq vdd_seq wa_en sky130_fd_sc_hd__buf_2
 xpin_sae sae_seq 0 0 vdd_seq vdd_seq sae sky130_fd_sc_hd__buf_2
+xpin_sense_window sense_window_seq 0 0 vdd_seq vdd_seq sense_window sky130_fd_sc_hd__buf_2
 
 * a stopped core holds address, data and lane enables low
 raddr0 addr0 0 200
@@ -61,7 +65,7 @@ rben1 ben1 0 200
 xones addr0 addr1 addr2 addr3 din0 din1 din2 din3
 + din4 din5 din6 din7 din8 din9 din10 din11
 + din12 din13 din14 din15 ben0 ben1
-+ pdis rd_en wr_en wd_en wa_en sae vref
++ pdis rd_en wr_en wd_en wa_en sae sense_window self_timed_ones vref
 + ones_dout0 ones_dout1 ones_dout2 ones_dout3 ones_dout4 ones_dout5 ones_dout6 ones_dout7
 + ones_dout8 ones_dout9 ones_dout10 ones_dout11 ones_dout12 ones_dout13 ones_dout14 ones_dout15 vdd_ones 0 nor8t_macro
 xones_load0 ones_dout0 0 0 vdd_ones vdd_ones ones_dout_load0 sky130_fd_sc_hd__inv_1
@@ -84,7 +88,7 @@ xones_load15 ones_dout15 0 0 vdd_ones vdd_ones ones_dout_load15 sky130_fd_sc_hd_
 xzeros addr0 addr1 addr2 addr3 din0 din1 din2 din3
 + din4 din5 din6 din7 din8 din9 din10 din11
 + din12 din13 din14 din15 ben0 ben1
-+ pdis rd_en wr_en wd_en wa_en sae vref
++ pdis rd_en wr_en wd_en wa_en sae sense_window self_timed_zeros vref
 + zeros_dout0 zeros_dout1 zeros_dout2 zeros_dout3 zeros_dout4 zeros_dout5 zeros_dout6 zeros_dout7
 + zeros_dout8 zeros_dout9 zeros_dout10 zeros_dout11 zeros_dout12 zeros_dout13 zeros_dout14 zeros_dout15 vdd_zeros 0 nor8t_macro
 xzeros_load0 zeros_dout0 0 0 vdd_zeros vdd_zeros zeros_dout_load0 sky130_fd_sc_hd__inv_1
@@ -110,10 +114,11 @@ xzeros_load15 zeros_dout15 0 0 vdd_zeros vdd_zeros zeros_dout_load15 sky130_fd_s
 * Gear integration: under the trapezoidal rule the supply currents rang from step to step, by
 * +-0.3 uA on a macro and +-1.3 uA on the sequencer around a leakage of tens of nA, and the
 * sequencer's average came out negative
-* noopiter: with two macros the operating point's direct Newton iterations fail after many
-* minutes, so it goes straight to gmin stepping (the same currents in about half the time)
-.option method=gear noopiter
-.tran 1n 400n
+* uic: the transient starts from the .ic lines without an operating point, which took about a
+* quarter of an hour of gmin stepping with two macros. Nodes without an .ic start at 0 V, and the
+* reset and idle cycle settle them long before the current is taken.
+.option method=gear
+.tran 1n 400n uic
 
 .control
 save vdd i(vones) i(vzeros) i(vseq)

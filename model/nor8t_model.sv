@@ -5,6 +5,7 @@ module nor8t_model (
     input  logic [15:0] din,
     input  logic [1:0]  ben,
     input  logic        pdis, rd_en, wr_en, wd_en, wa_en, sae,
+    input  logic        sense_window, self_timed,
     input  real         vref,
     output logic [15:0] dout,
     input  real         vdd,
@@ -223,14 +224,38 @@ module nor8t_model (
             join_none
     end
 
+    // Self-timed sense. The replica trips replica_sense_ns after rd_en and sense_window are both
+    // high, and holds until sense_window falls. A trip pending from an earlier window is dropped.
+    logic replica_tripped = 1'b0;
+    int replica_window = 0;
+
+    always @(rd_en or sense_window or self_timed) begin : replica
+        int window;
+        if (sense_window !== 1'b1) begin
+            replica_tripped = 1'b0;
+            replica_window++;
+        end else if (rd_en === 1'b1 && self_timed === 1'b1 && !replica_tripped) begin
+            window = replica_window;
+            fork
+                begin
+                    #(replica_sense_ns);
+                    if (window == replica_window && sense_window === 1'b1 && self_timed === 1'b1)
+                        replica_tripped = 1'b1;
+                end
+            join_none
+        end
+    end
+
+    wire sense_enable = sae | (sense_window & self_timed & replica_tripped);
+
     // sense amplifiers and output latch
-    always @(sae) begin
+    always @(sense_enable) begin
         logic [15:0] decision;
-        if (sae === 1'b1) begin
+        if (sense_enable === 1'b1) begin
             for (int column = 0; column < COLUMNS; column++)
                 decision[column] = rbl_unknown[column] ? 1'bx : level_at(column, $realtime) > vref;
             dout <= #(sense_delay_ns) decision;
-        end else if (sae !== 1'b0) begin
+        end else if (sense_enable !== 1'b0) begin
             dout <= #(sense_delay_ns) 'x;
         end
     end
@@ -262,19 +287,21 @@ module nor8t_model (
 
     // Only a change into x is reported. The bitline controls are x from power-up until the
     // sequencer's first clock edge in reset, and that is not misuse.
-    logic [5:0] controls_last = 'x;
+    logic [7:0] controls_last = 'x;
 
-    always @(pdis or rd_en or wr_en or wd_en or wa_en or sae) begin : unknown_controls
-        logic [5:0] controls;
+    always @(pdis or rd_en or wr_en or wd_en or wa_en or sae or sense_window or self_timed)
+    begin : unknown_controls
+        logic [7:0] controls;
         bit turned_unknown;
-        controls = {pdis, rd_en, wr_en, wd_en, wa_en, sae};
+        controls = {pdis, rd_en, wr_en, wd_en, wa_en, sae, sense_window, self_timed};
         turned_unknown = 1'b0;
         foreach (controls[index])
             if ($isunknown(controls[index]) && !$isunknown(controls_last[index]))
                 turned_unknown = 1'b1;
         if (turned_unknown)
-            $error("unknown control: pdis %b rd_en %b wr_en %b wd_en %b wa_en %b sae %b",
-                   pdis, rd_en, wr_en, wd_en, wa_en, sae);
+            $error({"unknown control: pdis %b rd_en %b wr_en %b wd_en %b wa_en %b sae %b",
+                    " sense_window %b self_timed %b"}, pdis, rd_en, wr_en, wd_en, wa_en, sae,
+                   sense_window, self_timed);
         controls_last = controls;
     end
 

@@ -9,6 +9,10 @@ set lanes 2
 # of the array is in the drawn column, whose extraction replaces the schematic column
 set dout_wire 6
 
+# wire load in fF of the replica read wordline across the 16 columns, 1.27 fF a column as the
+# extracted column's own read wordline
+set replica_wordline_wire 20
+
 proc range {count} {
     set values {}
     for {set i 0} {$i < $count} {incr i} {lappend values $i}
@@ -59,10 +63,10 @@ puts $out ".ends nor8t_replica_column"
 close $out
 
 # macro
-set controls {pdis rd_en wr_en wd_en wa_en sae}
+set controls {pdis rd_en wr_en wd_en wa_en}
 set out [open spice/nor8t_macro.spice w]
 header $out
-puts $out ".subckt nor8t_macro [indexed addr 4] [indexed din $columns] [indexed ben $lanes]\n+ $controls vref [indexed dout $columns] vdd vss"
+puts $out ".subckt nor8t_macro [indexed addr 4] [indexed din $columns] [indexed ben $lanes]\n+ $controls sae sense_window self_timed vref [indexed dout $columns] vdd vss"
 
 foreach signal [concat $controls [indexed ben $lanes]] {
     puts $out "xbuffer_$signal $signal ${signal}_buffered vdd vss nor8t_buffer"
@@ -79,10 +83,22 @@ foreach c [range $columns] {
     puts $out "xcol$c [indexed wwl $rows] [indexed rwl_n $rows]\n+ din$c ben${lane}_buffered wd_en_buffered wa_en_buffered pdis_buffered sae_buffered vref dout$c vdd vss nor8t_column"
     puts $out "cw_dout$c dout$c vss ${dout_wire}f"
 }
+
+# self-timed sense: the replica wordline crosses the 16 columns to the replica column at their
+# far end, loaded like a row by its wire and by read access gates of cells that hold a 0
+puts $out "xtimer sae sense_window self_timed rbl_rep sae_timed replica_enable vdd vss nor8t_sense_timer"
+puts $out "xbuffer_sae sae_timed sae_buffered vdd vss nor8t_buffer"
+puts $out "xreplica_driver rd_en_buffered replica_enable rwl_rep_n vdd vss nor8t_replica_driver"
+puts $out "cw_rwl_rep rwl_rep_n vss ${replica_wordline_wire}f"
+foreach c [range [expr {$columns - 1}]] {
+    puts $out "xreplica_load$c vss rwl_rep_n vss vss vdd vss vdd vss vss vdd nor8t_bitcell"
+}
+puts $out "xreplica rwl_rep_n pdis_buffered rbl_rep vdd vss nor8t_replica_column"
 puts $out ".ends nor8t_macro"
 close $out
 
-# initial conditions for the macro benches, one .ic line a cell
+# Initial conditions for the macro benches, which start with uic and no operating point. A
+# line a cell, and every column's output latch at 0, which would otherwise start between states.
 proc write_ic {path instances bit_of} {
     global rows columns
     set out [open $path w]
@@ -97,6 +113,9 @@ proc write_ic {path instances bit_of} {
                 }
                 puts $out ".ic v($instance.xcol$c.q$r)=$q v($instance.xcol$c.qb$r)=$qb"
             }
+        }
+        foreach c [range $columns] {
+            puts $out ".ic v($instance.xcol$c.xsense_q)=0 v($instance.xcol$c.xsense_qn)={vdd}"
         }
     }
     close $out

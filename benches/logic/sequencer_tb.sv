@@ -7,6 +7,10 @@ module nor8t_sequencer_tb;
     localparam int WRITE = 2;
     localparam int MAX_OPERATIONS = 1024;
 
+    // operations of the seeded mix read with the sequencer's sae alone (self_timed low)
+    localparam int FIXED_SENSE_FIRST = 100;
+    localparam int FIXED_SENSE_LAST = 160;
+
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic ce = 1'b0;
@@ -19,6 +23,7 @@ module nor8t_sequencer_tb;
 
     // reference and supply as a small core ties them
     real vref = 0.4;
+    logic self_timed = 1'b1;
     real vdd = macro.vdd_v;
     real vss = 0.0;
 
@@ -31,6 +36,7 @@ module nor8t_sequencer_tb;
     nor8t_model macro (
         .addr(addr), .din(din), .ben(ben),
         .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en), .wa_en(wa_en), .sae(sae),
+        .sense_window(sense_window), .self_timed(self_timed),
         .vref(vref), .dout(dout), .vdd(vdd), .vss(vss)
     );
 
@@ -79,6 +85,7 @@ module nor8t_sequencer_tb;
             launched_op <= -1;
             launched_kind <= IDLE;
         end else if (next_op < op_count) begin
+            self_timed <= !(next_op >= FIXED_SENSE_FIRST && next_op < FIXED_SENSE_LAST);
             ce <= op_kind[next_op] != IDLE;
             we <= op_kind[next_op] == WRITE;
             addr <= op_addr[next_op];

@@ -9,19 +9,20 @@ module nor8t_model_tb;
     logic [3:0] addr = '0;
     logic [15:0] din = '0;
     logic [1:0] ben = '0;
-    logic pdis, rd_en, wr_en, wd_en, wa_en, sae, cyc;
+    logic pdis, rd_en, wr_en, wd_en, wa_en, sae, sense_window, cyc;
     logic [15:0] dout;
     real supply;
 
     nor8t_sequencer sequencer (
         .clk(clk), .rst_n(rst_n), .ce(ce), .we(we),
         .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en),
-        .wa_en(wa_en), .sae(sae), .cyc(cyc)
+        .wa_en(wa_en), .sae(sae), .sense_window(sense_window), .cyc(cyc)
     );
 
     nor8t_model macro (
         .addr(addr), .din(din), .ben(ben),
         .pdis(pdis), .rd_en(rd_en), .wr_en(wr_en), .wd_en(wd_en), .wa_en(wa_en), .sae(sae),
+        .sense_window(sense_window), .self_timed(1'b1),
         .vref(0.4), .dout(dout), .vdd(supply), .vss(0.0)
     );
 
