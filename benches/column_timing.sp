@@ -153,5 +153,45 @@ let read0_rbl_mv = 1000 * rbl0_sae
 let read_errors = (dout_a_end gt half) + (dout_c_end lt half)
 wrdata column_waves.txt v(wwl0) v(xa.qb0) v(xb.qb0) v(rwl_n0) v(xc.rbl) v(xa.rbl) v(xd.rbl) v(xd.wbl) v(sae) v(dout_c) v(xb.q0) v(xb.vvss) v(xb.vvdd) v(vref) v(load_c) v(load_a) v(dout_a)
 print write_ns write0_ns write1_ns rise_ns clock_to_dout_ns writeback_ns writeback_pct read1_margin_mv read0_margin_mv read0_rbl_mv read_errors
+
+* rail excursions over every node of the four columns and the two wordlines
+* The node list comes from the saved vectors themselves, so that it follows the extraction. The
+* kit's device-internal body nodes (m.*#body) are left out. Every column must give the same
+* nonzero count, or the figures are left unprinted and their rows fail.
+display > vectors.txt
+let column_nodes = vector(4) * 0
+let column_nodes[0] = `grep -c '^ *xa[.].*: voltage' vectors.txt`
+let column_nodes[1] = `grep -c '^ *xb[.].*: voltage' vectors.txt`
+let column_nodes[2] = `grep -c '^ *xc[.].*: voltage' vectors.txt`
+let column_nodes[3] = `grep -c '^ *xd[.].*: voltage' vectors.txt`
+let scanned_nodes = 0
+let above = -supply
+let below = -supply
+set above_node = none
+set below_node = none
+foreach node `sed -n -e '/: voltage/!d' -e 's/:.*//' -e '/^ *x[abcd][.]/p' -e '/^ *wwl0 /p' -e '/^ *rwl_n0 /p' vectors.txt`
+  let top = vecmax(v($node)) - supply
+  let bottom = -vecmin(v($node))
+  let scanned_nodes = scanned_nodes + 1
+  if top gt above
+    let above = top
+    set above_node = $node
+  end
+  if bottom gt below
+    let below = bottom
+    set below_node = $node
+  end
+end
+let complete = (vecmin(column_nodes) gt 0) and (vecmax(column_nodes) eq vecmin(column_nodes))
+let complete = complete and (scanned_nodes eq 4 * column_nodes[0] + 2)
+if complete
+  echo highest node above vdd: $above_node
+  echo lowest node below vss: $below_node
+  let node_above_vdd_mv = 1000 * above
+  let node_below_vss_mv = 1000 * below
+  print scanned_nodes node_above_vdd_mv node_below_vss_mv
+else
+  echo node scan incomplete: $&scanned_nodes nodes, columns $&column_nodes
+end
 .endc
 .end
