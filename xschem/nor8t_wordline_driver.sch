@@ -115,8 +115,8 @@ C {lab_pin.sym} 1820 550 0 0 {name=l69 lab=write_buffer}
 C {lab_pin.sym} 1780 580 0 0 {name=l70 lab=write}
 C {lab_pin.sym} 1820 580 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1820 610 0 0 {name=l72 lab=vss}
-T {14 hvt: wwl rises in under 200 ps into 55 fF at ss} 2240 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 460 0 0 {name=MPW4 W=14 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {4 hvt: wwl rises in 0.65 ns at ss, so that q of a written cell rises slowly and qb overshoots its rail less} 2240 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 460 0 0 {name=MPW4 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2220 430 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 2180 460 0 0 {name=l74 lab=write_buffer}
 C {lab_pin.sym} 2220 460 0 0 {name=l75 lab=vdd}
