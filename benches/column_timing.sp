@@ -154,10 +154,9 @@ let read_errors = (dout_a_end gt half) + (dout_c_end lt half)
 wrdata column_waves.txt v(wwl0) v(xa.qb0) v(xb.qb0) v(rwl_n0) v(xc.rbl) v(xa.rbl) v(xd.rbl) v(xd.wbl) v(sae) v(dout_c) v(xb.q0) v(xb.vvss) v(xb.vvdd) v(vref) v(load_c) v(load_a) v(dout_a)
 print write_ns write0_ns write1_ns rise_ns clock_to_dout_ns writeback_ns writeback_pct read1_margin_mv read0_margin_mv read0_rbl_mv read_errors
 
-* rail excursions over every node of the four columns and the two wordlines
-* The node list comes from the saved vectors themselves, so that it follows the extraction. The
-* kit's device-internal body nodes (m.*#body) are left out. Every column must give the same
-* nonzero count, or the figures are left unprinted and their rows fail.
+* excursions beyond the rails, every node of the four columns and both wordlines
+* The nodes come from ngspice's own vector list, so the scan follows the extraction, less the kit
+* models' internal body nodes. A short or uneven count leaves both figures unprinted, and their rows fail.
 display > vectors.txt
 let column_nodes = vector(4) * 0
 let column_nodes[0] = `grep -c '^ *xa[.].*: voltage' vectors.txt`

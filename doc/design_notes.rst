@@ -377,3 +377,161 @@ The model bench (77 to 133 s a corner) and the planted faults (378 s of wall tim
 of the macro's configuration) came after these attempts. The ``.ci/run`` of commit c436f08 on a
 clean clone took 54 minutes of wall time and about 330 core-minutes with seven sign-off jobs,
 and its pattern run at ss took 1201 s of analysis.
+
+Rail excursions in the column
+-----------------------------
+
+The kit's documentation of its 1.8 V devices (SkyWater SKY130 PDK documentation, Device Details,
+"1.8V NMOS FET" and "1.8V PMOS FET") gives the range in which the models hold as 0 to 1.95 V for
+Vds and Vgs, with at most 0.1 V of forward bias on a PMOS body. The project therefore keeps every
+node of the column within 100 mV above vdd (``node_above_vdd``) and 300 mV below vss
+(``node_below_vss``) at every corner.
+
+The column bench measures both over its write and read cycles. After the run it asks ngspice for
+its list of saved vectors (``display``) and takes the highest and lowest level of every node of
+the four column instances and of row 0's two wordlines, so the list follows the names of the
+extraction down to the inner nets of the write driver and the sense amplifier. The internal body
+nodes of the kit's models (``m.*#body``, ``#dbody`` and ``#sbody``) are not nets of the design
+and are left out. The four columns must give the same nonzero count of nodes, and the scan must
+cover them all and both wordlines, or the two figures are not printed and their rows fail. A node
+that ngspice cannot evaluate stops the deck with an error, which voids the run.
+
+The first driver missed the upper limit at every corner, at the written cell's qb. In a write of
+1, q rises from 0 through N3 while P2 is still on with qb at its drain. P2 is long (0.84/0.7 um),
+and while it conducts its gate capacitance is shared between source and drain, so it couples q
+into qb. Until q reaches N2's threshold only the weak P2 pulls qb back. The write wordline rose in 0.12 ns (10 to 90 %) at ff, q rose 0.6 V in
+about 0.1 ns, and qb reached 2.24 V. A write of 0 pulls qb below vss in the same way as q falls.
+The wiring of the drawn cell plays a small part. In copies of the extracted netlist at ss,
+removing the 0.30 fF between q0 and qb0 lowered the peak only from 228 to 220 mV, and removing
+both wordlines' wiring to qb0 lowered it to 222 mV. A P2 of L = 0.35 um, with the new driver,
+lowered it from 170 to 115 mV, but that raises the right inverter's trip.
+
+The write wordline's output PMOS (MPW4) is now 4 um wide instead of 14 um, so wwl rises in
+0.46 ns at ff and 0.65 ns at ss and q rises slowly enough for P2 and N2 to hold qb nearer its
+rail. Its 50 % point comes 0.15 ns later at ss, and ``wordline_open`` grows from 0.724 to
+0.871 ns against its 1.0 ns limit. The write time at fs grows from 1.055 to 1.197 ns against
+2.5 ns. The other rows of the column timing, row path and model benches stay met at every
+corner. The sweep below was run on copies of the extracted column
+bench. The ``wordline_open`` figures other than those at 14 and 4 um are the model bench's
+0.724 ns plus the shift of the 50 % point in the column bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MPW4 W
+     - wordline_open, ss
+     - qb above vdd, ss
+     - qb above vdd, ff
+     - write time, ss
+   * - 14 um
+     - 0.724 ns
+     - 228 mV
+     - 256 mV
+     - 0.95 ns
+   * - 6 um
+     - 0.79 ns
+     - 192 mV
+     - not run
+     - 1.07 ns
+   * - 4 um (kept)
+     - 0.871 ns
+     - 170 mV
+     - 139 mV
+     - 1.22 ns
+   * - 3 um
+     - 0.95 ns
+     - 157 mV
+     - 132 mV
+     - 1.37 ns
+   * - 2 um
+     - 1.13 ns
+     - 138 mV
+     - 102 mV
+     - 1.68 ns
+
+Largest excursions of ``write_time`` at each corner's supply, with the node, before and after the
+change (``signoff sim`` of the bench, ff at -40 C with ``--at temp=-40``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Above vdd, before
+     - Above vdd, after
+     - Below vss, before
+     - Below vss, after
+     - Write time, before and after
+   * - tt
+     - 248 mV, xb.qb0
+     - 183 mV, xa.xcell0_rs
+     - 250 mV, xa.qb0
+     - 240 mV, xa.xsense_drain_rbl
+     - 0.487, 0.517 ns
+   * - ss
+     - 228 mV, xb.qb0
+     - 170 mV, xb.qb0
+     - 296 mV, xa.qb0
+     - 255 mV, xa.qb0
+     - 0.954, 1.219 ns
+   * - ff
+     - 256 mV, xb.qb0
+     - 176 mV, xa.xsense_dout_up
+     - 248 mV, xa.xsense_drain_rbl
+     - 248 mV, xa.xsense_drain_rbl
+     - 0.345, 0.374 ns
+   * - ff, -40 C
+     - 253 mV, xb.qb0
+     - 214 mV, xa.xcell0_rs
+     - 264 mV, xa.qb0
+     - 241 mV, xa.xsense_drain_rbl
+     - 0.317, 0.383 ns
+   * - sf
+     - 227 mV, xb.qb0
+     - 151 mV, xa.xcell0_rs
+     - 230 mV, xa.qb0
+     - 203 mV, xa.xsense_drain_rbl
+     - 0.714, 0.750 ns
+   * - fs
+     - 213 mV, xb.qb0
+     - 183 mV, xa.xsense_dout_up
+     - 291 mV, xa.qb0
+     - 256 mV, xa.qb0
+     - 1.055, 1.197 ns
+
+``node_below_vss`` was met before and still is, at 256 mV at fs at worst (255 mV at ss against
+296 mV before).
+``node_above_vdd`` is still missed, by 151 to
+183 mV at the five corners (183 mV at tt and fs) and 214 mV at ff, -40 C, and stands in
+``signoff/pending``. The nodes left over lie in drawn blocks, and the wordline edge does not move
+them:
+
+- The read stack node of a cell written with 0 (xa.xcell0_rs). P5 turns off while qb rises with
+  rs at vdd, and the rest of qb's rise and P5's channel charge lift the floating rs, which nothing
+  discharges until the next read. It gave 172 mV at tt with the first driver and 183 mV with the
+  new one. A copy with 1 fF added on every rs node gave 113 mV at tt.
+- The read stack nodes of cells that hold 0 on a bitline that reads 1. rbl's rise couples through
+  P4 and 68 aF of wiring into rs, which rests at vdd, and lifts it by 130 mV at tt.
+- The write-back inverter's output (xwrite_rbl_n). As rbl rises, 0.30 fF of wiring and the gate
+  overlaps of P11 and N11 lift rbl_n before N11 conducts, and P11 (0.42/1 um) is too weak to hold
+  it: 140 mV at tt and 163 mV at ss, and 145 mV at ss without the wiring.
+- The sense amplifier's dout_up. When rst rises after a read of 0, the rst-gated pull-up turns
+  off with dout_up at vdd and both dout pull-ups off, and the edge lifts the floating node by
+  176 mV at ff and 183 mV at fs.
+- vvdd. The header's gate lifts the floated vvdd by 67 mV at ff as a write starts, and the rise
+  of vvss in a write of 1 adds to it (103 mV at ff and 118 mV at ss with the new driver, against
+  93 mV at ff with the first).
+
+Three attempts on the wordline driver did not meet the row:
+
+- The read wordline's rise slowed (MPR3 of 1 um instead of 6.5 um). rwl_n rises with wwl, and at
+  ff qb still reached 249 mV against 256 mV, while the read stack node of the cell written with 0
+  rose to 176 mV against 159 mV. It was not kept. rwl_n's rising edge lifts that node by about
+  40 mV while P5 is still on and P5 pulls it back, so the lasting excursion comes from qb.
+- MPW4 of 2 um. qb stayed within 138 mV at ss and 102 mV at ff, but ``wordline_open`` at ss would
+  be about 1.13 ns against 1.0 ns.
+- MPW4 of 3 um. qb reached 157 mV at ss, and ``wordline_open`` at ss would be about 0.95 ns,
+  50 ps under its limit, with a write time of 1.37 ns at ss. It was not kept.
+
+The slowest wwl tried (2 um, qb within 102 mV at ff) still leaves these nodes at 109 to 176 mV
+at ff, so the row needs changes to the bitcell, the write driver and the sense amplifier, which
+all need their layout redrawn.
