@@ -508,15 +508,20 @@ them:
 - The read stack node of a cell written with 0 (xa.xcell0_rs). P5 turns off while qb rises with
   rs at vdd, and the rest of qb's rise and P5's channel charge lift the floating rs, which nothing
   discharges until the next read. It gave 172 mV at tt with the first driver and 183 mV with the
-  new one. A copy with 1 fF added on every rs node gave 113 mV at tt.
+  new one. In a copy with 2 fF added on every rs node it stayed within 86 mV at tt and 97 mV at
+  ff, -40 C, but the read-0 margin at tt fell from 389 to 339 mV, because the selected rs shares
+  its charge with rbl.
 - The read stack nodes of cells that hold 0 on a bitline that reads 1. rbl's rise couples through
-  P4 and 68 aF of wiring into rs, which rests at vdd, and lifts it by 130 mV at tt.
+  P4 and 68 aF of wiring into rs, which rests at vdd, and lifts it by 130 mV at tt. With 1 fF
+  added on rs it stayed within 64 mV.
 - The write-back inverter's output (xwrite_rbl_n). As rbl rises, 0.30 fF of wiring and the gate
   overlaps of P11 and N11 lift rbl_n before N11 conducts, and P11 (0.42/1 um) is too weak to hold
-  it: 140 mV at tt and 163 mV at ss, and 145 mV at ss without the wiring.
+  it: 140 mV at tt and 163 mV at ss, and 145 mV at ss without the wiring. A P11 of L = 0.5 um
+  held it to 83 mV at ss in a copy, but that raises the write-back inverter's trip, which was not
+  checked.
 - The sense amplifier's dout_up. When rst rises after a read of 0, the rst-gated pull-up turns
   off with dout_up at vdd and both dout pull-ups off, and the edge lifts the floating node by
-  176 mV at ff and 183 mV at fs.
+  176 mV at ff, 183 mV at fs and 200 mV at ff, -40 C.
 - vvdd. The header's gate lifts the floated vvdd by 67 mV at ff as a write starts, and the rise
   of vvss in a write of 1 adds to it (103 mV at ff and 118 mV at ss with the new driver, against
   93 mV at ff with the first).
