@@ -539,4 +539,8 @@ Three attempts on the wordline driver did not meet the row:
 
 The slowest wwl tried (2 um, qb within 102 mV at ff) still leaves these nodes at 109 to 176 mV
 at ff, so the row needs changes to the bitcell, the write driver and the sense amplifier, which
-all need their layout redrawn.
+all need their layout redrawn. A copy of the extracted column with the new driver and three such
+changes together (2 fF on every rs node, P2 of L = 0.35 um, P11 of L = 0.5 um) still gave 88 mV
+at sf, 107 mV at tt and 156 to 200 mV at ss, ff, fs and ff, -40 C. What remained was the sense
+amplifier's dout_up (up to 200 mV) and qn (107 mV at tt), vvdd (up to 118 mV), qb at ss (113 mV)
+and the rs node at ff (115 mV).
