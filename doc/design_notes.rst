@@ -396,24 +396,25 @@ and are left out. The four columns must give the same nonzero count of nodes, an
 cover them all and both wordlines, or the two figures are not printed and their rows fail. A node
 that ngspice cannot evaluate stops the deck with an error, which voids the run.
 
-The first driver missed the upper limit at every corner, at the written cell's qb. In a write of
-1, q rises from 0 through N3 while P2 is still on with qb at its drain. P2 is long (0.84/0.7 um),
-and while it conducts its gate capacitance is shared between source and drain, so it couples q
-into qb. Until q reaches N2's threshold only the weak P2 pulls qb back. The write wordline rose in 0.12 ns (10 to 90 %) at ff, q rose 0.6 V in
-about 0.1 ns, and qb reached 2.24 V. A write of 0 pulls qb below vss in the same way as q falls.
-The wiring of the drawn cell plays a small part. In copies of the extracted netlist at ss,
-removing the 0.30 fF between q0 and qb0 lowered the peak only from 228 to 220 mV, and removing
-both wordlines' wiring to qb0 lowered it to 222 mV. A P2 of L = 0.35 um, with the new driver,
-lowered it from 170 to 115 mV, but that raises the right inverter's trip.
+With the first driver the highest node at every corner was the qb of the cell written with 1. In a
+write of 1, q rises from 0 through N3 while P2 is still on with qb at its drain. P2 is long
+(0.84/0.7 um), and while it conducts its gate capacitance is shared between source and drain, so it
+couples q into qb. Until q reaches N2's threshold only the weak P2 pulls qb back. The write
+wordline rose in 0.12 ns (10 to 90 %) at ff, q rose 0.6 V in about 0.1 ns, and qb reached 2.24 V. A
+write of 0 pulls qb below vss in the same way as q falls. The wiring of the drawn cell plays a
+small part. In copies of the extracted netlist at ss, removing the 0.30 fF between q0 and qb0
+lowered the peak only from 228 to 220 mV, and removing both wordlines' wiring to qb0 lowered it to
+222 mV. A P2 of L = 0.35 um, with the new driver, lowered it from 170 to 115 mV, but that raises
+the right inverter's trip.
 
-The write wordline's output PMOS (MPW4) is now 4 um wide instead of 14 um, so wwl rises in
-0.46 ns at ff and 0.65 ns at ss and q rises slowly enough for P2 and N2 to hold qb nearer its
-rail. Its 50 % point comes 0.15 ns later at ss, and ``wordline_open`` grows from 0.724 to
-0.871 ns against its 1.0 ns limit. The write time at fs grows from 1.055 to 1.197 ns against
-2.5 ns. The other rows of the column timing, row path and model benches stay met at every
-corner. The sweep below was run on copies of the extracted column
-bench. The ``wordline_open`` figures other than those at 14 and 4 um are the model bench's
-0.724 ns plus the shift of the 50 % point in the column bench.
+The write wordline's output PMOS (MPW4) is now 4 um wide instead of 14 um, so wwl rises in 0.46 ns
+at ff and 0.65 ns at ss (10 to 90 %), and q rises slowly enough for P2 and N2 to hold qb nearer its
+rail. Its 50 % point comes 0.15 ns later at ss, and ``wordline_open`` grows from 0.724 to 0.871 ns
+against its 1.0 ns limit. The write time at fs grows from 1.055 to 1.197 ns against 2.5 ns. The
+other rows of the column timing, row path and model benches stay met at every corner. The sweep
+below was run on copies of the extracted column bench. The ``wordline_open`` figures other than
+those at 14 and 4 um are the model bench's 0.724 ns plus the shift of the 50 % point in the column
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -498,12 +499,10 @@ change (``signoff sim`` of the bench, ff at -40 C with ``--at temp=-40``):
      - 256 mV, xa.qb0
      - 1.055, 1.197 ns
 
-``node_below_vss`` was met before and still is, at 256 mV at fs at worst (255 mV at ss against
-296 mV before).
-``node_above_vdd`` is still missed, by 151 to
-183 mV at the five corners (183 mV at tt and fs) and 214 mV at ff, -40 C, and stands in
-``signoff/pending``. The nodes left over lie in drawn blocks, and the wordline edge does not move
-them:
+``node_below_vss`` was met before and still is, at 256 mV at fs at worst (255 mV at ss against 296
+mV before). ``node_above_vdd`` is still missed, by 151 to 183 mV at the five corners (183 mV at tt
+and fs) and 214 mV at ff, -40 C, and stands in ``signoff/pending``. The nodes left over lie in
+drawn blocks, and the wordline edge does not move them:
 
 - The read stack node of a cell written with 0 (xa.xcell0_rs). P5 turns off while qb rises with
   rs at vdd, and the rest of qb's rise and P5's channel charge lift the floating rs, which nothing
@@ -522,9 +521,9 @@ them:
 - The sense amplifier's dout_up. When rst rises after a read of 0, the rst-gated pull-up turns
   off with dout_up at vdd and both dout pull-ups off, and the edge lifts the floating node by
   176 mV at ff, 183 mV at fs and 200 mV at ff, -40 C.
-- vvdd. The header's gate lifts the floated vvdd by 67 mV at ff as a write starts, and the rise
-  of vvss in a write of 1 adds to it (103 mV at ff and 118 mV at ss with the new driver, against
-  93 mV at ff with the first).
+- vvdd. The gate of the write driver's header (P8) lifts the floated vvdd by 67 mV at ff as a
+  write starts, and the rise of vvss in a write of 1 adds to it (103 mV at ff and 118 mV at ss
+  with the new driver, against 93 mV at ff with the first).
 
 Three attempts on the wordline driver did not meet the row:
 
@@ -533,7 +532,7 @@ Three attempts on the wordline driver did not meet the row:
   rose to 176 mV against 159 mV. It was not kept. rwl_n's rising edge lifts that node by about
   40 mV while P5 is still on and P5 pulls it back, so the lasting excursion comes from qb.
 - MPW4 of 2 um. qb stayed within 138 mV at ss and 102 mV at ff, but ``wordline_open`` at ss would
-  be about 1.13 ns against 1.0 ns.
+  be about 1.13 ns against 1.0 ns. It was not kept.
 - MPW4 of 3 um. qb reached 157 mV at ss, and ``wordline_open`` at ss would be about 0.95 ns,
   50 ps under its limit, with a write time of 1.37 ns at ss. It was not kept.
 
