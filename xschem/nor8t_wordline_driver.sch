@@ -103,19 +103,19 @@ C {lab_pin.sym} 1420 550 0 0 {name=l61 lab=write}
 C {lab_pin.sym} 1380 580 0 0 {name=l62 lab=write_b}
 C {lab_pin.sym} 1420 580 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1420 610 0 0 {name=l64 lab=vss}
-T {4 hvt: taper, about 3 a stage} 1840 450 0 0 0.2 0.2 {}
+T {4 hvt: drives MNW4 for the closing edge, about 3 times its own width} 1840 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 460 0 0 {name=MPW3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1820 430 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1780 460 0 0 {name=l66 lab=write}
 C {lab_pin.sym} 1820 460 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1820 490 0 0 {name=l68 lab=write_buffer}
-T {1: taper, about 3 a stage} 1840 570 0 0 0.2 0.2 {}
+T {1: opens MPW4, whose width sets the wwl rise} 1840 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 580 0 0 {name=MNW3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 550 0 0 {name=l69 lab=write_buffer}
 C {lab_pin.sym} 1780 580 0 0 {name=l70 lab=write}
 C {lab_pin.sym} 1820 580 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1820 610 0 0 {name=l72 lab=vss}
-T {4 hvt: wwl rises in 0.65 ns at ss, so that q of a written cell rises slowly and qb overshoots its rail less} 2240 450 0 0 0.2 0.2 {}
+T {4 hvt: wwl rises in 0.65 ns at ss, so a written q rises slowly and qb stays nearer its rail} 2240 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 460 0 0 {name=MPW4 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2220 430 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 2180 460 0 0 {name=l74 lab=write_buffer}
