@@ -103,7 +103,7 @@ C {lab_pin.sym} 1420 550 0 0 {name=l61 lab=write}
 C {lab_pin.sym} 1380 580 0 0 {name=l62 lab=write_b}
 C {lab_pin.sym} 1420 580 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1420 610 0 0 {name=l64 lab=vss}
-T {4 hvt: drives MNW4 for the closing edge, about 3 times its own width} 1840 450 0 0 0.2 0.2 {}
+T {4 hvt: turns MNW4 on fast for the closing edge} 1840 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 460 0 0 {name=MPW3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1820 430 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1780 460 0 0 {name=l66 lab=write}
