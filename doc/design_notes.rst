@@ -531,8 +531,8 @@ Three attempts on the wordline driver did not meet the row:
   ff qb still reached 249 mV against 256 mV, while the read stack node of the cell written with 0
   rose to 176 mV against 159 mV. It was not kept. rwl_n's rising edge lifts that node by about
   40 mV while P5 is still on and P5 pulls it back, so the lasting excursion comes from qb. In a
-  cell that holds 0, rs follows rbl while it is read and floats low when P4 turns off, and
-  rwl_n's rise lifts it from 0.55 to 0.87 V at ff (xb.xcell0_rs), inside the rails.
+  cell that holds 0, rs stays near P4's threshold above the low rbl while it is read (0.55 V at
+  ff), and rwl_n's rise lifts the floating node to 0.87 V (xb.xcell0_rs), inside the rails.
 - MPW4 of 2 um. qb stayed within 138 mV at ss and 102 mV at ff, but ``wordline_open`` at ss would
   be about 1.13 ns against 1.0 ns. It was not kept.
 - MPW4 of 3 um. qb reached 157 mV at ss, and ``wordline_open`` at ss would be about 0.95 ns,
