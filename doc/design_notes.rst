@@ -377,3 +377,40 @@ The model bench (77 to 133 s a corner) and the planted faults (378 s of wall tim
 of the macro's configuration) came after these attempts. The ``.ci/run`` of commit c436f08 on a
 clean clone took 54 minutes of wall time and about 330 core-minutes with seven sign-off jobs,
 and its pattern run at ss took 1201 s of analysis.
+
+Replica column layout
+---------------------
+
+The replica column is the data column's own drawing (``col_column``) with ties added in its
+top cell. Every wwl is tied to the vss line and rows 0 to 14's rwl_n to the vdd line, each
+through a via2 where the metal 3 wordline crosses the metal 2 supply. The write driver's
+controls and the sense amplifier's sae and vref are tied to vss the same way, and din through a
+via3 onto the tied wd_en line. In row 15, an li bridge joins q to the vdd source beside the
+right inverter's gate contact, and an li strap below the n row joins qb to N2's vss source.
+rbl_rep is labelled on the array's metal 2 line, so the bitline gets no added wire. The extracted
+rbl_rep carries 25.43 fF against 25.35 fF on the data column's rbl, and its 300 mV rise in
+``replica_read`` matches the data rbl's in ``read_bitline`` within 0.4 % at every corner.
+
+Replica bitline past its budget at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the detector's trip at 0.55 of VDD, rbl_rep reaches the trip 1.73 ns after rwl_rep_n 50 %
+at ss, 1.6 V, -40 C, against the 1.5 ns budget (``replica_read``). The stack's current falls as
+the bitline nears VDD, so the time to 0.55 of VDD is almost three times the 300 mV rise
+(0.60 ns). Nothing in the drawing can shorten it without leaving the data rbl's loads. The
+same bench with the trip set by ``--at trip_fraction`` gave 1.39 ns at 0.45 and 1.56 ns at 0.5,
+so the budget holds at ss only for a trip below about 0.48 of VDD. The row stays in
+``signoff/pending`` until the sense timer's trip is chosen.
+
+Replica column beside a data column
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wordlines and the periphery's control lines run on metal 3 across the whole column width
+in both columns, so a replica column abutted to a data column would tie that row's wordlines,
+ben, wd_en, wa_en, sae and vref to the replica's supplies. The replica's tie pads also reach
+0.09 um past its left edge on metal 3. The macro must break the metal 3 lines between the two
+columns and bridge the supply rails and n-wells across the break.
+
+The extracted replica's q and qb nets of rows 0 to 14 keep Magic's names, because netgen
+matches these rows only up to symmetry, so a bench cannot set their states with ``.ic``. Their
+access devices are off, and ``replica_read`` leaves them to the operating point.
