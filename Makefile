@@ -56,9 +56,13 @@ $(foreach cell,$(DRAWN),build/layout/$(cell).spice): build/layout/%.spice: spice
 column: layout
 	signoff run signoff/nor8t_column.toml --only drc,lvs,pex
 
-# generates doc/column_layout.png from the drawn column
+# generates doc/column_layout.png from the drawn column, and doc/replica_layout.png from the
+# replica column's two top rows, where its ties are
 doc/column_layout.png: build/layout/nor8t_column.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@ --width 140
+
+doc/replica_layout.png: build/layout/nor8t_replica_column.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@ --top 10.3 --width 420
 
 # real-number model parameters at each corner, from the model bench's block runs
 # a missed row still leaves its parameters, and a failed run leaves none
@@ -126,7 +130,7 @@ crossings: all
 	tclsh tcl/crossings.tcl
 
 # datasheet figures in doc/ from fresh runs, and the run behind each in doc/figures.rst
-datasheet: all doc/column_layout.png
+datasheet: all doc/column_layout.png doc/replica_layout.png
 	tclsh tcl/datasheet.tcl
 
 signoff: all

@@ -547,4 +547,9 @@ command, corner, samples and commit of each.
 
    The drawn column, from the bitcells at the top to the sense amplifier at the bottom.
 
+.. figure:: replica_layout.png
+
+   The replica column's two top rows. Row 15, at the top, has q tied to vdd and qb to vss. Row
+   14's read wordline is tied to vdd and both write wordlines to vss.
+
 .. include:: figures.rst

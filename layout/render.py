@@ -11,6 +11,7 @@ parser.add_argument("png")
 parser.add_argument("--cell")
 parser.add_argument("--width", type=int, default=600)
 parser.add_argument("--box", help="x0,y0,x1,y1 in um")
+parser.add_argument("--top", type=float, help="height in um of a strip along the cell's top edge")
 parser.add_argument("--layers", help="comma-separated layer/datatype pairs to show")
 args = parser.parse_args()
 
@@ -35,6 +36,8 @@ if args.layers:
 box = cell.dbbox()
 if args.box:
     box = db.DBox(*[float(value) for value in args.box.split(",")])
+elif args.top:
+    box = db.DBox(box.left, box.top - args.top, box.right, box.top)
 view.zoom_box(box)
 height = max(1, int(args.width * box.height() / box.width()))
 view.save_image(args.png, args.width, height)

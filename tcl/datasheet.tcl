@@ -479,16 +479,17 @@ EOD
             cases "[join $corners {, }] at $margin_vdd V, $samples samples a corner (fixed seeds)"]
     }
 
-    # the drawn column, rendered by make doc/column_layout.png
-    set layout doc/column_layout.png
-    read_file $layout
-    if {[file mtime $layout] < [file mtime build/layout/nor8t_column.gds]} {
-        error "$layout is older than the column layout, run make doc/column_layout.png"
+    # the drawn columns, rendered by make
+    foreach {figure cell} {column_layout.png nor8t_column replica_layout.png nor8t_replica_column} {
+        read_file doc/$figure
+        if {[file mtime doc/$figure] < [file mtime build/layout/$cell.gds]} {
+            error "doc/$figure is older than the layout of $cell, run make doc/$figure"
+        }
+        lappend figures $figure
     }
-    lappend figures column_layout.png
 
     foreach figure $figures {
-        dict set sizes $figure [check_png doc/$figure [expr {$figure ne "column_layout.png"}]]
+        dict set sizes $figure [check_png doc/$figure [expr {![string match *_layout.png $figure]}]]
     }
 
 } message]} {
@@ -544,6 +545,14 @@ foreach figure $figures {
         append text [cell $name "The drawn column, from the bitcells at the top to the sense amplifier at the bottom." \
             "drawn column (GDS)" \
             "``\$PYTHON_EXE layout/render.py build/layout/nor8t_column.gds doc/column_layout.png --width 140``" \
+            "no simulation" $commit $when]
+        continue
+    }
+    if {$figure eq "replica_layout.png"} {
+        set when [date [file mtime doc/$figure]]
+        append text [cell $name "The replica column's two top rows, with q and qb of row 15 tied and row 14's wordlines on the supplies." \
+            "drawn replica column (GDS)" \
+            "``\$PYTHON_EXE layout/render.py build/layout/nor8t_replica_column.gds doc/replica_layout.png --top 10.3 --width 420``" \
             "no simulation" $commit $when]
         continue
     }
