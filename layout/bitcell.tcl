@@ -122,7 +122,6 @@ proc draw_bitcell {cell pitch} {
     set bc(y_wwl) $y_wwl
     set bc(y_rwl) $y_top
     set bc(y_n_bot) $n_bot
-    set bc(x_q) $x_q
     set bc(x_qb) $x_qb
     set bc(x_q_gate) [cx MP2 gt]
     set bc(x_vdd_source) [cx MP5 s]

@@ -1,6 +1,6 @@
 source layout/column.tcl
 
-# a point of row 15's cell in the column, the row mirrored like every odd row
+# height in the column of a point of row 15's cell, which is mirrored like every odd row
 proc replica_row_y {y} {
     global y_array rows bc
     return [expr {$y_array + $rows * $bc(height) - $y}]
