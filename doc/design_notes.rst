@@ -397,8 +397,10 @@ Replica bitline past its budget at ss
 With the detector's trip at 0.55 of VDD, rbl_rep reaches the trip 1.73 ns after rwl_rep_n 50 %
 at ss, 1.6 V, -40 C, against the 1.5 ns budget (``replica_read``). The stack's current falls as
 the bitline nears VDD, so the time to 0.55 of VDD is almost three times the 300 mV rise
-(0.60 ns). Nothing in the drawing can shorten it without leaving the data rbl's loads. The
-same bench with the trip set by ``--at trip_fraction`` gave 1.39 ns at 0.45 and 1.56 ns at 0.5,
+(0.60 ns). A 200 ohm, 150 ps source in place of the loaded inverter on rwl_rep_n gave 1.73 ns
+as well. Without its wiring (``--schematic``) the replica reaches the trip in 0.66 ns, so a trip
+sized on the schematic replica column would fire far too early. Nothing in the drawing can
+shorten the time without leaving the data rbl's loads. The same bench with the trip set by ``--at trip_fraction`` gave 1.39 ns at 0.45 and 1.56 ns at 0.5,
 so the budget holds at ss only for a trip below about 0.48 of VDD. The row stays in
 ``signoff/pending`` until the sense timer's trip is chosen.
 
