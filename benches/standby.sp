@@ -2,7 +2,8 @@ nor8t standby supply current with the clock stopped
 * two macros on their own supplies, one holding all ones and one all zeros, share the phase
 * controls of the synthesised sequencer on transistors, which has its own supply with its pin
 * buffers; after reset and one idle cycle the clock stops low and the inputs rest at 0 V
-* currents are averaged from 300 ns to 400 ns
+* currents are averaged from 1.9 us to 2 us, and the total over 0.9 us to 1 us is printed to show
+* that they have settled
 
 .include spice/nor8t_column.spice
 .include spice/nor8t_macro.spice
@@ -116,16 +117,19 @@ xzeros_load15 zeros_dout15 0 0 vdd_zeros vdd_zeros zeros_dout_load15 sky130_fd_s
 * sequencer's average came out negative
 * uic: the transient starts from the .ic lines without an operating point, which took about a
 * quarter of an hour of gmin stepping with two macros. Nodes without an .ic start at 0 V, and the
-* reset and idle cycle settle them long before the current is taken.
+* floating read-stack and rail nodes then take about a microsecond to reach their leakage
+* balance, so the current is taken late.
 .option method=gear
-.tran 1n 400n uic
+.tran 1n 2000n uic
 
 .control
 save vdd i(vones) i(vzeros) i(vseq)
 run
-meas tran charge_ones integ i(vones) from=300n to=400n
-meas tran charge_zeros integ i(vzeros) from=300n to=400n
-meas tran charge_sequencer integ i(vseq) from=300n to=400n
+meas tran charge_early integ i(vones) from=900n to=1000n
+meas tran charge_ones integ i(vones) from=1900n to=2000n
+meas tran charge_zeros integ i(vzeros) from=1900n to=2000n
+meas tran charge_sequencer integ i(vseq) from=1900n to=2000n
+let ones_early_ua = -1e6 * charge_early / 100n
 let ones_ua = -1e6 * charge_ones / 100n
 let zeros_ua = -1e6 * charge_zeros / 100n
 let sequencer_ua = -1e6 * charge_sequencer / 100n
@@ -134,6 +138,6 @@ if zeros_ua gt macro_ua
   let macro_ua = zeros_ua
 end
 let idd_ua = macro_ua + sequencer_ua
-print idd_ua macro_ua ones_ua zeros_ua sequencer_ua
+print idd_ua macro_ua ones_ua zeros_ua sequencer_ua ones_early_ua
 .endc
 .end

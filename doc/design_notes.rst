@@ -584,3 +584,44 @@ columns and bridge the supply rails and n-wells across the break.
 The extracted replica's q and qb nets of rows 0 to 14 keep Magic's names, because netgen
 matches these rows only up to symmetry, so a bench cannot set their states with ``.ic``. Their
 access devices are off, and ``replica_read`` leaves them to the operating point.
+
+Macro transients started without an operating point
+---------------------------------------------------
+
+The pattern, active, reset and standby transients start with ``uic`` from their ``.ic`` lines,
+which set every cell and, since this change, every column's output latch (q at 0 V, qn at VDD).
+Without the operating point ngspice no longer clears the row of each ``.ic`` node at every
+Newton iteration. Every other node starts at 0 V and settles within the first nanoseconds,
+before the first clock edge. The change was measured on the first release's circuit, with
+``signoff sim`` at one corner, against the same benches in the CI run of commit 03c2114 on the
+same machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - With the operating point
+     - With uic
+   * - pattern, tt
+     - 0 bits, clock to dout 11.2008 ns, 1083 s
+     - 0 bits, 11.2007 ns, 942 s
+   * - pattern, tt, 1.5 V
+     - 0 bits, 11.6829 ns, 1227 s
+     - 0 bits, 11.7126 ns, 907 s
+   * - active_current, tt
+     - 193.65 uA, 479 s
+     - 193.73 uA, 377 s
+   * - reset_write, fs
+     - 0 bits, wbl 0.93755 ns after wwl, 122 s of wall time
+     - 0 bits, 0.93814 ns, 64 s
+   * - standby, ff
+     - 0.0738 uA from 300 to 400 ns, 1212 s of wall time
+     - 0.0784 uA from 300 to 400 ns, 114 s
+
+The times are analysis times, or wall times where the log gives none, with seven to ten runs
+sharing eight cores, so they compare only roughly. The standby figure moved by 6 %, because the
+floating read-stack nodes and rails start away from their leakage balance and still drift at
+400 ns. With the operating point they start at a balance that the reset and the idle cycle then
+disturb, so neither figure had settled. The standby bench therefore runs to 2 us and takes the
+current from 1.9 to 2 us, where the same uic run gave 0.0688 uA in 282 s, and it prints the total
+over 0.9 to 1 us beside it to show the drift.

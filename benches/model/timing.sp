@@ -1,7 +1,8 @@
 Timing block runs of the extracted nor8t column for the real-number model
 * Four 20 ns cycles from 2 ns write a 1 into row 0 of a column of zeros, read it, write the 0
 * back and read it. Each control reaches its macro pin through a kit buffer and the column
-* through its own control buffer, and row 0 carries the wordline load of 16 columns.
+* through its own control buffer, and row 0 carries the wordline load of 16 columns. sae reaches
+* the column from the sense timer and its replica path, as in the macro.
 
 vdd vdd 0 {vdd}
 vref vref_source 0 0.4
@@ -16,6 +17,8 @@ vwr wr_en_d 0 pwl 0 0 7n 0 7.15n {vdd} 12n {vdd} 12.15n 0 47n 0 47.15n {vdd} 52n
 vwd wd_en_d 0 pwl 0 0 2n 0 2.15n {vdd} 17n {vdd} 17.15n 0 42n 0 42.15n {vdd} 57n {vdd} 57.15n 0
 vwa wa_en_d 0 pwl 0 0 7n 0 7.15n {vdd} 17n {vdd} 17.15n 0 47n 0 47.15n {vdd} 57n {vdd} 57.15n 0
 vsae sae_d 0 pwl 0 0 32n 0 32.15n {vdd} 37n {vdd} 37.15n 0 72n 0 72.15n {vdd} 77n {vdd} 77.15n 0
+vwindow sense_window_d 0 pwl 0 0 27n 0 27.15n {vdd} 37n {vdd} 37.15n 0 67n 0 67.15n {vdd} 77n {vdd}
++ 77.15n 0
 vdin din_d 0 pwl 0 {vdd} 37n {vdd} 37.15n 0
 vben ben_d 0 {vdd}
 
@@ -26,6 +29,8 @@ xwr_pin wr_en_d 0 0 vdd vdd wr_en_pin sky130_fd_sc_hd__buf_2
 xwd_pin wd_en_d 0 0 vdd vdd wd_en_pin sky130_fd_sc_hd__buf_2
 xwa_pin wa_en_d 0 0 vdd vdd wa_en_pin sky130_fd_sc_hd__buf_2
 xsae_pin sae_d 0 0 vdd vdd sae_pin sky130_fd_sc_hd__buf_2
+xwindow_pin sense_window_d 0 0 vdd vdd sense_window sky130_fd_sc_hd__buf_2
+rself_timed vdd self_timed 200
 xdin_pin din_d 0 0 vdd vdd din sky130_fd_sc_hd__buf_2
 xben_pin ben_d 0 0 vdd vdd ben_pin sky130_fd_sc_hd__buf_2
 
@@ -35,7 +40,8 @@ xrd_buffer rd_en_pin rd_en vdd 0 nor8t_buffer
 xwr_buffer wr_en_pin wr_en vdd 0 nor8t_buffer
 xwd_buffer wd_en_pin wd_en vdd 0 nor8t_buffer
 xwa_buffer wa_en_pin wa_en vdd 0 nor8t_buffer
-xsae_buffer sae_pin sae vdd 0 nor8t_buffer
+xtimer sae_pin sense_window self_timed rbl_rep sae_timed replica_enable vdd 0 nor8t_sense_timer
+xsae_buffer sae_timed sae vdd 0 nor8t_buffer
 xben_buffer ben_pin ben vdd 0 nor8t_buffer
 cw_rd rd_en 0 30f
 cw_wr wr_en 0 30f
@@ -54,6 +60,26 @@ xsense_load11 sae 0 vref sense_load11 vdd 0 nor8t_sense_amp
 xsense_load12 sae 0 vref sense_load12 vdd 0 nor8t_sense_amp
 xsense_load13 sae 0 vref sense_load13 vdd 0 nor8t_sense_amp
 xsense_load14 sae 0 vref sense_load14 vdd 0 nor8t_sense_amp
+
+* replica driver, its wordline loads and the replica column
+xreplica_driver rd_en replica_enable rwl_rep_n vdd 0 nor8t_replica_driver
+cw_rwl_rep rwl_rep_n 0 20f
+xreplica_load0 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load1 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load2 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load3 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load4 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load5 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load6 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load7 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load8 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load9 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load10 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load11 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load12 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load13 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load14 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica rwl_rep_n pdis rbl_rep vdd 0 nor8t_replica_column
 
 * row 0, selected, with the cells of 15 more columns on its wordlines
 rrow 0 row_n0 200
@@ -106,8 +132,10 @@ let edge_low = 0.1 * v(vdd)[0]
 meas tran edge_start when v(rwl_n0)=edge_high fall=2
 meas tran edge_end when v(rwl_n0)=edge_low fall=2
 meas tran bitline trig v(rwl_n0) val=half fall=2 targ v(xcol.rbl) val=0.3 rise=1 td=22n
-meas tran sense1 trig v(sae_pin) val=half rise=1 targ v(dout) val=half rise=1 td=22n
-meas tran sense0 trig v(sae_pin) val=half rise=2 targ v(dout) val=half fall=1 td=62n
+meas tran sense1 trig v(sae_timed) val=half rise=1 targ v(dout) val=half rise=1 td=22n
+meas tran sense0 trig v(sae_timed) val=half rise=2 targ v(dout) val=half fall=1 td=62n
+meas tran replica1 trig v(rd_en_pin) val=half rise=2 targ v(sae_timed) val=half rise=1
+meas tran replica0 trig v(rd_en_pin) val=half rise=4 targ v(sae_timed) val=half rise=2
 let wordline_delay_ns = 1e9 * (rwl_open + rwl_close + wwl_open + wwl_close) / 4
 let write_time_ns = 1e9 * write0
 if write1 gt write0
@@ -122,11 +150,15 @@ if wwl_open gt rwl_open
   let wordline_open_ns = 1e9 * wwl_open
 end
 let transistor_bitline_ns = 1e9 * bitline
+let replica_sense_ns = 1e9 * replica0
+if replica1 gt replica0
+  let replica_sense_ns = 1e9 * replica1
+end
 let wordline_edge_ns = 1e9 * (edge_end - edge_start)
 let write0_ns = 1e9 * write0
 let write1_ns = 1e9 * write1
 let sense0_ns = 1e9 * sense0
 let sense1_ns = 1e9 * sense1
-print wordline_delay_ns wordline_open_ns wordline_edge_ns write_time_ns sense_delay_ns transistor_bitline_ns write0_ns write1_ns sense0_ns sense1_ns
+print wordline_delay_ns wordline_open_ns wordline_edge_ns write_time_ns sense_delay_ns transistor_bitline_ns replica_sense_ns write0_ns write1_ns sense0_ns sense1_ns
 .endc
 .end
