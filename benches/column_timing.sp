@@ -17,7 +17,6 @@ rvref vref_source vref 1k
 * write cycle 0-20 ns, read cycles 20-40 ns and 40-60 ns, phases of 5 ns
 vwd wd_source 0 pwl 0 0 0.2n 0 0.35n {vdd} 15n {vdd} 15.15n 0
 vwa wa_source 0 pwl 0 0 5n 0 5.15n {vdd} 15n {vdd} 15.15n 0
-vwr wr_source 0 pwl 0 0 5n 0 5.15n {vdd} 10n {vdd} 10.15n 0
 vpd pdis_source 0 pwl 0 {vdd} 0.2n {vdd} 0.35n 0 15n 0 15.15n {vdd} 25n {vdd} 25.15n 0 35n 0 35.15n {vdd}
 + 45n {vdd} 45.15n 0 55n 0 55.15n {vdd}
 vself self_source 0 pwl 0 {vdd} 38n {vdd} 38.15n 0
@@ -34,21 +33,25 @@ rself self_source self_timed 200
 rrow0 row0_source row_n0 200
 rrow1 row1_source row_n1 200
 
-* rd_en, sense_window and sae as in the macro: each register's clock to Q at its clock edge, from
-* the kit's Liberty nearest the corner, then the pin buffer
+* rd_en, wr_en, sense_window and sae as in the macro: each register's clock to Q at its clock
+* edge, from the kit's Liberty nearest the corner, then the pin buffer
 .include benches/core_pins.inc
 vrd_clock rd_clock 0 pwl 0 0 0.2n 0 0.21n {vdd} 5n {vdd} 5.01n 0 25n 0 25.01n {vdd} 30n {vdd}
 + 30.01n 0 45n 0 45.01n {vdd} 50n {vdd} 50.01n 0
+vwr_clock wr_clock 0 pwl 0 0 5n 0 5.01n {vdd} 10n {vdd} 10.01n 0
 vwindow_clock window_clock 0 pwl 0 0 25n 0 25.01n {vdd} 35n {vdd} 35.01n 0 45n 0 45.01n {vdd}
 + 55n {vdd} 55.01n 0
 vsa_clock sae_clock 0 pwl 0 0 30n 0 30.01n {vdd} 35n {vdd} 35.01n 0 50n 0 50.01n {vdd} 55n {vdd}
 + 55.01n 0
-aclocks [rd_clock window_clock sae_clock] [rd_edge window_edge sae_edge] input_bridge
+aclocks [rd_clock wr_clock window_clock sae_clock] [rd_edge wr_edge window_edge sae_edge]
++ input_bridge
 ard_register rd_edge rd_q reset_register
+awr_register wr_edge wr_q reset_register
 awindow_register window_edge window_q reset_register
 asa_register sae_edge sae_q reset_register
-apins [rd_q window_q sae_q] [rd_a window_a sae_a] output_bridge
+apins [rd_q wr_q window_q sae_q] [rd_a wr_a window_a sae_a] output_bridge
 xrd_pin rd_a 0 0 vdd vdd rd_pin sky130_fd_sc_hd__buf_2
+xwr_pin wr_a 0 0 vdd vdd wr_pin sky130_fd_sc_hd__buf_2
 xwindow_pin window_a 0 0 vdd vdd sense_window sky130_fd_sc_hd__buf_2
 xsa_pin sae_a 0 0 vdd vdd sae_pin sky130_fd_sc_hd__buf_2
 
@@ -75,7 +78,7 @@ xreplica_load13 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xreplica_load14 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xreplica rwl_rep_n pdis rbl_rep vdd 0 nor8t_replica_column
 
-xwr_buffer wr_source wr_en vdd 0 nor8t_buffer
+xwr_buffer wr_pin wr_en vdd 0 nor8t_buffer
 xrd_buffer rd_pin rd_en vdd 0 nor8t_buffer
 cw_wr wr_en 0 30f
 cw_rd rd_en 0 30f
