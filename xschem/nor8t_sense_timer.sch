@@ -30,7 +30,7 @@ C {lab_pin.sym} -20 170 0 0 {name=l14 lab=self_timed}
 C {lab_pin.sym} 20 170 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=vss}
 T {replica bitline detector} 0 360 0 0 0.3 0.3 {}
-T {lvt 1/0.35 against MND: trip 55 to 65 % of VDD over the corners; on in standby} 40 450 0 0 0.2 0.2 {}
+T {lvt 1/0.35: an svt device puts the trip near 40 % of VDD; on in standby} 40 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=MPD W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 460 0 0 {name=l26 lab=rbl_rep}
@@ -42,8 +42,8 @@ C {lab_pin.sym} 20 550 0 0 {name=l29 lab=detect_up}
 C {lab_pin.sym} -20 580 0 0 {name=l30 lab=tripped}
 C {lab_pin.sym} 20 580 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 20 610 0 0 {name=l32 lab=detect_n}
-T {0.84/0.25: shorter or longer devices raise the trip at ss} 40 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MND W=0.84 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.42/0.5: weak, so the trip sits above VDD/2, at 57 to 64 % on a slow ramp over the corners} 40 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MND W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l33 lab=detect_n}
 C {lab_pin.sym} -20 700 0 0 {name=l34 lab=rbl_rep}
 C {lab_pin.sym} 20 700 0 0 {name=l35 lab=vss}
