@@ -85,12 +85,11 @@ xtimer sae_pin sense_window self_timed rbl_rep sae_timed enable vdd 0 nor8t_sens
 xsae_buffer sae_timed sae vdd 0 nor8t_buffer
 cw_sae sae 0 94f
 
-* A second timer sees a ramp ten times slower than the replica bitline, so that its trip is
-* near the static one. The replica's own trip sits higher by its slope times the detector's delay.
-vramp ramp_source 0 pwl 0 0 5n 0 5.15n {0.4 * vdd} 15n {0.8 * vdd} 15.15n 0
-rramp ramp_source ramp 200
-xramp_timer 0 sense_window self_timed ramp ramp_sae ramp_enable vdd 0 nor8t_sense_timer
-xramp_load ramp_sae 0 0 vdd vdd ramp_load sky130_fd_sc_hd__inv_1
+* static trip: a second timer whose detector input is swept in a dc analysis after the read
+vstatic static_source 0 0
+rstatic static_source static 200
+xstatic_timer 0 sense_window self_timed static static_sae static_enable vdd 0 nor8t_sense_timer
+xstatic_load static_sae 0 0 vdd vdd static_load sky130_fd_sc_hd__inv_1
 
 .tran 0.1n 20n
 
@@ -98,7 +97,6 @@ xramp_load ramp_sae 0 0 vdd vdd ramp_load sky130_fd_sc_hd__inv_1
 * a detector that never trips keeps these, and shows as the rest of the cycle
 let trip = 15n
 let trip_level = 0
-let ramp_level = 0
 run
 let supply = @vdd[dc]
 let half = supply / 2
@@ -107,18 +105,29 @@ meas tran rbl_sae find v(xdata.rbl) when v(sae)=$&half rise=1
 meas tran vref_sae find v(vref) when v(sae)=$&half rise=1
 meas tran trip trig v(rwl_rep_n) val=$&half fall=1 targ v(xtimer.detect_n) val=$&half fall=1
 meas tran trip_level find v(rbl_rep) when v(xtimer.detect_n)=$&half fall=1
-meas tran ramp_level find v(ramp) when v(xramp_timer.detect_n)=$&half fall=1
 meas tran replica_peak max v(rbl_rep) from=5n to=15n
 meas tran dout_delay trig v(rd_pin) val=$&half rise=1 targ v(dout) val=$&half rise=1
 meas tran dout_end find v(dout) at=19n
 let read1_margin_mv = 1000 * (rbl_sae - vref_sae)
 let sae_ns = 1e9 * sae_delay
 let trip_ns = 1e9 * trip
-let trip_pct = 100 * ramp_level / supply
 let replica_trip_pct = 100 * trip_level / supply
 let replica_peak_pct = 100 * replica_peak / supply
 let dout_ns = 1e9 * dout_delay
 let read_errors = dout_end lt half
-print read1_margin_mv sae_ns trip_ns trip_pct replica_trip_pct replica_peak_pct dout_ns read_errors
+print read1_margin_mv sae_ns trip_ns replica_trip_pct replica_peak_pct dout_ns read_errors
+
+* The dc sweep makes a new plot, so its bounds and the half level go over as strings.
+let low = 0.35 * supply
+let high = 0.75 * supply
+set half_value = "$&half"
+set supply_value = "$&supply"
+set low_value = "$&low"
+set high_value = "$&high"
+dc vstatic $low_value $high_value 10m
+let static_level = 0
+meas dc static_level when v(xstatic_timer.detect_n)=$half_value fall=1
+let trip_pct = 100 * static_level / $supply_value
+print trip_pct
 .endc
 .end
