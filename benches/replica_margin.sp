@@ -56,7 +56,7 @@ xdout_load dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 .ic v(xdata.xsense_q)=0 v(xdata.xsense_qn)={vdd}
 
 * replica wordline, loaded like a row of 16 columns
-xreplica_driver rd_en enable rwl_rep_n vdd 0 nor8t_replica_driver
+xreplica_driver rd_en enable rwl_rep_n driver_vdd 0 nor8t_replica_driver
 cw_rwl_rep rwl_rep_n 0 16f
 xrep_load0 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrep_load1 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
@@ -77,9 +77,14 @@ xrep_load14 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 * replica column and sense timer
 * The replica column is still a schematic, so its bitline carries the data rbl's extracted
 * wiring (25.4 fF) here. Remove crbl_rep_wire once the drawn replica column is substituted.
-xreplica rwl_rep_n pdis rbl_rep vdd 0 nor8t_replica_column
+xreplica rwl_rep_n pdis rbl_rep replica_vdd 0 nor8t_replica_column
 crbl_rep_wire rbl_rep 0 25.4f
-xtimer sae_pin sense_window self_timed rbl_rep sae_timed enable vdd 0 nor8t_sense_timer
+xtimer sae_pin sense_window self_timed rbl_rep sae_timed enable timer_vdd 0 nor8t_sense_timer
+
+* supplies of the replica path, apart for its share of the active current
+vdriver_supply vdd driver_vdd 0
+vreplica_supply vdd replica_vdd 0
+vtimer_supply vdd timer_vdd 0
 
 * sae buffer into the data column and the other 15 columns' inputs
 xsae_buffer sae_timed sae vdd 0 nor8t_buffer
@@ -108,6 +113,9 @@ meas tran trip_level find v(rbl_rep) when v(xtimer.detect_n)=$&half fall=1
 meas tran replica_peak max v(rbl_rep) from=5n to=15n
 meas tran dout_delay trig v(rd_pin) val=$&half rise=1 targ v(dout) val=$&half rise=1
 meas tran dout_end find v(dout) at=19n
+meas tran driver_charge integ i(vdriver_supply) from=0 to=20n
+meas tran replica_charge integ i(vreplica_supply) from=0 to=20n
+meas tran timer_charge integ i(vtimer_supply) from=0 to=20n
 let read1_margin_mv = 1000 * (rbl_sae - vref_sae)
 let sae_ns = 1e9 * sae_delay
 let trip_ns = 1e9 * trip
@@ -115,7 +123,9 @@ let replica_trip_pct = 100 * trip_level / supply
 let replica_peak_pct = 100 * replica_peak / supply
 let dout_ns = 1e9 * dout_delay
 let read_errors = dout_end lt half
-print read1_margin_mv sae_ns trip_ns replica_trip_pct replica_peak_pct dout_ns read_errors
+* one read in every two 20 ns cycles, as in the active current's alternating pattern
+let replica_current_ua = 1e6 * (driver_charge + replica_charge + timer_charge) / 40n
+print read1_margin_mv sae_ns trip_ns replica_trip_pct replica_peak_pct dout_ns read_errors replica_current_ua
 
 * The dc sweep makes a new plot, so its bounds and the half level go over as strings.
 let low = 0.35 * supply
