@@ -79,6 +79,10 @@ xrep_load14 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 * wiring (25.4 fF) here. Remove crbl_rep_wire once the drawn replica column is substituted.
 xreplica rwl_rep_n pdis rbl_rep replica_vdd 0 nor8t_replica_column
 crbl_rep_wire rbl_rep 0 25.4f
+* the replica's other cells power up at random; 1 everywhere leaks most into rbl_rep
+.ic v(xreplica.q0)={vdd} v(xreplica.q1)={vdd} v(xreplica.q2)={vdd} v(xreplica.q3)={vdd} v(xreplica.q4)={vdd}
+.ic v(xreplica.q5)={vdd} v(xreplica.q6)={vdd} v(xreplica.q7)={vdd} v(xreplica.q8)={vdd} v(xreplica.q9)={vdd}
+.ic v(xreplica.q10)={vdd} v(xreplica.q11)={vdd} v(xreplica.q12)={vdd} v(xreplica.q13)={vdd} v(xreplica.q14)={vdd}
 xtimer sae_pin sense_window self_timed rbl_rep sae_timed enable timer_vdd 0 nor8t_sense_timer
 
 * supplies of the replica path, apart for its share of the active current
@@ -90,7 +94,9 @@ vtimer_supply vdd timer_vdd 0
 xsae_buffer sae_timed sae vdd 0 nor8t_buffer
 cw_sae sae 0 94f
 
-* static trip: a second timer whose detector input is swept in a dc analysis after the read
+* static trip: a second timer whose detector input is swept in a dc analysis after the read,
+* in runs without mismatch only, because its row is nominal and the sweep doubles a sample's time
+vmismatch mismatch_switch 0 {MC_MM_SWITCH}
 vstatic static_source 0 0
 rstatic static_source static 200
 xstatic_timer 0 sense_window self_timed static static_sae static_enable vdd 0 nor8t_sense_timer
@@ -128,16 +134,19 @@ let replica_current_ua = 1e6 * (driver_charge + replica_charge + timer_charge) /
 print read1_margin_mv sae_ns trip_ns replica_trip_pct replica_peak_pct dout_ns read_errors replica_current_ua
 
 * The dc sweep makes a new plot, so its bounds and the half level go over as strings.
-let low = 0.35 * supply
-let high = 0.75 * supply
-set half_value = "$&half"
-set supply_value = "$&supply"
-set low_value = "$&low"
-set high_value = "$&high"
-dc vstatic $low_value $high_value 10m
-let static_level = 0
-meas dc static_level when v(xstatic_timer.detect_n)=$half_value fall=1
-let trip_pct = 100 * static_level / $supply_value
-print trip_pct
+let mismatch = v(mismatch_switch)[0]
+if mismatch lt 0.5
+  let low = 0.35 * supply
+  let high = 0.75 * supply
+  set half_value = "$&half"
+  set supply_value = "$&supply"
+  set low_value = "$&low"
+  set high_value = "$&high"
+  dc vstatic $low_value $high_value 10m
+  let static_level = 0
+  meas dc static_level when v(xstatic_timer.detect_n)=$half_value fall=1
+  let trip_pct = 100 * static_level / $supply_value
+  print trip_pct
+end
 .endc
 .end
