@@ -24,10 +24,10 @@ rrow 0 row_n 200
 xrd_buffer rd_pin rd_en vdd 0 nor8t_buffer
 cw_rd rd_en 0 30f
 
-* data row 15, on the wire and cells of the other 15 columns
+* data row 15, on the wire and cells of the other 15 columns, 1.27 fF each as in the drawn column
 xdriver row_n rd_en 0 rwl_n wwl vdd 0 nor8t_wordline_driver
-cw_wwl wwl 0 16f
-cw_rwl rwl_n 0 16f
+cw_wwl wwl 0 19f
+cw_rwl rwl_n 0 19f
 xrow_load0 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrow_load1 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrow_load2 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
@@ -55,9 +55,9 @@ xdout_load dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 * the output latch starts at 0, so that the read of a 1 shows its dout edge
 .ic v(xdata.xsense_q)=0 v(xdata.xsense_qn)={vdd}
 
-* replica wordline, loaded like a row of 16 columns
+* replica wordline across the 16 columns to the replica column, loaded as in the macro
 xreplica_driver rd_en enable rwl_rep_n driver_vdd 0 nor8t_replica_driver
-cw_rwl_rep rwl_rep_n 0 16f
+cw_rwl_rep rwl_rep_n 0 20f
 xrep_load0 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrep_load1 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrep_load2 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
@@ -75,14 +75,9 @@ xrep_load13 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrep_load14 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 
 * replica column and sense timer
-* The replica column is still a schematic, so its bitline carries the data rbl's extracted
-* wiring (25.4 fF) here. Remove crbl_rep_wire once the drawn replica column is substituted.
 xreplica rwl_rep_n pdis rbl_rep replica_vdd 0 nor8t_replica_column
-crbl_rep_wire rbl_rep 0 25.4f
-* the replica's other cells power up at random; 1 everywhere leaks most into rbl_rep
-.ic v(xreplica.q0)={vdd} v(xreplica.q1)={vdd} v(xreplica.q2)={vdd} v(xreplica.q3)={vdd} v(xreplica.q4)={vdd}
-.ic v(xreplica.q5)={vdd} v(xreplica.q6)={vdd} v(xreplica.q7)={vdd} v(xreplica.q8)={vdd} v(xreplica.q9)={vdd}
-.ic v(xreplica.q10)={vdd} v(xreplica.q11)={vdd} v(xreplica.q12)={vdd} v(xreplica.q13)={vdd} v(xreplica.q14)={vdd}
+* the replica's idle output latch would otherwise start between its states and draw current
+.ic v(xreplica.xsense_q)=0 v(xreplica.xsense_qn)={vdd}
 xtimer sae_pin sense_window self_timed rbl_rep sae_timed enable timer_vdd 0 nor8t_sense_timer
 
 * supplies of the replica path, apart for its share of the active current
