@@ -76,8 +76,6 @@ xrep_load14 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 
 * replica column and sense timer
 xreplica rwl_rep_n pdis rbl_rep replica_vdd 0 nor8t_replica_column
-* the replica's idle output latch would otherwise start between its states and draw current
-.ic v(xreplica.xsense_q)=0 v(xreplica.xsense_qn)={vdd}
 xtimer sae_pin sense_window self_timed rbl_rep sae_timed enable timer_vdd 0 nor8t_sense_timer
 
 * supplies of the replica path, apart for its share of the active current

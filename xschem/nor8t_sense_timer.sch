@@ -110,10 +110,10 @@ C {lab_pin.sym} 1580 1080 0 0 {name=l74 lab=tripped_n}
 C {lab_pin.sym} 1620 1080 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1620 1110 0 0 {name=l76 lab=vss}
 T {replica wordline enable} 0 1360 0 0 0.3 0.3 {}
-T {1.2 hvt: three in series raise enable before rd_en reaches the replica driver; off in standby} 40 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1460 0 0 {name=MPE1 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {1.2: opens first at the trip and sits at vdd, so the inner nodes discharge with enable and stay below vdd; on in standby, so svt} 40 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1460 0 0 {name=MPE1 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} -20 1460 0 0 {name=l78 lab=armed_n}
+C {lab_pin.sym} -20 1460 0 0 {name=l78 lab=detect}
 C {lab_pin.sym} 20 1460 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 20 1490 0 0 {name=l80 lab=enable_a}
 T {1.2: on in standby, so svt} 40 1570 0 0 0.2 0.2 {}
@@ -122,10 +122,10 @@ C {lab_pin.sym} 20 1550 0 0 {name=l81 lab=enable_a}
 C {lab_pin.sym} -20 1580 0 0 {name=l82 lab=tripped}
 C {lab_pin.sym} 20 1580 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 20 1610 0 0 {name=l84 lab=enable_b}
-T {same as MPE2} 40 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MPE3 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1.2 hvt: three in series raise enable before rd_en reaches the replica driver; off in standby} 40 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1700 0 0 {name=MPE3 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l85 lab=enable_b}
-C {lab_pin.sym} -20 1700 0 0 {name=l86 lab=detect}
+C {lab_pin.sym} -20 1700 0 0 {name=l86 lab=armed_n}
 C {lab_pin.sym} 20 1700 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 20 1730 0 0 {name=l88 lab=enable}
 T {min: closes the enable in phase D} 440 1450 0 0 0.2 0.2 {}
@@ -165,16 +165,16 @@ C {lab_pin.sym} 20 2270 0 0 {name=l141 lab=sense_up}
 C {lab_pin.sym} -20 2300 0 0 {name=l142 lab=self_timed}
 C {lab_pin.sym} 20 2300 0 0 {name=l143 lab=vdd}
 C {lab_pin.sym} 20 2330 0 0 {name=l144 lab=sae_timed_n}
-T {0.84: on in standby, so svt} 440 2170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2180 0 0 {name=MPSC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {0.84: opens first at the trip and sits at sense_up, so sense_mid follows sae_timed_n down; on in standby, so svt} 440 2170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2180 0 0 {name=MPSD W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2150 0 0 {name=l109 lab=sense_up}
-C {lab_pin.sym} 380 2180 0 0 {name=l110 lab=tripped}
+C {lab_pin.sym} 380 2180 0 0 {name=l110 lab=detect}
 C {lab_pin.sym} 420 2180 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 420 2210 0 0 {name=l112 lab=sense_mid}
-T {same as MPSC} 440 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2300 0 0 {name=MPSD W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {same as MPSD} 440 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2300 0 0 {name=MPSC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2270 0 0 {name=l113 lab=sense_mid}
-C {lab_pin.sym} 380 2300 0 0 {name=l114 lab=detect}
+C {lab_pin.sym} 380 2300 0 0 {name=l114 lab=tripped}
 C {lab_pin.sym} 420 2300 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 420 2330 0 0 {name=l116 lab=sae_timed_n}
 T {min: the sequencer's sae is the latest sense and need not be fast} 840 2050 0 0 0.2 0.2 {}
