@@ -3,6 +3,10 @@ read 1 of the nor8t column's far row, sensed at the replica bitline's self-timed
 .include spice/nor8t_column.spice
 .include spice/nor8t_replica_column.spice
 
+* KLU took about 40 Newton iterations a time point on this deck and stalled at ff, where
+* Sparse 1.3 takes 3.6 and gives the same margin within 2 mV, so this deck overrides the solver
+.option sparse
+
 vdd vdd 0 {vdd}
 vref vref_source 0 0.4
 rvref vref_source vref 1k
@@ -76,6 +80,8 @@ xrep_load14 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 
 * replica column and sense timer
 xreplica rwl_rep_n pdis rbl_rep replica_vdd 0 nor8t_replica_column
+* the replica's idle output latch would otherwise start between its states and draw current
+.ic v(xreplica.xsense_q)=0 v(xreplica.xsense_qn)={vdd}
 xtimer sae_pin sense_window self_timed rbl_rep sae_timed enable timer_vdd 0 nor8t_sense_timer
 
 * supplies of the replica path, apart for its share of the active current
