@@ -584,3 +584,351 @@ columns and bridge the supply rails and n-wells across the break.
 The extracted replica's q and qb nets of rows 0 to 14 keep Magic's names, because netgen
 matches these rows only up to symmetry, so a bench cannot set their states with ``.ic``. Their
 access devices are off, and ``replica_read`` leaves them to the operating point.
+
+Replica bitline sense timer
+---------------------------
+
+The sense timer (``nor8t_sense_timer``) fires sae from the replica column's bitline, and the
+replica driver (``nor8t_replica_driver``) is the row's read wordline stage with enable in place of
+the row select. While sense_window and self_timed are both high, enable holds the replica
+wordline open with rd_en. A ratioed detector, an lvt pull-up of 1/0.35 um against an nfet of
+0.42/0.5 um, pulls detect_n low once rbl_rep passes its trip. detect sets a latch that only the
+fall of sense_window clears, and the latch's output cuts the detector's pull-up, so the detector
+draws no current while rbl_rep rests above its trip. enable falls on detect, which closes the
+replica wordline. sae_timed is the sequencer's sae or the detection gated by sense_window and
+self_timed, made by one complex gate and an inverter from detect, two stages ahead of the
+latch, and the latch holds it for the rest of the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - sae
+     - in
+     - the sequencer's sae at the macro pin, phase C of a read
+   * - sense_window
+     - in
+     - high in phases B and C of a read, never in a write
+   * - self_timed
+     - in
+     - static, 1 in the product; at 0 the replica wordline stays shut and sae_timed is sae
+   * - rbl_rep
+     - in
+     - the replica column's bitline
+   * - sae_timed
+     - out
+     - to the sae buffer, falls with sense_window at the start of phase D
+   * - enable
+     - out
+     - to the replica driver, high from the window's start until the detection
+   * - vdd, vss
+     - supply
+     -
+
+Every PMOS that is off in standby is hvt. The NMOS devices that are off in standby are
+nfet_01v8, the kit's highest-threshold 1.8 V NMOS.
+
+Testbench
+~~~~~~~~~
+
+``benches/replica_margin.sp`` reads a 1 from row 15 of the extracted data column over zeros in
+the other rows. Row 15's wordline comes from a wordline driver loaded by 15 bitcells and 19 fF
+of wire, and rd_en passes a control buffer as in the macro. The replica driver drives 15
+bitcells and 20 fF as the macro's replica wordline does, then the extracted replica column, the
+timer and the sae buffer, which drives the data column's sense amplifier and 94 fF for the other
+15 columns. The inputs come through 200 ohm with 150 ps edges. The deck prints the figures
+below. The static trip comes from a dc sweep of a second timer's detector input after the
+transient, in runs without mismatch only, because its row is nominal and the sweep doubles the
+time of a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - read1_margin_mv
+     - data rbl minus vref when sae at the data column crosses 50 %
+   * - sae_ns
+     - rd_en at the bench pin 50 % to sae at the column 50 %
+   * - trip_ns
+     - rwl_rep_n 50 % to the detector's output (detect_n) 50 %
+   * - trip_pct
+     - static trip of the detector, share of VDD
+   * - replica_trip_pct
+     - rbl_rep when the detector's output crosses 50 % in the read, share of VDD
+   * - replica_peak_pct
+     - highest rbl_rep in the window, share of VDD
+   * - dout_ns
+     - rd_en at the bench pin 50 % to dout 50 %
+   * - read_errors
+     - dout wrong at 19 ns
+   * - replica_current_ua
+     - supply charge of the replica driver, replica column and timer in the cycle, over 40 ns
+
+Sizing sweep
+~~~~~~~~~~~~
+
+The detector's trip and the replica's load were swept at ss, fs and ff, one corner at a time,
+on the bench with the replica column as a schematic and 25.4 fF on rbl_rep for its wiring
+(the data rbl's extracted wiring), before the drawn replica column replaced both. The wordline
+wires were 16 fF. The detectors were T1 (lvt pull-up 1/0.35 um against an nfet of 0.84/0.25 um),
+T2 (1/0.35 against 0.42/0.5) and T3 (2/0.35 against 0.42/1). The second replica cell was a
+bitcell with q at vdd and qb at vss on rwl_rep_n and rbl_rep beside the column, and the extra
+load 12.7 fF, half the data rbl's wiring. Each entry gives ss / fs / ff, nominal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector
+     - Replica load
+     - Static trip, % of VDD
+     - rwl_rep_n to detection, ns
+     - rd_en to sae, ns
+     - rd_en to dout, ns
+     - Read-1 margin, mV
+   * - T1
+     - one cell
+     - 52 / 57.9 / 49.4
+     - 2.17 / 1.35 / 0.71
+     - 3.68 / 2.52 / 1.49
+     - 4.62 / 3.10 / 1.79
+     - 1031 / 1102 / 1356
+   * - T1
+     - one cell, 12.7 fF
+     - 52 / 57.9 / 49.4
+     - 2.74 / 1.70 / 0.89
+     - 4.27 / 2.91 / 1.68
+     - 5.22 / 3.49 / 1.99
+     - 1133 / 1161 / 1456
+   * - T1
+     - two cells
+     - 52 / 57.9 / 49.4
+     - 1.17 / 0.75 / 0.40
+     - 2.67 / 1.92 / 1.18
+     - 3.62 / 2.50 / 1.49
+     - 611 / 842 / 1064
+   * - T1
+     - two cells, 12.7 fF
+     - 52 / 57.9 / 49.4
+     - 1.47 / 0.92 / 0.50
+     - 2.97 / 2.11 / 1.28
+     - 3.92 / 2.70 / 1.59
+     - 777 / 959 / 1180
+   * - T2
+     - one cell
+     - 54.6 / 62.2 / 59.5
+     - 2.38 / 1.51 / 0.91
+     - 3.92 / 2.72 / 1.69
+     - 4.88 / 3.31 / 1.98
+     - 1083 / 1139 / 1459
+   * - T2
+     - one cell, 12.7 fF
+     - 54.6 / 62.2 / 59.5
+     - 2.99 / 1.90 / 1.13
+     - 4.56 / 3.12 / 1.94
+     - 5.50 / 3.70 / 2.26
+     - 1157 / 1177 / 1525
+   * - T2
+     - two cells
+     - 54.6 / 62.2 / 59.5
+     - 1.32 / 0.86 / 0.52
+     - 2.83 / 2.03 / 1.29
+     - 3.78 / 2.63 / 1.58
+     - 704 / 913 / 1192
+   * - T2
+     - two cells, 12.7 fF
+     - 54.6 / 62.2 / 59.5
+     - 1.63 / 1.05 / 0.63
+     - 3.17 / 2.25 / 1.41
+     - 4.12 / 2.85 / 1.70
+     - 865 / 1017 / 1300
+   * - T3
+     - one cell
+     - 57.8 / 67.7 / 70.5
+     - 2.70 / 1.78 / 1.22
+     - 4.30 / 3.02 / 2.03
+     - 5.25 / 3.60 / 2.35
+     - 1135 / 1170 / 1537
+   * - T3
+     - one cell, 12.7 fF
+     - 57.8 / 67.7 / 70.5
+     - 3.33 / 2.21 / 1.49
+     - 4.94 / 3.48 / 2.30
+     - 5.89 / 4.06 / 2.59
+     - 1177 / 1192 / 1565
+   * - T3
+     - two cells
+     - 57.8 / 67.7 / 70.5
+     - 1.51 / 1.00 / 0.70
+     - 3.07 / 2.22 / 1.49
+     - 4.02 / 2.81 / 1.78
+     - 820 / 1008 / 1358
+   * - T3
+     - two cells, 12.7 fF
+     - 57.8 / 67.7 / 70.5
+     - 1.83 / 1.22 / 0.84
+     - 3.42 / 2.46 / 1.64
+     - 4.37 / 3.05 / 1.94
+     - 955 / 1084 / 1437
+
+Every point meets the read-1 rule by far: the smallest nominal margin is 611 mV, and the
+mismatch sigma of the margin is under 30 mV (next table). The margin therefore sets nothing,
+and the trip and the load were chosen for speed within the other constraints. T1 is the
+fastest, but its static trip is 49.4 % of VDD at ff, and 48.5 % at sf in a dc sweep of the
+detector alone, below VDD/2. T2 keeps the
+static trip at 54 % or more at every corner and costs 0.25 ns at ss against T1. Added capacitance
+only slows the sense. A second replica cell halves the bitline time and brings rd_en to dout at
+ss to 3.78 ns, which meets the 9.6 ns budget of clock to dout (0.83 + 5 + 3.78 = 9.61 ns), but
+the replica column has one cell on rwl_rep_n, so the kept design is T2 with one cell.
+
+Results
+~~~~~~~
+
+The kept design on the drawn replica column, from ``signoff sim signoff/nor8t.toml
+replica_margin`` at each corner, nominal, and the read-1 margin under 30 mismatch samples
+(``--samples 30``) at ss, fs and ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - fs
+     - ff
+     - sf
+   * - read1_margin_mv, nominal
+     - 1265
+     - 1063
+     - 1122
+     - 1442
+     - 1047
+   * - read1_margin_mv, mean / sigma / mean - 3 sigma
+     - not run
+     - 1061 / 27.9 / 977
+     - 1123 / 9.8 / 1094
+     - 1438 / 10.1 / 1408
+     - not run
+   * - trip_pct (static)
+     - 57.3
+     - 54.6
+     - 62.2
+     - 59.5
+     - 54.3
+   * - replica_trip_pct
+     - 68.6
+     - 66.7
+     - 73.6
+     - 70.2
+     - 66.2
+   * - replica_peak_pct
+     - 88.9
+     - 86.3
+     - 91.9
+     - 89.4
+     - 85.8
+   * - trip_ns
+     - 1.15
+     - 2.27
+     - 1.41
+     - 0.84
+     - 1.60
+   * - sae_ns
+     - 2.17
+     - 3.83
+     - 2.63
+     - 1.65
+     - 2.85
+   * - dout_ns
+     - 2.57
+     - 4.79
+     - 3.22
+     - 1.95
+     - 3.42
+   * - replica_current_ua
+     - 6.72
+     - 5.57
+     - 5.86
+     - 7.97
+     - 5.71
+   * - read_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Clock to dout at ss follows as 0.83 ns to the rd_en pin, then 5 ns to phase B and 4.79 ns,
+10.62 ns in all, against the row of 10 ns and the budget of 9.6 ns. The replica bitline takes
+2.27 ns to its detection at ss against the 1.5 ns budget, because the bitline slows as it nears
+VDD and the detection falls at 67 % of VDD with a static trip of 55 %. The rd_en pin to rwl_rep_n
+50 % takes 0.70 ns, within its 0.8 ns. From the detector's output to sae at the column takes
+0.86 ns, of which the sae buffer takes about 0.4 ns, against 0.15 ns for the detector and gate. The budget needs a second replica cell on rwl_rep_n (sweep above), which changes the
+replica column. The replica path costs 6.7 uA at tt in the alternating pattern (2.2 uA for
+the driver and its wordline, 2.2 uA for the bitline, which swings to 89 % of VDD before the
+closed wordline stops it, and 2.3 uA for the timer, which now also drives the sae buffer's
+input), against the 6.4 uA that the first release left under the active current limit.
+
+One 30-sample run at ss (``signoff sim signoff/nor8t.toml replica_margin --corner ss
+--samples 30``, with its nominal run) took 154 s of CPU time, user plus system, on this
+machine; fs took 155 s and ff 169 s.
+
+Detector that tripped late
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first timer used one weak skewed gate, an lvt pull-up of 2/0.35 um against an nfet of
+0.42/1 um, as both the detector and the latch's set input, with sae fired through the latch. Its
+static trip was 58 % of VDD at ss, but the weak nfet discharged the latch node so slowly that
+the detection fell at 72 % of VDD, 0.86 ns after rbl_rep passed VDD/2, and sae came 4.36 ns
+after rd_en. The detector is now a small gate of its own that drives one inverter, and sae
+fires from that inverter's output, two stages ahead of the latch.
+
+Enable late and sae_timed slow to fall
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With minimum devices, enable rose at ss 14 ps after rd_en reached the replica driver, and
+sae_timed fell 0.65 ns after sense_window, through a NAND and an inverter of the arming before
+the sense gate. The arming stack is now 0.84 um wide, the enable stack 1.2 um, and the sense
+gate takes sense_window and self_timed directly. enable now leads rd_en at the driver by 150 ps at ss,
+and sae_timed falls 0.25 ns after sense_window.
+
+Static trip below VDD/2
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A detector with an nfet of 0.84/0.25 um (T1) detected at 55 to 65 % of VDD in the read, but a dc
+sweep put its static trip at 49.4 % at ff and 48.5 % at sf. The detection in the read sits above
+the static trip by the bitline's slope times the detector's delay, which does not hold for a
+slower bitline. The nfet is now 0.42/0.5 um (T2), and the static trip is a row.
+
+Trip row blind to a wrong pull-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trip was first measured on a second timer driven by a ramp ten times slower than the
+replica bitline. With the lvt pull-up drawn as an svt device it still read 54 % of VDD at ss,
+against 41 % in a dc sweep, because near its threshold the detector's output moves too slowly
+to follow the ramp. The row now takes the trip from a dc sweep of that second timer's input, in
+which the same slip reads 41 %. This slip is the planted fault ``detector_pullup_svt``, caught
+by ``replica_trip``.
+
+Inner stack nodes above vdd and stalled transients at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the drawn replica column the run at ff stopped at 6.6 ns with a time step of 1.25e-22 s, in
+28 of 30 samples as well. The inner nodes of the enable stack and of the sense gate's pull-up
+stood at 2.15 V, 0.17 V above vdd, floating between two PMOS devices that had both turned off
+while their gates rose. The detect device now sits at the supply end of each stack, so that it
+opens first and the inner nodes follow the output down before the latch's device opens.
+The run at ff then stalled after 9 ns, and an ss sample took 105 s with 37 Newton iterations a
+time point. Both came from KLU: the same decks ran in 4 to 6 s with Sparse 1.3, at 3.6
+iterations a point, and gave the margin within 2 mV. The bench selects Sparse 1.3 in the deck.
+
+Replica cells between their states
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the mismatch runs the operating point left the replica column's cells of rows 0 to 14 between
+their states (q near 0.49 V and qb near 0.64 V at ss), where they draw current until they
+settle. On the drawn column these nets have no names for an initial condition, so they only
+move ``replica_current_ua`` between samples (5.6 to 10.0 uA at fs). The replica column's idle
+output latch is set by an initial condition for the same reason.
