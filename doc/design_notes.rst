@@ -923,6 +923,9 @@ opens first and the inner nodes follow the output down before the latch's device
 The run at ff then stalled after 9 ns, and an ss sample took 105 s with 37 Newton iterations a
 time point. Both came from KLU: the same decks ran in 4 to 6 s with Sparse 1.3, at 3.6
 iterations a point, and gave the margin within 2 mV. The bench selects Sparse 1.3 in the deck.
+The node above the sense gate's parallel PMOS devices (sense_up) still rises to 2.11 V at ff,
+0.13 V above vdd, when the sequencer's sae rises after the detection has opened every device
+below it. It is not yet mended.
 
 Replica cells between their states
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

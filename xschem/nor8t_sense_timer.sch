@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l29 lab=detect_up}
 C {lab_pin.sym} -20 580 0 0 {name=l30 lab=tripped}
 C {lab_pin.sym} 20 580 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 20 610 0 0 {name=l32 lab=detect_n}
-T {0.42/0.5: weak, so the trip sits above VDD/2, at 57 to 64 % on a slow ramp over the corners} 40 690 0 0 0.2 0.2 {}
+T {0.42/0.5: weak, so the static trip sits above VDD/2, at 54 to 62 % of VDD over the corners} 40 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MND W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l33 lab=detect_n}
 C {lab_pin.sym} -20 700 0 0 {name=l34 lab=rbl_rep}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1580 1080 0 0 {name=l74 lab=tripped_n}
 C {lab_pin.sym} 1620 1080 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1620 1110 0 0 {name=l76 lab=vss}
 T {replica wordline enable} 0 1360 0 0 0.3 0.3 {}
-T {1.2: opens first at the trip and sits at vdd, so the inner nodes discharge with enable and stay below vdd; on in standby, so svt} 40 1450 0 0 0.2 0.2 {}
+T {1.2: opens first at the trip and sits at vdd, so the inner nodes follow enable down and stay within 5 mV of vdd at ff; on in standby, so svt} 40 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1460 0 0 {name=MPE1 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} -20 1460 0 0 {name=l78 lab=detect}
