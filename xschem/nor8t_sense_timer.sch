@@ -147,27 +147,27 @@ C {lab_pin.sym} 380 1700 0 0 {name=l98 lab=detect}
 C {lab_pin.sym} 420 1700 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 420 1730 0 0 {name=l100 lab=vss}
 T {sense enable: the sequencer's sae, or the trip in an armed window} 0 1960 0 0 0.3 0.3 {}
-T {1.5 hvt: two in series raise sae_timed_n in phase D} 40 2050 0 0 0.2 0.2 {}
+T {1.5 hvt: at the output end, so sense_up follows sae_timed_n down and stays below vdd when sae rises after the detection} 40 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2060 0 0 {name=MPSA W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 2030 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 20 2030 0 0 {name=l101 lab=sense_up}
 C {lab_pin.sym} -20 2060 0 0 {name=l102 lab=sae}
 C {lab_pin.sym} 20 2060 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 20 2090 0 0 {name=l104 lab=sense_up}
+C {lab_pin.sym} 20 2090 0 0 {name=l104 lab=sae_timed_n}
 T {same as MPSA; sense_window here directly, so phase D needs no arming gate} 40 2170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2180 0 0 {name=MPSB W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 2150 0 0 {name=l105 lab=sense_up}
+C {lab_pin.sym} 20 2150 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} -20 2180 0 0 {name=l106 lab=sense_window}
 C {lab_pin.sym} 20 2180 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 20 2210 0 0 {name=l108 lab=sae_timed_n}
+C {lab_pin.sym} 20 2210 0 0 {name=l108 lab=sense_up}
 T {min hvt: static input, off in standby} 40 2290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2300 0 0 {name=MPSE W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 2270 0 0 {name=l141 lab=sense_up}
+C {lab_pin.sym} 20 2270 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} -20 2300 0 0 {name=l142 lab=self_timed}
 C {lab_pin.sym} 20 2300 0 0 {name=l143 lab=vdd}
-C {lab_pin.sym} 20 2330 0 0 {name=l144 lab=sae_timed_n}
-T {0.84: opens first at the trip and sits at sense_up, so sense_mid follows sae_timed_n down; on in standby, so svt} 440 2170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2330 0 0 {name=l144 lab=sense_up}
+T {0.84: opens first at the trip and sits at vdd, so sense_mid follows sae_timed_n down; on in standby, so svt} 440 2170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2180 0 0 {name=MPSD W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2150 0 0 {name=l109 lab=sense_up}
+C {lab_pin.sym} 420 2150 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 380 2180 0 0 {name=l110 lab=detect}
 C {lab_pin.sym} 420 2180 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 420 2210 0 0 {name=l112 lab=sense_mid}
@@ -176,7 +176,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 2300 0 0 {name=MPSC W=0.84 L=0.15 nf=1 mult=1
 C {lab_pin.sym} 420 2270 0 0 {name=l113 lab=sense_mid}
 C {lab_pin.sym} 380 2300 0 0 {name=l114 lab=tripped}
 C {lab_pin.sym} 420 2300 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 420 2330 0 0 {name=l116 lab=sae_timed_n}
+C {lab_pin.sym} 420 2330 0 0 {name=l116 lab=sense_up}
 T {min: the sequencer's sae is the latest sense and need not be fast} 840 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2060 0 0 {name=MNSA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2030 0 0 {name=l117 lab=sae_timed_n}
