@@ -800,16 +800,16 @@ replica_margin`` at each corner, nominal, and the read-1 margin under 30 mismatc
      - ff
      - sf
    * - read1_margin_mv, nominal
-     - 1265
+     - 1267
      - 1063
-     - 1122
-     - 1442
+     - 1123
+     - 1445
      - 1047
    * - read1_margin_mv, mean / sigma / mean - 3 sigma
      - not run
      - 1061 / 27.9 / 977
-     - 1123 / 9.8 / 1094
-     - 1438 / 10.1 / 1408
+     - 1124 / 9.9 / 1095
+     - 1441 / 10.2 / 1411
      - not run
    * - trip_pct (static)
      - 57.3
@@ -827,7 +827,7 @@ replica_margin`` at each corner, nominal, and the read-1 margin under 30 mismatc
      - 88.9
      - 86.3
      - 91.9
-     - 89.4
+     - 89.3
      - 85.8
    * - trip_ns
      - 1.15
@@ -838,21 +838,21 @@ replica_margin`` at each corner, nominal, and the read-1 margin under 30 mismatc
    * - sae_ns
      - 2.17
      - 3.83
-     - 2.63
-     - 1.65
+     - 2.64
+     - 1.66
      - 2.85
    * - dout_ns
-     - 2.57
+     - 2.59
      - 4.79
      - 3.22
-     - 1.95
-     - 3.42
+     - 1.96
+     - 3.43
    * - replica_current_ua
-     - 6.72
-     - 5.57
-     - 5.86
-     - 7.97
-     - 5.71
+     - 6.79
+     - 5.60
+     - 5.91
+     - 8.06
+     - 5.74
    * - read_errors
      - 0
      - 0
@@ -866,14 +866,14 @@ Clock to dout at ss follows as 0.83 ns to the rd_en pin, then 5 ns to phase B an
 VDD and the detection falls at 67 % of VDD with a static trip of 55 %. The rd_en pin to rwl_rep_n
 50 % takes 0.70 ns, within its 0.8 ns. From the detector's output to sae at the column takes
 0.86 ns, of which the sae buffer takes about 0.4 ns, against 0.15 ns for the detector and gate. The budget needs a second replica cell on rwl_rep_n (sweep above), which changes the
-replica column. The replica path costs 6.7 uA at tt in the alternating pattern (2.2 uA for
+replica column. The replica path costs 6.8 uA at tt in the alternating pattern (2.2 uA for
 the driver and its wordline, 2.2 uA for the bitline, which swings to 89 % of VDD before the
 closed wordline stops it, and 2.3 uA for the timer, which now also drives the sae buffer's
 input), against the 6.4 uA that the first release left under the active current limit.
 
 One 30-sample run at ss (``signoff sim signoff/nor8t.toml replica_margin --corner ss
---samples 30``, with its nominal run) took 154 s of CPU time, user plus system, on this
-machine; fs took 155 s and ff 169 s.
+--samples 30``, with its nominal run) took 148 s of CPU time, user plus system, on this
+machine; fs took 149 s and ff 142 s.
 
 Detector that tripped late
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -923,9 +923,11 @@ opens first and the inner nodes follow the output down before the latch's device
 The run at ff then stalled after 9 ns, and an ss sample took 105 s with 37 Newton iterations a
 time point. Both came from KLU: the same decks ran in 4 to 6 s with Sparse 1.3, at 3.6
 iterations a point, and gave the margin within 2 mV. The bench selects Sparse 1.3 in the deck.
-The node above the sense gate's parallel PMOS devices (sense_up) still rises to 2.11 V at ff,
-0.13 V above vdd, when the sequencer's sae rises after the detection has opened every device
-below it. It is not yet mended.
+The node between sae's PMOS and the sense gate's parallel PMOS devices (sense_up) rose to
+2.11 V at ff, 0.13 V above vdd, when the sequencer's sae rose after the detection had opened
+every device beside it. sae's device now sits at the output end, so sense_up follows
+sae_timed_n down, and every node of the timer now stays within 56 mV above vdd and 190 mV below vss at ff
+(the replica driver, a copy of the row's stage, within 64 mV above vdd).
 
 Replica cells between their states
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
