@@ -774,14 +774,14 @@ load 12.7 fF, half the data rbl's wiring. Each entry gives ss / fs / ff, nominal
      - 955 / 1084 / 1437
 
 Every point meets the read-1 rule by far: the smallest nominal margin is 611 mV, and the
-mismatch sigma of the margin is under 30 mV (next table). The margin therefore sets nothing,
-and the trip and the load were chosen for speed within the other constraints. T1 is the
-fastest, but its static trip is 49.4 % of VDD at ff, and 48.5 % at sf in a dc sweep of the
-detector alone, below VDD/2. T2 keeps the
-static trip at 54 % or more at every corner and costs 0.25 ns at ss against T1. Added capacitance
-only slows the sense. A second replica cell halves the bitline time and brings rd_en to dout at
-ss to 3.78 ns, which meets the 9.6 ns budget of clock to dout (0.83 + 5 + 3.78 = 9.61 ns), but
-the replica column has one cell on rwl_rep_n, so the kept design is T2 with one cell.
+mismatch sigma of the margin is under 30 mV (next table). The margin therefore sets nothing, and
+the trip and the load were chosen for speed within the other constraints. T1 is the fastest, but
+its static trip is 49.4 % of VDD at ff, and 48.5 % at sf in a dc sweep of the detector alone,
+below VDD/2. T2 keeps the static trip at 54 % or more at every corner and costs 0.25 ns at ss
+against T1. Added capacitance only slows the sense. A second replica cell halves the bitline
+time and brings rd_en to dout at ss to 3.78 ns, which meets the 9.6 ns budget of clock to dout
+(0.83 + 5 + 3.78 = 9.61 ns), but the replica column has one cell on rwl_rep_n, so the kept
+design is T2 with one cell.
 
 Results
 ~~~~~~~
@@ -860,16 +860,17 @@ replica_margin`` at each corner, nominal, and the read-1 margin under 30 mismatc
      - 0
      - 0
 
-Clock to dout at ss follows as 0.83 ns to the rd_en pin, then 5 ns to phase B and 4.79 ns,
-10.62 ns in all, against the row of 10 ns and the budget of 9.6 ns. The replica bitline takes
-2.27 ns to its detection at ss against the 1.5 ns budget, because the bitline slows as it nears
-VDD and the detection falls at 67 % of VDD with a static trip of 55 %. The rd_en pin to rwl_rep_n
-50 % takes 0.70 ns, within its 0.8 ns. From the detector's output to sae at the column takes
-0.86 ns, of which the sae buffer takes about 0.4 ns, against 0.15 ns for the detector and gate. The budget needs a second replica cell on rwl_rep_n (sweep above), which changes the
-replica column. The replica path costs 6.8 uA at tt in the alternating pattern (2.2 uA for
-the driver and its wordline, 2.2 uA for the bitline, which swings to 89 % of VDD before the
-closed wordline stops it, and 2.3 uA for the timer, which now also drives the sae buffer's
-input), against the 6.4 uA that the first release left under the active current limit.
+Clock to dout at ss follows as 0.83 ns to the rd_en pin, then 5 ns to phase B and 4.79 ns, 10.62
+ns in all, against the row of 10 ns and the budget of 9.6 ns. The replica bitline takes 2.27 ns
+to its detection at ss against the 1.5 ns budget, because the bitline slows as it nears VDD and
+the detection falls at 67 % of VDD with a static trip of 55 %. The rd_en pin to rwl_rep_n 50 %
+takes 0.70 ns, within its 0.8 ns. From the detector's output to sae at the column takes 0.86 ns,
+of which the sae buffer takes about 0.4 ns, against 0.15 ns for the detector and gate. The
+budget needs a second replica cell on rwl_rep_n (sweep above), which changes the replica column.
+The replica path costs 6.8 uA at tt in the alternating pattern (2.2 uA for the driver and its
+wordline, 2.2 uA for the bitline, which swings to 89 % of VDD before the closed wordline stops
+it, and 2.3 uA for the timer, which now also drives the sae buffer's input), against the 6.4 uA
+that the first release left under the active current limit.
 
 One 30-sample run at ss (``signoff sim signoff/nor8t.toml replica_margin --corner ss
 --samples 30``, with its nominal run) took 148 s of CPU time, user plus system, on this
