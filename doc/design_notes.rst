@@ -779,7 +779,7 @@ the trip and the load were chosen for speed within the other constraints. T1 is 
 its static trip is 49.4 % of VDD at ff, and 48.5 % at sf in a dc sweep of the detector alone,
 below VDD/2. T2 keeps the static trip at 54 % or more at every corner and costs 0.25 ns at ss
 against T1. Added capacitance only slows the sense. A second replica cell halves the bitline
-time and brings rd_en to dout at ss to 3.78 ns, which meets the 9.6 ns budget of clock to dout
+time and brings rd_en to dout at ss to 3.78 ns, which puts clock to dout at the 9.6 ns budget
 (0.83 + 5 + 3.78 = 9.61 ns), but the replica column has one cell on rwl_rep_n, so the kept
 design is T2 with one cell.
 
