@@ -42,15 +42,16 @@ puts $out "xsense sae rbl vref dout vdd vss nor8t_sense_amp"
 puts $out ".ends nor8t_column"
 close $out
 
-# replica column: the data column's cells and rbl loads, one cell on the replica read wordline
-# with its storage nodes tied (q to vdd, qb to vss), the other rows' read wordlines off, and the
-# write driver and sense amplifier idle
-set replica_row [expr {$rows - 1}]
+# Replica column: the data column's cells and rbl loads, the two top cells on the replica read
+# wordline with their storage nodes tied (q to vdd, qb to vss), the other rows' read wordlines
+# off, and the write driver and sense amplifier idle. Two stacks charge the data-sized bitline
+# at twice a read's rate, so the trip above VDD/2 comes early enough.
+set replica_rows [list [expr {$rows - 2}] [expr {$rows - 1}]]
 set out [open spice/nor8t_replica_column.spice w]
 header $out
 puts $out ".subckt nor8t_replica_column rwl_rep_n pdis rbl_rep vdd vss"
 foreach r [range $rows] {
-    if {$r == $replica_row} {
+    if {$r in $replica_rows} {
         puts $out "xcell$r vss rwl_rep_n wbl rbl_rep vvdd vvss vdd vss vdd vss nor8t_bitcell"
     } else {
         puts $out "xcell$r vss vdd wbl rbl_rep vvdd vvss vdd vss q$r qb$r nor8t_bitcell"
