@@ -1,12 +1,13 @@
-Replica bitline of the drawn nor8t replica column: the tied cell of row 15 read onto rbl_rep
+Replica bitline of the drawn nor8t replica column: the tied cells of rows 14 and 15 read onto rbl_rep
 * rwl_rep_n comes from a kit inverter loaded like a row's read wordline: the gates of 15 more
 * cells and the wire of 15 more columns (1.27 fF a column, from the extracted row)
 
 .include build/netlist/nor8t_bitcell.spice
 .include spice/nor8t_replica_column.spice
 
-* detector trip as a share of VDD, held here until the sense timer sets it
-.param trip_fraction=0.55
+* detector trip as a share of VDD: the sense timer's detector trips at 54 to 62 % of VDD over
+* the five corners in a static sweep, so 0.6 sits near the top of that range
+.param trip_fraction=0.6
 
 vdd vdd 0 {vdd}
 vtrip trip 0 {trip_fraction * vdd}

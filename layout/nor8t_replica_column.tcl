@@ -1,9 +1,15 @@
 source layout/column.tcl
 
-# height in the column of a point of row 15's cell, which is mirrored like every odd row
+# height in the column of a point of row 15's cell, which is mirrored like every odd row,
+# and of row 14's, which is not
 proc replica_row_y {y} {
     global y_array rows bc
     return [expr {$y_array + $rows * $bc(height) - $y}]
+}
+
+proc replica_row14_y {y} {
+    global y_array rows bc
+    return [expr {$y_array + ($rows - 2) * $bc(height) + $y}]
 }
 
 # a metal 3 line onto a metal 2 supply line; the pads are filled up to a via1
@@ -18,10 +24,10 @@ proc tie_down {x y {y_fill ""}} {
 begin_cell nor8t_replica_column
 place_cell col_column 0 0
 
-# write and read wordlines: every wwl on vss, rows 0 to 14 closed on vdd
+# write and read wordlines: every wwl on vss, rows 0 to 13 closed on vdd
 for {set r 0} {$r < $rows} {incr r} {
     tie_down $bc(x_vss) $y_wwl($r)
-    if {$r == $rows - 1} continue
+    if {$r >= $rows - 2} continue
     if {$r % 2 == 0} {
         set y_rail [expr {$y_array + ($r + 1) * $bc(height)}]
     } else {
@@ -36,6 +42,16 @@ rect li $bc(x_vdd_source) [expr {$y_q - 0.085}] $bc(x_q_gate) [expr {$y_q + 0.08
 set y_qb_tie [replica_row_y [expr {$bc(y_n_bot) - 0.255}]]
 strap li 0.17 [list $bc(x_qb) [replica_row_y [expr {$bc(y_n_bot) + 0.5}]] $bc(x_qb) $y_qb_tie \
     $bc(x_vss_source) $y_qb_tie]
+
+# row 14: the same ties, drawn upright
+set y_q [replica_row14_y $bc(y_rwl)]
+rect li $bc(x_vdd_source) [expr {$y_q - 0.085}] $bc(x_q_gate) [expr {$y_q + 0.085}]
+set y_qb_tie [replica_row14_y [expr {$bc(y_n_bot) - 0.255}]]
+strap li 0.17 [list $bc(x_qb) [replica_row14_y [expr {$bc(y_n_bot) + 0.5}]] $bc(x_qb) $y_qb_tie \
+    $bc(x_vss_source) $y_qb_tie]
+
+# rows 14 and 15 share rwl_rep_n through a metal 3 jumper left of rbl_rep
+rect m3 0 $y_rwl([expr {$rows - 2}]) 0.3 $y_rwl([expr {$rows - 1}])
 
 # write driver and sense amplifier idle: controls on vss, din on wd_en
 foreach y [list [expr {$y_wd + $wd(ben)}] [expr {$y_wd + $wd(wd_en)}] [expr {$y_wd + $wd(wa_en)}] \
