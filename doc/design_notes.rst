@@ -550,27 +550,71 @@ Replica column layout
 ---------------------
 
 The replica column is the data column's own drawing (``col_column``) with ties added in its
-top cell. Every wwl is tied to the vss line and rows 0 to 14's rwl_n to the vdd line, each
+top cell. Every wwl is tied to the vss line and rows 0 to 13's rwl_n to the vdd line, each
 through a via2 where the metal 3 wordline crosses the metal 2 supply. The write driver's
 controls and the sense amplifier's sae and vref are tied to vss the same way, and din through a
-via3 onto the tied wd_en line. In row 15, an li bridge joins q to the vdd source beside the
-right inverter's gate contact, and an li strap below the n row joins qb to N2's vss source.
+via3 onto the tied wd_en line. Rows 14 and 15 are the replica cells, both on rwl_rep_n. In each,
+an li bridge joins q to the vdd source beside the right inverter's gate contact, and an li strap
+below the n row joins qb to N2's vss source. Row 14 is upright and row 15 mirrored, and the same
+straps fit both rows unchanged, because they stay inside the cell and row 13 carries no tie at
+the shared edge. A metal 3 jumper, 0.3 um wide at the column's left edge, joins the two rows'
+read wordlines. It crosses only the vss line, to avoid adding wire to rbl_rep.
+
 rbl_rep is labelled on the array's metal 2 line, so the bitline gets no added wire. The extracted
-rbl_rep carries 25.43 fF against 25.35 fF on the data column's rbl, and its 300 mV rise in
-``replica_read`` matches the data rbl's in ``read_bitline`` within 0.4 % at every corner.
+rbl_rep carries 25.43 fF, the same as in the first drawing with one tied cell, against 25.35 fF
+on the data column's rbl. With one cell, its 300 mV rise in ``replica_read`` matched the data rbl's in
+``read_bitline`` within 0.4 % at every corner.
 
-Replica bitline past its budget at ss
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Replica bitline budget
+~~~~~~~~~~~~~~~~~~~~~~
 
-With the detector's trip at 0.55 of VDD, rbl_rep reaches the trip 1.73 ns after rwl_rep_n 50 %
-at ss, 1.6 V, -40 C, against the 1.5 ns budget (``replica_read``). The stack's current falls as
-the bitline nears VDD, so the time to 0.55 of VDD is almost three times the 300 mV rise
-(0.60 ns). A 200 ohm, 150 ps source in place of the loaded inverter on rwl_rep_n gave 1.73 ns
-as well. Without its wiring (``--schematic``) the replica reaches the trip in 0.66 ns, so a trip
-sized on the schematic replica column would fire far too early. Nothing in the drawing can
-shorten the time without leaving the data rbl's loads. The same bench with the trip set by ``--at trip_fraction`` gave 1.39 ns at 0.45 and 1.56 ns at 0.5,
-so the budget holds at ss only for a trip below about 0.48 of VDD. The row stays in
-``signoff/pending`` until the sense timer's trip is chosen.
+The first drawing tied row 15 alone. With the detector's trip at 0.55 of VDD, rbl_rep reached
+the trip 1.73 ns after rwl_rep_n 50 % at ss, 1.6 V, -40 C, against the 1.5 ns budget
+(``replica_read``). The stack's current falls as the bitline nears VDD, so the time to 0.55 of
+VDD was almost three times the 300 mV rise (0.60 ns). A 200 ohm, 150 ps source in place of the
+loaded inverter on rwl_rep_n gave 1.73 ns as well. Without its wiring (``--schematic``) the
+replica reached the trip in 0.66 ns, so a trip sized on the schematic replica column would fire
+far too early. Nothing in the drawing could shorten the time without leaving the data rbl's
+loads. The same bench with the trip set by ``--at trip_fraction`` gave 1.39 ns at 0.45 and
+1.56 ns at 0.5, so one cell holds the budget at ss only for a trip below about 0.48 of VDD.
+
+The sense timer's detector trips at 54 to 62 % of VDD over the five corners in a static sweep,
+and ``replica_read`` now sets the trip at 0.6 of VDD. Two read stacks on the same bitline meet
+the budget at every corner. The table gives the time from rwl_rep_n 50 % to the trip on the
+extracted replica column (``signoff sim signoff/nor8t_column.toml replica_read --corner C``).
+The row 15 column is the first drawing, simulated with the same bench and trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rows 14 and 15 tied
+     - Row 15 tied
+     - 300 mV rise, two cells
+   * - tt
+     - 0.469 ns
+     - 0.904 ns
+     - 0.141 ns
+   * - ss
+     - 0.968 ns
+     - 1.884 ns
+     - 0.325 ns
+   * - ff
+     - 0.329 ns
+     - 0.630 ns
+     - 0.087 ns
+   * - sf
+     - 0.684 ns
+     - 1.310 ns
+     - 0.225 ns
+   * - fs
+     - 0.531 ns
+     - 1.032 ns
+     - 0.183 ns
+
+The second stack cuts the time by 48 to 49 % at every corner and leaves 0.53 ns of the budget
+at ss. Note that the rise is now about half the data rbl's, so the replica tracks a read at twice
+its rate rather than matching it.
 
 Replica column beside a data column
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -581,7 +625,7 @@ ben, wd_en, wa_en, sae and vref to the replica's supplies. The replica's tie pad
 0.09 um past its left edge on metal 3. The macro must break the metal 3 lines between the two
 columns and bridge the supply rails and n-wells across the break.
 
-The extracted replica's q and qb nets of rows 0 to 14 keep Magic's names, because netgen
+The extracted replica's q and qb nets of rows 0 to 13 keep Magic's names, because netgen
 matches these rows only up to symmetry, so a bench cannot set their states with ``.ic``. Their
 access devices are off, and ``replica_read`` leaves them to the operating point.
 

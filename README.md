@@ -51,7 +51,7 @@ Worst figure of each row over its corners, from `.ci/run` on a clean clone of co
 
 Clock to dout from the cycle start, for the read of word 1 after word 0 in the pattern bench: 11.20 ns at tt, 12.15 ns at ss, 10.93 ns at ff, 11.64 ns at sf and 11.66 ns at fs. The column bench, whose read does not follow a write, gives 10.99, 11.99, 10.73, 11.51 and 11.56 ns.
 
-The drawn column is 4.9 um wide and 133.69 um high, 697.79 um2 (nor8t_column.area_um2), which is 43.6 um2 a bit with its periphery. The bitcell is 4.9 by 4.93 um (24.2 um2), over the plan's target of 10 um2, and the 16 columns alone take about 11,160 um2, over the macro target of 10,000 um2. The column pitch meets its target of 5 um. The replica column, which times the self-timed sense, is the same drawing with its wordlines, its write driver's and sense amplifier's controls and row 15's q and qb tied off, so it has the same size and a bitline of 25.43 fF against the data rbl's 25.35 fF. It is signed off beside the data column, and its row in `signoff/nor8t_column.toml` holds its bitline time from rwl_rep_n 50% to the detector's trip.
+The drawn column is 4.9 um wide and 133.69 um high, 697.79 um2 (nor8t_column.area_um2), which is 43.6 um2 a bit with its periphery. The bitcell is 4.9 by 4.93 um (24.2 um2), over the plan's target of 10 um2, and the 16 columns alone take about 11,160 um2, over the macro target of 10,000 um2. The column pitch meets its target of 5 um. The replica column, which times the self-timed sense, is the same drawing with its wordlines, its write driver's and sense amplifier's controls and the q and qb of rows 14 and 15 tied off, so it has the same size and a bitline of 25.43 fF against the data rbl's 25.35 fF. It is signed off beside the data column, and its row in `signoff/nor8t_column.toml` holds its bitline time from rwl_rep_n 50% to the detector's trip.
 
 The model's parameters in model/ come from `make model` on the same day, whose figures that CI run repeated to every digit. Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn column is signed off on its own by `signoff run signoff/nor8t_column.toml`. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst.
 
