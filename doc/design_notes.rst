@@ -640,20 +640,6 @@ before the first clock edge. The change was measured on the first release's circ
 ``signoff sim`` at one corner, against the same benches in the CI run of commit 03c2114 on the
 same machine:
 
-Replica bitline sense timer
----------------------------
-
-The sense timer (``nor8t_sense_timer``) fires sae from the replica column's bitline, and the
-replica driver (``nor8t_replica_driver``) is the row's read wordline stage with enable in place of
-the row select. While sense_window and self_timed are both high, enable holds the replica
-wordline open with rd_en. A ratioed detector, an lvt pull-up of 1/0.35 um against an nfet of
-0.42/0.5 um, pulls detect_n low once rbl_rep passes its trip. detect sets a latch that only the
-fall of sense_window clears, and the latch's output cuts the detector's pull-up, so the detector
-draws no current while rbl_rep rests above its trip. enable falls on detect, which closes the
-replica wordline. sae_timed is the sequencer's sae or the detection gated by sense_window and
-self_timed, made by one complex gate and an inverter from detect, two stages ahead of the
-latch, and the latch holds it for the rest of the window.
-
 .. list-table::
    :header-rows: 1
 
@@ -683,6 +669,23 @@ floating read-stack nodes and rails start away from their leakage balance and st
 disturb, so neither figure had settled. The standby bench therefore runs to 2 us and takes the
 current from 1.9 to 2 us, where the same uic run gave 0.0688 uA in 282 s, and it prints the total
 over 0.9 to 1 us beside it to show the drift.
+
+Replica bitline sense timer
+---------------------------
+
+The sense timer (``nor8t_sense_timer``) fires sae from the replica column's bitline, and the
+replica driver (``nor8t_replica_driver``) is the row's read wordline stage with enable in place of
+the row select. While sense_window and self_timed are both high, enable holds the replica
+wordline open with rd_en. A ratioed detector, an lvt pull-up of 1/0.35 um against an nfet of
+0.42/0.5 um, pulls detect_n low once rbl_rep passes its trip. detect sets a latch that only the
+fall of sense_window clears, and the latch's output cuts the detector's pull-up, so the detector
+draws no current while rbl_rep rests above its trip. enable falls on detect, which closes the
+replica wordline. sae_timed is the sequencer's sae or the detection gated by sense_window and
+self_timed, made by one complex gate and an inverter from detect, two stages ahead of the
+latch, and the latch holds it for the rest of the window.
+
+.. list-table::
+   :header-rows: 1
 
    * - Port
      - Direction
