@@ -122,7 +122,10 @@ mc: all
 	signoff sim signoff/nor8t.toml hold_snm write_margin --corner $(CORNER) $(AT) --samples 300 --out build/signoff/mc
 
 # whole array on transistors: make macro CORNER=ff VDD=1.98 TEMP=85
+# without VDD the pattern bench also runs at 1.5 V for its stretch row, a second run beside it
 macro: all
+	@echo "macro: pattern bench (96 cycles, whole macro on transistors) at $(CORNER)$(if $(VDD), $(VDD) V,)$(if $(TEMP), $(TEMP) C,)$(if $(VDD),, and at 1.5 V)," \
+	    "about 15 to 25 minutes of one core a run; results in build/signoff"
 	signoff sim signoff/nor8t.toml pattern --corner $(CORNER) $(AT)
 
 # each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.rst

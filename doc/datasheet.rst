@@ -92,17 +92,26 @@ Ports
      - input
      - 1 each
      - phase controls from the sequencer
+   * - sense_window
+     - input
+     - 1
+     - from the sequencer, high in phases B and C of a read; arms the self-timed sense
+   * - self_timed
+     - input
+     - 1
+     - static, tied high in the product; low turns the replica path off and leaves the
+       sequencer's sae as the only sense
    * - dout
      - output
      - 16
      - read data, held until the next read's sense
 
 The sequencer (``rtl/nor8t_sequencer.sv``) has inputs clk (200 MHz), rst_n, ce and we, and
-drives the six phase controls and a 50 MHz cycle output cyc. addr, din, ben, ce and we must be
+drives the six phase controls, sense_window and a 50 MHz cycle output cyc. addr, din, ben, ce and we must be
 launched together on the rising edge of cyc, which comes at 15 ns of a cycle, and held to
 15 ns of the next. The sequencer samples ce and we at the start of each cycle. Reset and ce low
-give the idle state (pdis high, all other controls low). Reset clears rd_en, wr_en and sae at
-once and wd_en, wa_en and pdis at the next rising clock edge, so that a write cut by reset
+give the idle state (pdis high, all other controls low). Reset clears rd_en, wr_en, sae and
+sense_window at once and wd_en, wa_en and pdis at the next rising clock edge, so that a write cut by reset
 closes its wordline while wbl still carries its data. rst_n must therefore be held low over at
 least one rising clock edge. The clock may stop only after a cycle with ce low.
 
@@ -127,7 +136,7 @@ Cycle
      - wr_en, wa_en: wwl high, rails of the enabled lanes float
    * - C
      - 10 to 15 ns
-     - sae: the sense amplifiers resolve, dout updates
+     - sae: the latest sense; the self-timed sense has usually fired in phase B
      - wwl low, rbl holds, wd_en and wa_en held until wwl has closed
    * - D
      - 15 to 20 ns
@@ -143,8 +152,12 @@ The controls at the macro pins over one cycle, one character for every 0.5 ns:
    read cycle
    pdis        ----------____________________----------
    rd_en       __________----------____________________
+   sense_wind  __________--------------------__________
+   rwl_rep_n   ------------___-------------------------   replica wordline, shut at the trip
+   rbl_rep     ____________/^^^^^^^^^^^^^^^^^__________   replica bitline past its trip
+   sae_timed   ______________------------------________   self-timed, or sae at 10 ns
    sae         ____________________----------__________
-   dout        =======================X================   new data at the clock to dout
+   dout        ==================X=====================   new data at the clock to dout
    write cycle
    pdis        ______________________________----------
    rd_en       ----------______________________________
@@ -158,6 +171,27 @@ The controls at the macro pins over one cycle, one character for every 0.5 ns:
 dout is sampled by the system at 19 ns of a read cycle. The clock to dout, from the start of the
 cycle, is at most 12.15 ns at the five corners and 13.27 ns at ss and 1.5 V (pattern bench, read
 of word 1 after word 0).
+
+Self-timed sense
+~~~~~~~~~~~~~~~~
+
+A replica of the read path fires the sense amplifiers as soon as a read 1 has developed,
+instead of waiting for the sequencer's sae at 10 ns. The replica column stands at the far end
+of the wordlines from the decoder. It is a drawn copy of the data column whose two top cells
+hold a 1 (q tied to vdd, qb to vss) on the replica read wordline, so its bitline rbl_rep carries
+exactly the data bitline's wire and device loads and is charged by two read stacks. The
+replica driver, a copy of a row's read wordline stage loaded like one row, opens the replica
+wordline with rd_en while sense_window and self_timed are high. The sense timer's detector
+trips when rbl_rep passes 54 to 62 % of VDD (its static trip over the five corners), closes the
+replica wordline again and raises sae_timed, which drives the sae buffer of the 16 columns.
+sae_timed is also raised by the sequencer's sae, so the sequencer's sae stays the latest sense,
+and it falls with sense_window at the start of phase D, which resets the amplifiers as before.
+The detection is held in a latch for the rest of the window, and the latch cuts the detector's
+pull-up, so nothing draws current while rbl_rep rests above the trip.
+
+With self_timed low the replica wordline never opens and sae_timed follows sae alone, which gives
+the first release's timing. Write cycles never raise sense_window, so the replica stays idle in
+writes.
 
 Real-number model
 -----------------

@@ -1023,3 +1023,28 @@ their states (q near 0.49 V and qb near 0.64 V at ss), where they draw current u
 settle. On the drawn column these nets have no names for an initial condition, so they only
 move ``replica_current_ua`` between samples (5.6 to 10.0 uA at fs). The replica column's idle
 output latch is set by an initial condition for the same reason.
+
+Time-step guard too late at ff
+------------------------------
+
+The first guard of the second release started its breakpoints from the sense timer's output,
+bridged ahead of the sae buffer. In the pattern at ff, 1.98 V (``signoff sim`` of the pattern on
+the integrated macro), 380 of 768 bits were wrong: ngspice took one 0.36 ns step across the
+detector, the sae buffer and the start of the decision, and every column then latched a 1, the
+reads of 0 included, as in the first release before its guard. An analog crossing reaches an
+XSPICE bridge only at the next accepted point, so a guard started by the decision cannot shorten
+the step that crosses it. The guard now starts from sense_window's register edge, which the
+bench core schedules in advance, and places a breakpoint every 0.25 ns for 7.75 ns, which spans
+the self-timed decision at ff and the sequencer's sae at ss and 1.5 V. Write cycles get none.
+
+Clock to dout at ss with one replica cell
+-----------------------------------------
+
+With one tied cell on the replica wordline, the replica bitline reached the detector's trip
+2.27 ns after its wordline at ss (``replica_margin``), and clock to dout came to 10.39 ns in the
+column bench and 10.50 ns in the pattern at ss, against the 10 ns row. The gates and the sae
+buffer take 0.86 ns of it. A trip below VDD/2 would have been faster but breaks the detector's
+rule, and extra load on rbl_rep only slows it. Two tied cells, rows 14 and 15, now charge the
+replica bitline, which reaches the trip at 0.6 of VDD in 0.97 ns at ss instead of 1.88 ns
+(``replica_read``). The read-1 margin at the self-timed sae then falls from 977 to 542 mV at
+mean minus 3 sigma at ss, against 250 mV, and the column bench's clock to dout to 9.36 ns.

@@ -7,14 +7,23 @@ nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the t
         |                              |                      |                      |
  +------v------+  pdis rd_en wr_en  +--v-----------+   +------v----------------------v------+
  |  sequencer  |--wd_en wa_en sae-->| row decoder  |   | 16 columns, each:                  |
- |   (logic)   |  via pin buffers   | 16 wordline  |==>|  16 bitcells                       |
- +-------------+                    | drivers      |   |  rbl pre-discharge                 |
-                                    +--------------+   |  write driver with assist switches |
-                                                       |  and write-back of its own rbl     |
-                                                       |  StrongARM sense amp and latch     |
-                                                       +-----------------+------------------+
-                                                                         v dout[15:0]
+ |   (logic)   |  sense_window      | 16 wordline  |==>|  16 bitcells                       |
+ +-------------+  via pin buffers   | drivers      |   |  rbl pre-discharge                 |
+                        |           +--------------+   |  write driver with assist switches |
+                        |    self_timed                |  and write-back of its own rbl     |
+                        v          v                   |  StrongARM sense amp and latch     |
+                 +------------------+  sae_timed       +-----------------+------------------+
+                 |  sense timer     |-- sae buffer -->  sae of 16 columns v dout[15:0]
+                 |  (detector,latch)|
+                 +--^------------+--+       replica wordline, at the far end of the rows
+                    | rbl_rep    | enable   +-----------------+     +--------------------+
+                    |            +--------->| replica driver  |---->| replica column:    |
+                    +-----------------------|                 |     | two tied cells,    |
+                                            +-----------------+     | data rbl's loads   |
+                                                                    +--------------------+
 ```
+
+The second release fires the sense amplifiers from a replica of the read path. A replica column at the far end of the wordlines, drawn like a data column with its two top cells holding a 1, charges a bitline with exactly the data bitline's loads. Its detector fires sae as soon as the replica bitline passes a trip above VDD/2, and the sequencer's sae at 10 ns stays the latest sense.
 
 ## Results
 
