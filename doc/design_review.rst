@@ -9,6 +9,9 @@ in this project. Results of R1 to R12 that name "CI of 25 December 2026" are tho
 circuit on the schematics. Results marked "second version" are those of the whole
 ``signoff run`` of a CI run on a clean clone on 25 December 2026 on the drawn column, or of the
 ``signoff sim`` runs that a row names, and the rows still open stand in ``signoff/pending``.
+The third version, the second release's plan with the self-timed sense, was reviewed by reading
+after the first release landed, with a probe of the extracted column's node voltages (R19 to
+R24). Results marked "second release" are those of the CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +161,61 @@ circuit on the schematics. Results marked "second version" are those of the whol
        0.84 um, because the drawn rbl carries 23.5 fF of wiring (design notes, "Write-back too
        slow on the drawn bitline at ss and 1.5 V").
      - ``write_time`` (writeback_pct) at five corners and at 1.5 V. Second version: the written-back wbl stands at 100.5 % of VDD at wwl 50 % at ss, the lowest, and at 99.8 % at ss and 1.5 V (``signoff sim`` of write_time at every corner and at 1.5 V). Met.
+   * - R19
+     - medium
+     - Every write drives the written cell's qb and the read-stack node above vdd (qb at
+       2.05 V at tt and 2.23 V at ff), past the 1.95 V range of the kit's 1.8 V device models
+       and with the PMOS junctions forward biased by about 0.2 V.
+     - The write wordline's last PMOS goes from 14 to 4 um, so wwl rises in 0.46 ns at ff
+       instead of 0.12 ns and the written q couples less into qb. The write time grew from
+       1.06 to 1.20 ns at fs and wordline_open from 0.72 to 0.87 ns at ss. The nodes still
+       over the limit sit in the drawn cell, write driver and sense amplifier (design notes,
+       "Rail excursions in the column").
+     - Rows node_above_vdd (100 mV) and node_below_vss (300 mV) on every node of the
+       column bench at every corner. Second release: @@R19@@
+   * - R20
+     - high
+     - A replica wordline that followed rd_en would charge the replica bitline to VDD in
+       every read and write, about 6 uA at tt against the 6.4 uA left under the active
+       current limit.
+     - The replica wordline opens with rd_en while sense_window and self_timed are high and
+       closes when the detector trips. sense_window is never raised in a write.
+     - active_current at tt with the replica in place, and the logic bench on the order of
+       sense_window. Second release: @@R20@@
+   * - R21
+     - high
+     - A drawn macro listed in the models configuration would hide the columns' own
+       layout, so every bench would run the column without its rbl wiring.
+     - The data column and the replica column are the listed drawn cells of the models
+       configuration, and the replica column is signed off beside the data column in the
+       column's own analog configuration.
+     - ``signoff run signoff/nor8t_column.toml`` (DRC, LVS, extraction, replica_bitline) and
+       the extracted netlists in every models bench. Second release: @@R21@@
+   * - R22
+     - high
+     - CI time on a machine with 2 cores. The new runs need something taken out, and each
+       macro transient spent about a minute of its operating point on the 512 ``.ic`` lines.
+     - The pattern, active, reset and standby transients start with ``uic`` from the cell
+       and output-latch states. The fallback to the sequencer's sae is one read in the column
+       bench, and the read-1 margin under mismatch runs on a short bench of one stack, the
+       replica and one sense amplifier.
+     - The whole CI's CPU time before and after on one machine (design notes, "Macro
+       transients started without an operating point"). Second release: @@R22@@
+   * - R23
+     - medium
+     - The pattern's time-step guard started from the sae register, after the self-timed
+       decision, which ngspice would step over.
+     - The guard starts from sense_window's register edge and spans 7.75 ns. A first guard
+       started by the sense timer's output, as the plan had it, came after a 0.36 ns step over
+       the decision at ff and 380 bits were wrong (design notes, "Time-step guard too late
+       at ff").
+     - The pattern at every corner and at 1.5 V. Second release: @@R23@@
+   * - R24
+     - medium
+     - The first clock-to-dout budget added up to more than its own 10 ns row.
+     - The budget is built from measured parts, and two tied replica cells charge the
+       replica bitline, because with one the replica reached its trip 2.27 ns after its
+       wordline at ss and clock to dout came to 10.5 ns (design notes, "Clock to dout at ss
+       with one replica cell").
+     - clock_to_dout at ss in the pattern (a row, 10 ns) and in the column bench. Second
+       release: @@R24@@

@@ -241,10 +241,11 @@ proc check_waves {path vectors vdd moving} {
     return $last
 }
 
-set column_vectors 17
+set column_vectors 19
 array set wave {
     wwl 2 qb_a 4 qb_b 6 rwl_n 8 rbl_c 10 rbl_a 12 sae 18 dout_c 20
     q_b 22 vvss_b 24 vvdd_b 26 vref 28 load_c 30 load_a 32 dout_a 34
+    rbl_rep 36 sae_timed 38
 }
 
 proc column_run {run corner moving} {
@@ -412,6 +413,36 @@ if {[catch {
         "Read of a 1 and a 0 on row 0 at tt and ss, with the sense decision on dout of both columns." \
         source "extracted column" runs {read_tt read_ss} \
         cases "tt ([label [dict get $reads tt]]) and ss ([label [dict get $reads ss]]), no mismatch"]
+
+    # self-timed sense at ss: the replica bitline, the sense timer's output and a read 1
+    set read [dict get $reads ss]
+    set file [dict get $read waves]
+    set traces [join [list \
+        [wave_term $file rwl_n rwl_n0] \
+        [wave_term $file rbl_rep "rbl_rep, replica"] \
+        [wave_term $file rbl_c "xc.rbl, read 1"] \
+        [wave_term $file vref vref] \
+        [wave_term $file sae_timed "sae_timed, sense timer"] \
+        [wave_term $file sae "sae at the columns"] \
+        [wave_term $file dout_c "dout_c, read 1"]] ", "]
+    gnuplot "
+        [terminal 880 440]
+        set output 'doc/replica_ss.png'
+        set title 'Self-timed sense at ss ([label $read]), read cycle of row 0 (extracted columns)'
+        set ylabel 'V'
+        set xlabel 'time (ns)'
+        set grid
+        set lmargin at screen 0.08
+        set rmargin at screen 0.70
+        set key at screen 0.99, screen 0.85 right top
+        set xrange \[24:34\]
+        plot $traces
+    "
+    lappend figures replica_ss.png
+    dict set sources replica_ss.png [dict create caption \
+        "Replica bitline, sense timer output, sae at the columns and a read 1 with its dout at ss." \
+        source "extracted data and replica columns" runs {read_ss} \
+        cases "ss ([label $read]), no mismatch"]
 
     # mismatch spread, one strip a corner
     foreach {quantity row file name limit unit_source title} [list \
