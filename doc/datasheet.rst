@@ -152,12 +152,12 @@ The controls at the macro pins over one cycle, one character for every 0.5 ns:
    read cycle
    pdis        ----------____________________----------
    rd_en       __________----------____________________
-   sense_wind  __________--------------------__________
-   rwl_rep_n   ------------___-------------------------   replica wordline, shut at the trip
-   rbl_rep     ____________/^^^^^^^^^^^^^^^^^__________   replica bitline past its trip
-   sae_timed   ______________------------------________   self-timed, or sae at 10 ns
+   window      __________--------------------__________   sense_window
+   rwl_rep_n   -----------__---------------------------   replica wordline, shut at the trip
+   rbl_rep     ___________/^^^^^^^^^^^^^^^^^^^_________   replica bitline past its trip
+   sae_timed   _____________------------------_________   self-timed, or sae at 10 ns
    sae         ____________________----------__________
-   dout        ==================X=====================   new data at the clock to dout
+   dout        ===============X========================   new data at the clock to dout
    write cycle
    pdis        ______________________________----------
    rd_en       ----------______________________________
@@ -168,9 +168,10 @@ The controls at the macro pins over one cycle, one character for every 0.5 ns:
    addr, din,  ==============================X=========   launched on cyc at 15 ns
    ben, ce, we
 
-dout is sampled by the system at 19 ns of a read cycle. The clock to dout, from the start of the
-cycle, is at most 12.15 ns at the five corners and 13.27 ns at ss and 1.5 V (pattern bench, read
-of word 1 after word 0).
+The diagram shows the self-timed read at tt. dout is sampled by the system at 19 ns of a read
+cycle. The clock to dout, from the start of the cycle, is at most 9.63 ns at the five corners and
+11.39 ns at ss and 1.5 V with the self-timed sense, and 12.16 ns at ss with self_timed low (pattern
+bench, read of word 1 after word 0, and column bench).
 
 Self-timed sense
 ~~~~~~~~~~~~~~~~
@@ -207,8 +208,10 @@ in the terms of the circuit:
 - While pdis is low, every read bitline charges as dV/dt = (n1 I_read + I_leak) / C_rbl, where n1
   is the number of conducting cells that hold a 1, up to vdd. It is held at vss while pdis is
   high and holds its level when no row conducts.
-- At each rising sae every sense amplifier decides rbl > vref, and dout takes the decision
-  t_sense later and holds it until the next read.
+- The replica trips t_replica after rd_en and sense_window are both high, while self_timed is
+  high, and holds until sense_window falls. At the earlier of that trip and a rising sae, every
+  sense amplifier decides rbl > vref, and dout takes the decision t_sense later and holds it
+  until the next read.
 - While wd_en is high, wbl is din in a lane with ben high and rbl > V_trip in a lane with ben
   low (the write-back). Otherwise it is 0 V.
 - A cell on an open wwl takes its wbl once wbl has been steady for t_write with wwl open, and in
@@ -226,10 +229,13 @@ the rbl capacitance at 150 mV from its admittance at 10 MHz (AC), the write-back
 (DC sweep of rbl), and, from a transient of the extracted column behind the macro's control
 buffers and a wordline driver loaded as in the array, the wordline delay (mean of both edges of
 rwl_n and wwl), the rwl_n fall time from 90% to 10%, the write time (worse of a write of 1 beside
-zeros and a write of 0) and the sense delay from sae at the pin to dout 50% (worse of a read of
-1 and of 0). The same transient reads row 0 of the extracted column on transistors, and the
+zeros and a write of 0), the sense delay from the sense timer's output to dout 50% (worse of a
+read of 1 and of 0), and the replica's delay from rd_en at the pin to the sense timer's output
+(worse of the two reads), with the replica driver, its wordline loads and the extracted replica
+column in place. The same transient reads row 0 of the extracted column on transistors, and the
 model bench compares that 300 mV time with the model's own, which Icarus runs with the
-sequencer. Figures from ``make model`` on 26 December 2026:
+sequencer. Figures from ``make model`` on 26 December 2026, at commit 63e0991, which the CI run
+named in the README repeated:
 
 .. list-table::
    :header-rows: 1
@@ -265,53 +271,59 @@ sequencer. Figures from ``make model`` on 26 December 2026:
      - 39.72
      - 38.61
    * - wordline_delay_ns
-     - 0.493
-     - 0.784
-     - 0.408
-     - 0.631
-     - 0.590
+     - 0.501
+     - 0.803
+     - 0.426
+     - 0.651
+     - 0.599
    * - wordline_edge_ns
-     - 0.115
-     - 0.154
-     - 0.105
+     - 0.121
+     - 0.158
+     - 0.106
      - 0.146
      - 0.133
    * - write_time_ns
-     - 0.466
-     - 0.947
-     - 0.338
-     - 0.679
-     - 1.046
+     - 0.486
+     - 1.228
+     - 0.356
+     - 0.728
+     - 1.208
    * - sense_delay_ns
-     - 0.694
-     - 1.320
-     - 0.552
-     - 0.890
-     - 0.869
+     - 0.754
+     - 1.349
+     - 0.563
+     - 0.946
+     - 0.923
+   * - replica_sense_ns
+     - 1.370
+     - 2.387
+     - 1.054
+     - 1.824
+     - 1.659
    * - writeback_trip_v
      - 0.568
-     - 0.413
+     - 0.412
      - 0.588
      - 0.453
-     - 0.498
+     - 0.497
    * - Model bitline time, 300 mV after rwl_n 50% (ns)
-     - 0.282
-     - 0.618
+     - 0.284
+     - 0.620
      - 0.193
      - 0.445
-     - 0.356
+     - 0.355
    * - The same on the extracted column (ns)
-     - 0.275
-     - 0.627
+     - 0.276
+     - 0.625
      - 0.172
-     - 0.439
+     - 0.436
      - 0.348
    * - Model error (%)
-     - 2.34
-     - 1.38
-     - 12.02
-     - 1.42
-     - 2.43
+     - 2.92
+     - 0.73
+     - 11.94
+     - 1.93
+     - 2.11
 
 The model_agreement row holds the error to 15 % at tt, and the model's own bitline time is held
 to the read bitline limit of 4.0 ns at every corner. At ff the model is 21 ps slow, because its
@@ -379,31 +391,22 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 0.36
      - model
      - 4.0 at most
-   * - Model against the extracted column, the same rise
-     - %
-     - 2.3
-     - 1.4
-     - 12.0
-     - 1.4
-     - 2.4
-     - model
-     - 15 at most at tt
    * - Enable at the pin to wordline 50 %, opening edge
      - ns
-     - 0.47
-     - 0.72
-     - 0.39
-     - 0.59
-     - 0.59
+     - 0.55
+     - 0.87
+     - 0.51
+     - 0.71
+     - 0.67
      - schematic
      - 1.0 at most
    * - Write time, worse of the two backgrounds
      - ns
-     - 0.49
-     - 0.95
-     - 0.35
-     - 0.71
-     - 1.06
+     - 0.52
+     - 1.22
+     - 0.37
+     - 0.75
+     - 1.20
      - extracted
      - 2.5 at most
    * - Hold SNM at 1.6 V, mean - 3 sigma
@@ -462,27 +465,27 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 300 at least
    * - Written-back wbl of a 1 at wwl 50 %
      - % of VDD
-     - 100.6
      - 100.5
-     - 100.7
-     - 100.6
-     - 100.7
+     - 100.3
+     - 100.4
+     - 100.4
+     - 100.4
      - extracted
      - 90 at least
    * - Read 1 margin over vref
      - mV
-     - 1397
-     - 1173
-     - 1578
-     - 1194
-     - 1196
+     - 912
+     - 623
+     - 1124
+     - 701
+     - 827
      - extracted
      - 250 at least
    * - Read 0 margin under vref
      - mV
      - 389
      - 400
-     - 381
+     - 379
      - 390
      - 397
      - extracted
@@ -496,16 +499,87 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 0.45
      - schematic
      - 1.0 at most
-   * - Clock to dout, read of word 1 after word 0
+   * - Model against the extracted column, the same rise
+     - %
+     - 2.9
+     - 0.7
+     - 11.9
+     - 1.9
+     - 2.1
+     - model
+     - 15 at most at tt
+   * - Clock to dout, read of word 1 after word 0, self-timed sense
      - ns
-     - 11.20
-     - 12.15
-     - 10.93
-     - 11.64
+     - 7.52
+     - 9.63
+     - 7.05
+     - 8.52
+     - 8.41
+     - extracted
+     - 10 at most at ss
+   * - Clock to dout with self_timed low, column bench
+     - ns
+     - 11.15
+     - 12.16
+     - 10.88
      - 11.66
+     - 11.69
      - extracted
      - dout sampled at 19 ns
-
+   * - rd_en at the pin to sae at the columns, self-timed, column bench
+     - ns
+     - 1.56
+     - 2.66
+     - 1.22
+     - 2.05
+     - 1.89
+     - extracted
+     -
+   * - Read 1 margin at the self-timed sae, far row, mean - 3 sigma
+     - mV
+     - 930
+     - 542
+     - 1141
+     - 674
+     - 844
+     - extracted, 30 samples
+     - 250 at least
+   * - Replica detector's static trip
+     - % of VDD
+     - 57.3
+     - 54.6
+     - 59.5
+     - 54.3
+     - 62.2
+     - schematic
+     - 50 at least
+   * - Replica bitline from rwl_rep_n 50 % to 0.6 of VDD
+     - ns
+     - 0.47
+     - 0.97
+     - 0.33
+     - 0.68
+     - 0.53
+     - extracted
+     - 1.5 at most
+   * - Highest node of the column above vdd in a write
+     - mV
+     - 182
+     - 172
+     - 176
+     - 151
+     - 178
+     - extracted
+     - 100 at most (missed)
+   * - Lowest node of the column below vss
+     - mV
+     - 240
+     - 255
+     - 255
+     - 217
+     - 252
+     - extracted
+     - 300 at most
 .. list-table::
    :header-rows: 1
 
@@ -519,15 +593,15 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 3 uA at most
    * - Supply current, reads alternating with lane-0 writes beside a lane 1 of ones
      - tt, 1.8 V, 27 C
-     - 193.6 uA
+     - 197.5 uA
      - 200 uA at most
    * - The same with both lanes written
      - tt, 1.8 V, 27 C
-     - 194.5 uA
+     - 196.9 uA
      -
    * - The same with no lane enabled
      - tt, 1.8 V, 27 C
-     - 170.5 uA
+     - 173.9 uA
      -
    * - Hold SNM at 1.0 V, mean - 3 sigma (stretch)
      - tt, 27 C

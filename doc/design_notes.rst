@@ -865,13 +865,14 @@ its static trip is 49.4 % of VDD at ff, and 48.5 % at sf in a dc sweep of the de
 below VDD/2. T2 keeps the static trip at 54 % or more at every corner and costs 0.25 ns at ss
 against T1. Added capacitance only slows the sense. A second replica cell halves the bitline
 time and brings rd_en to dout at ss to 3.78 ns, which puts clock to dout at the 9.6 ns budget
-(0.83 + 5 + 3.78 = 9.61 ns), but the replica column has one cell on rwl_rep_n, so the kept
-design is T2 with one cell.
+(0.83 + 5 + 3.78 = 9.61 ns). T2 was first kept with one cell, because the replica column was
+drawn with one, and clock to dout at ss then missed its 10 ns row. The replica column now has
+two cells on rwl_rep_n (rows 14 and 15), so the kept design is T2 with two cells.
 
 Results
 ~~~~~~~
 
-The kept design on the drawn replica column, from ``signoff sim signoff/nor8t.toml
+T2 with one cell on the drawn replica column, from ``signoff sim signoff/nor8t.toml
 replica_margin`` at each corner, nominal, and the read-1 margin under 30 mismatch samples
 (``--samples 30``) at ss, fs and ff:
 
@@ -956,6 +957,12 @@ The replica path costs 6.8 uA at tt in the alternating pattern (2.2 uA for the d
 wordline, 2.2 uA for the bitline, which swings to 89 % of VDD before the closed wordline stops
 it, and 2.3 uA for the timer, which now also drives the sae buffer's input), against the 6.4 uA
 that the first release left under the active current limit.
+
+With two cells (CI of commit 63e0991) the read-1 margin at the self-timed sae, mean minus 3 sigma
+of 30 samples, is 930, 542, 1141, 674 and 844 mV at tt, ss, ff, sf and fs, and the pattern's clock
+to dout at ss is 9.63 ns. The whole macro's active current at tt is 197.5 uA against 200 uA, 3.9 uA
+more than the first release's 193.6 uA and less than the replica path's own 6.8 uA. The slower
+write wordline changed the other terms too, and the difference was not traced further.
 
 One 30-sample run at ss (``signoff sim signoff/nor8t.toml replica_margin --corner ss
 --samples 30``, with its nominal run) took 148 s of CPU time, user plus system, on this
@@ -1048,3 +1055,38 @@ rule, and extra load on rbl_rep only slows it. Two tied cells, rows 14 and 15, n
 replica bitline, which reaches the trip at 0.6 of VDD in 0.97 ns at ss instead of 1.88 ns
 (``replica_read``). The read-1 margin at the self-timed sae then falls from 977 to 542 mV at
 mean minus 3 sigma at ss, against 250 mV, and the column bench's clock to dout to 9.36 ns.
+
+CPU time of the second release
+------------------------------
+
+The whole ``.ci/run`` on a clean clone, measured with ``/usr/bin/time`` on one 8-core machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - User and system time
+     - Sum of the pattern runs' wall times
+   * - 03c2114, first release
+     - 46.6 minutes
+     - 15,792 s
+     - 11,489 s
+   * - 63e0991, second release
+     - 56.2 minutes
+     - 19,945 s
+     - 13,344 s
+
+The first release's run shared the machine with up to three other simulations, and the second
+release's ran alone, so the comparison if anything favours the first. The second release costs
+about 4,150 s more, against the aim of no more than the first. Summed over the runs of each bench
+(wall time from the deck's start to its log's end, which is close to CPU time for one-thread
+runs), the start with ``uic`` took 898 s out of the standby bench and 242 s out of the reset
+benches, while the pattern runs grew by 1,855 s, the new replica margin runs (155) cost 810 s
+and the column bench, now with the replica path and a third cycle, grew by 518 s. The planted
+faults took 584 s against 287 s. In a pattern run at ff the guard over the self-timed decision
+costs about 17 % (1194 s of analysis against 1020 s with the first guard, which was too late,
+on the same circuit and load), and the replica path and its wordline loads add about 250
+transistors to about 3,500. Shortening the guard to six pulses, or moving the third cycle of the
+column bench into a bench of its own at ss, would take out well under 1,000 s, so the aim stays
+missed and is recorded in ``signoff/pending`` (ci-time).

@@ -172,7 +172,7 @@ R24). Results marked "second release" are those of the CI run named in the READM
        over the limit sit in the drawn cell, write driver and sense amplifier (design notes,
        "Rail excursions in the column").
      - Rows node_above_vdd (100 mV) and node_below_vss (300 mV) on every node of the
-       column bench at every corner. Second release: @@R19@@
+       column bench at every corner. Second release: the highest node stands 151 mV (sf) to 182 mV (tt) above vdd, against 213 to 256 mV before the change, and the limit of 100 mV is missed after three recorded attempts (pending). The lowest stands 217 to 255 mV below vss, met.
    * - R20
      - high
      - A replica wordline that followed rd_en would charge the replica bitline to VDD in
@@ -181,7 +181,7 @@ R24). Results marked "second release" are those of the CI run named in the READM
      - The replica wordline opens with rd_en while sense_window and self_timed are high and
        closes when the detector trips. sense_window is never raised in a write.
      - active_current at tt with the replica in place, and the logic bench on the order of
-       sense_window. Second release: @@R20@@
+       sense_window. Second release: active_current 197.5 uA at tt against 200 uA (193.7 uA in the first release), of which the replica path draws 6.8 uA in ``replica_margin``; the logic bench passed its 3684 checks with sense_window checked in every phase and a reset in phase B of a read. Met.
    * - R21
      - high
      - A drawn macro listed in the models configuration would hide the columns' own
@@ -190,7 +190,7 @@ R24). Results marked "second release" are those of the CI run named in the READM
        configuration, and the replica column is signed off beside the data column in the
        column's own analog configuration.
      - ``signoff run signoff/nor8t_column.toml`` (DRC, LVS, extraction, replica_bitline) and
-       the extracted netlists in every models bench. Second release: @@R21@@
+       the extracted netlists in every models bench. Second release: ``nor8t_column`` SIGNOFF PASS with both columns (DRC, LVS, extraction), replica_bitline 0.97 ns at ss against 1.5 ns, and the extracted data and replica columns in every models bench that includes them. Met.
    * - R22
      - high
      - CI time on a machine with 2 cores. The new runs need something taken out, and each
@@ -200,7 +200,7 @@ R24). Results marked "second release" are those of the CI run named in the READM
        bench, and the read-1 margin under mismatch runs on a short bench of one stack, the
        replica and one sense amplifier.
      - The whole CI's CPU time before and after on one machine (design notes, "Macro
-       transients started without an operating point"). Second release: @@R22@@
+       transients started without an operating point"). Second release: the CI of commit 63e0991 took 19,945 s of user and system time (56 minutes of wall time) against 15,792 s (47 minutes) for commit 03c2114 of the first release, on the same 8-core machine. The start with ``uic`` took about 900 s out of the standby bench and 240 s out of the reset benches, but the longer guard (about 17 % of a pattern run), the replica margin runs (810 s) and the longer column bench (520 s) added more, so the budget is missed (pending row ci-time).
    * - R23
      - medium
      - The pattern's time-step guard started from the sae register, after the self-timed
@@ -209,7 +209,7 @@ R24). Results marked "second release" are those of the CI run named in the READM
        started by the sense timer's output, as the plan had it, came after a 0.36 ns step over
        the decision at ff and 380 bits were wrong (design notes, "Time-step guard too late
        at ff").
-     - The pattern at every corner and at 1.5 V. Second release: @@R23@@
+     - The pattern at every corner and at 1.5 V. Second release: 0 bits wrong at every corner and at 1.5 V, 1274 to 1362 s of analysis a pattern run in the CI of commit 63e0991. Met.
    * - R24
      - medium
      - The first clock-to-dout budget added up to more than its own 10 ns row.
@@ -218,4 +218,4 @@ R24). Results marked "second release" are those of the CI run named in the READM
        wordline at ss and clock to dout came to 10.5 ns (design notes, "Clock to dout at ss
        with one replica cell").
      - clock_to_dout at ss in the pattern (a row, 10 ns) and in the column bench. Second
-       release: @@R24@@
+       release: clock to dout 9.63 ns at ss in the pattern (row met) and 9.36 ns in the column bench; 7.52, 7.05, 8.52 and 8.41 ns at tt, ff, sf and fs in the pattern. Met.

@@ -27,44 +27,62 @@ The second release fires the sense amplifiers from a replica of the read path. A
 
 ## Results
 
-Worst figure of each row over its corners, from `.ci/run` on a clean clone of commit c436f08 on 26 December 2026, with nothing beside the clone, which exited 0 in 54 minutes on an 8-core machine. The extracted column (capacitance only) stands in every bench that instantiates the column, in the macro too, so every figure of the pattern, the column, the margins and the model comes from the drawn column. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) run on schematics.
+Worst figure of each row over its corners, from `.ci/run` on a clean clone of commit 63e0991 on 26 December 2026, with a copy of the locked limits beside the clone, which exited 0 in 56 minutes on an 8-core machine. The extracted data and replica columns (capacitance only) stand in every bench that instantiates them, in the macro too, so every figure of the pattern, the columns, the margins and the model comes from the drawn columns. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) and the replica driver and sense timer run on schematics. Every locked row is taken with self_timed high.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
-| main_typical: pattern at tt | 0 bits | 0 of 768 | tt | extracted column | met |
-| pattern, every corner | 0 bits | 0 of 768 at every corner | - | extracted column | met |
+| main_typical: pattern at tt | 0 bits | 0 of 768 | tt | extracted columns | met |
+| pattern, every corner | 0 bits | 0 of 768 at every corner | - | extracted columns | met |
 | read_bitline | 4.0 ns | 0.64 ns | ss | extracted column | met |
-| read_bitline, column alone (drawn column's configuration) | 4.0 ns | 0.60 ns | ss | extracted column | met |
-| write_time | 2.5 ns | 1.06 ns | fs | extracted column | met |
+| read_bitline, column alone (drawn columns' configuration) | 4.0 ns | 0.60 ns | ss | extracted column | met |
+| write_time | 2.5 ns | 1.22 ns | ss | extracted column | met |
 | hold_snm at 1.6 V, mean - 3 sigma | 200 mV | 427 mV | sf | schematic, 30 samples | met |
 | write_margin at 1.6 V, mean - 3 sigma | 100 mV | 165 mV | fs | extracted column, 30 samples | met |
-| standby_current | 3 uA | 0.074 uA (macro with ones 0.068, sequencer 0.006) | ff | schematic sequencer, extracted column | met |
-| active_current | 200 uA | 193.6 uA (full word 194.5, no lane 170.5) | tt | extracted column | met |
-| model_agreement | 15 % | 2.34 % (0.282 ns against 0.275 ns) | tt | model against extracted column | met |
-| model_bitline (project) | 4.0 ns | 0.618 ns | ss | model, parameters from the extracted column | met |
-| wordline_open (project) | 1.0 ns | 0.724 ns | ss | schematic driver and buffers | met |
-| logic_bench, logic_reset | 0 | 0 failed checks of 3396 (139 reads against the scoreboard), 0 unknown outputs | - | sequencer RTL with the model, in Icarus | met |
-| flow_slow_slack, flow_fast_slack | 0 ns | 0.629 ns, 0.271 ns | - | routed sequencer | met |
+| standby_current | 3 uA | 0.074 uA (macro with ones 0.068, sequencer 0.006) | ff | schematic sequencer, extracted columns | met |
+| active_current | 200 uA | 197.5 uA (full word 196.9, no lane 173.9) | tt | extracted columns | met |
+| model_agreement | 15 % | 2.92 % | tt | model against extracted column | met |
+| model_bitline (project) | 4.0 ns | 0.620 ns | ss | model, parameters from the extracted column | met |
+| wordline_open (project) | 1.0 ns | 0.871 ns | ss | schematic driver and buffers | met |
+| logic_bench, logic_reset | 0 | 0 failed checks of 3684 (139 reads against the scoreboard), 0 unknown outputs | - | sequencer RTL with the model, in Icarus | met |
+| flow_slow_slack, flow_fast_slack | 0 ns | 0.198 ns, 0.283 ns | - | routed sequencer | met |
 | flow_violations | 0 | 0 | - | routed sequencer | met |
-| pattern_1v5 (stretch) | 0 bits | 0 of 768 at every corner | - | extracted column | met |
+| pattern_1v5 (stretch) | 0 bits | 0 of 768 at every corner | - | extracted columns | met |
 | hold_snm_1v0 (stretch) | 100 mV | 229 mV | tt | schematic, 30 samples | met |
+| clock_to_dout (project) | 10 ns | 9.63 ns | ss | extracted columns, pattern | met |
+| fixed_sense_read (project) | 0 reads | 0 wrong reads with self_timed low | ss | extracted column | met |
+| replica_read1_margin (project), mean - 3 sigma | 250 mV | 542 mV | ss | extracted columns, 30 samples | met |
+| replica_read, replica_trip (project) | 0 reads, 50 % | 0 wrong reads, static trip 54.3 % of VDD | sf | schematic timer, extracted columns | met |
+| replica_bitline (project, drawn columns' configuration) | 1.5 ns | 0.97 ns | ss | extracted replica column | met |
+| node_above_vdd (project) | 100 mV | 182 mV | tt | extracted column | pending |
+| node_below_vss (project) | 300 mV | 255 mV | ff | extracted column | met |
 | pass_margin (project) | 300 mV | 241 mV (ss 295) | fs | schematic cells in a column of zeros | pending |
 | row_half_select (project) | 200 mV | 75 mV from its rail | sf | extracted column | met |
 | vvss_retention (project) | 200 mV | 244 mV | ss | extracted column | met |
 | vvdd_retention (project) | 300 mV | 679 mV | fs | extracted column | met |
-| read1_margin, read0_margin (project) | 250 mV | 1173 mV (ss), 381 mV (ff) | - | extracted column | met |
-| writeback_level, writeback_level_1v5 (project) | 90 % | 100.5 % (ss), 99.8 % at 1.5 V (ss) | ss | extracted column | met |
-| reset_in_write, reset_order (project) | 0 bits, 0.5 ns | 0 lane-1 bits changed; wbl fell 0.94 ns (fs) to 1.12 ns (tt) after wwl closed | - | extracted column | met |
+| read1_margin, read0_margin (project) | 250 mV | 623 mV (ss), 379 mV (ff) | - | extracted column | met |
+| writeback_level, writeback_level_1v5 (project) | 90 % | 100.3 % (ss), 100.0 % at 1.5 V (ss) | ss | extracted column | met |
+| reset_in_write, reset_order (project) | 0 bits, 0.5 ns | 0 lane-1 bits changed; wbl fell 1.01 ns (fs) to 1.19 ns (tt) after wwl closed | - | extracted columns | met |
 | sense_decision, sense_decision_mismatch, sense_time (project) | 0 reads, 1.0 ns | 0 wrong reads, 0 under 30 samples at every corner, 0.71 ns (ss) | - | schematic, 30 samples | met |
 | row_decode, wordline_enable, row_decode_fast_cold (project) | 0 | 0 wrong rows, 0 wrong wordlines, 0 at ff, -40 C | every corner | schematic | met |
 
-Clock to dout from the cycle start, for the read of word 1 after word 0 in the pattern bench: 11.20 ns at tt, 12.15 ns at ss, 10.93 ns at ff, 11.64 ns at sf and 11.66 ns at fs. The column bench, whose read does not follow a write, gives 10.99, 11.99, 10.73, 11.51 and 11.56 ns.
+Clock to dout from the cycle start, with the self-timed sense, in the same CI run:
 
-The drawn column is 4.9 um wide and 133.69 um high, 697.79 um2 (nor8t_column.area_um2), which is 43.6 um2 a bit with its periphery. The bitcell is 4.9 by 4.93 um (24.2 um2), over the plan's target of 10 um2, and the 16 columns alone take about 11,160 um2, over the macro target of 10,000 um2. The column pitch meets its target of 5 um. The replica column, which times the self-timed sense, is the same drawing with its wordlines, its write driver's and sense amplifier's controls and the q and qb of rows 14 and 15 tied off, so it has the same size and a bitline of 25.43 fF against the data rbl's 25.35 fF. It is signed off beside the data column, and its row in `signoff/nor8t_column.toml` holds its bitline time from rwl_rep_n 50% to the detector's trip.
+| Bench | tt | ss | ff | sf | fs | ss, 1.5 V |
+|---|---|---|---|---|---|---|
+| pattern, read of word 1 after word 0 | 7.52 ns | 9.63 ns | 7.05 ns | 8.52 ns | 8.41 ns | 11.39 ns |
+| column bench, read that does not follow a write | 7.35 ns | 9.36 ns | 6.78 ns | 8.31 ns | 8.20 ns | 11.08 ns |
+| column bench, self_timed low | 11.15 ns | 12.16 ns | 10.88 ns | 11.66 ns | 11.69 ns | 13.27 ns |
+| column bench, sae at the columns from rd_en at the pin | 1.56 ns | 2.66 ns | 1.22 ns | 2.05 ns | 1.89 ns | 3.40 ns |
 
-The model's parameters in model/ come from `make model` on the same day, whose figures that CI run repeated to every digit. Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn column is signed off on its own by `signoff run signoff/nor8t_column.toml`. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst.
+The first release gave 11.20, 12.15, 10.93, 11.64 and 11.66 ns in the pattern at tt, ss, ff, sf and fs.
 
-Four planted faults are `[[fault]]` entries that signoff applies to a copy of the project, each a patch in tests/faults/ whose first line says that it is a deliberate test bug. The read wordline's pull-down device drawn at 1.5 um for 0.15 um moves the model's wordline delay and bitline time and is caught by wordline_open. A reset device of the sense amplifier's outputs gated by sae is caught by sense_decision. A via left out between the pre-discharge device's drain and rbl in the layout script is caught by the drawn column's LVS. A wa_en that covers phase B alone is caught by logic_bench.
+The drawn column is 4.9 um wide and 133.69 um high, 697.79 um2 (nor8t_column.area_um2), which is 43.6 um2 a bit with its periphery. The bitcell is 4.9 by 4.93 um (24.2 um2), over the plan's target of 10 um2, and the 16 columns alone take about 11,160 um2, over the macro target of 10,000 um2. The column pitch meets its target of 5 um. The replica column, which times the self-timed sense, is the same drawing with its wordlines, its write driver's and sense amplifier's controls and the q and qb of rows 14 and 15 tied off, so it has the same size and a bitline of 25.43 fF against the data rbl's 25.35 fF. It is signed off beside the data column, and its row in `signoff/nor8t_column.toml` holds its bitline time from rwl_rep_n 50% to 0.6 of VDD, inside the detector's trip range.
+
+The model's parameters in model/ come from `make model` on the same day, at the commit that CI ran. Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn columns are signed off on their own by `signoff run signoff/nor8t_column.toml`, which ends SIGNOFF PASS. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst and were run on the first release.
+
+The highest node of the column during a write stands 151 to 182 mV above vdd at the five corners, against the 100 mV of the kit's documented range. The written cell's qb was the highest node in the first release, at 213 to 256 mV. A slower write wordline brought it under the sense amplifier's dout_up node and the read-stack node of a cell written with 0, both in drawn blocks (design notes, "Rail excursions in the column").
+
+Five planted faults are `[[fault]]` entries that signoff applies to a copy of the project, each a patch in tests/faults/ whose first line says that it is a deliberate test bug. The read wordline's pull-down device drawn at 1.5 um for 0.15 um moves the model's wordline delay and bitline time and is caught by wordline_open. A reset device of the sense amplifier's outputs gated by sae is caught by sense_decision. A via left out between the pre-discharge device's drain and rbl in the layout script is caught by the drawn column's LVS. A wa_en that covers phase B alone is caught by logic_bench. The replica detector's pull-up drawn as an svt device puts its trip below VDD/2 and is caught by replica_trip.
 
 ## Use
 
@@ -75,7 +93,7 @@ make macro      # writes and reads the whole array on transistors, typical corne
 make test       # builds everything, runs the Tcl tests and the whole sign-off, prints signoff/pending
 ```
 
-`make macro CORNER=ff VDD=1.98 TEMP=85` runs the pattern at another corner, and `make margins CORNER=ss VDD=1.6 TEMP=-40` sweeps the butterfly curves and the write margin there. `make mc` repeats the margins with 300 fixed-seed mismatch samples. `make column` draws the column and runs its DRC, LVS and extraction, and `make crossings` runs each block's shortest bench at the corner crossings outside the sign-off corners (doc/crossings.rst). `make model` runs the model bench at the five corners and writes the real-number model's parameters into model/CORNER/, `make rtl` synthesises the sequencer, `make flow` takes it through the stock OpenROAD flow, and `make datasheet` redraws the datasheet's figures in doc/ from fresh runs and lists those runs in doc/figures.rst.
+`make macro CORNER=ff VDD=1.98 TEMP=85` runs the pattern at another corner, and `make margins CORNER=ss VDD=1.6 TEMP=-40` sweeps the butterfly curves and the write margin there. `make mc` repeats the margins with 300 fixed-seed mismatch samples. `make column` draws the data and replica columns and runs their DRC, LVS and extraction, and `make crossings` runs each block's shortest bench at the corner crossings outside the sign-off corners (doc/crossings.rst). `make model` runs the model bench at the five corners and writes the real-number model's parameters into model/CORNER/, `make rtl` synthesises the sequencer, `make flow` takes it through the stock OpenROAD flow, and `make datasheet` redraws the datasheet's figures in doc/ from fresh runs and lists those runs in doc/figures.rst.
 
 The project needs these tools of the machine: `signoff`, ngspice with d_cosim and Icarus Verilog, xschem, Magic, netgen, Yosys, OpenROAD-flow-scripts and Tcl, and for `make datasheet` and the layout picture gnuplot and the klayout Python module of `$PYTHON_EXE`. `.ci/run` installs the Debian packages that it uses and checks that the rest is there.
 
