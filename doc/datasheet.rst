@@ -337,7 +337,7 @@ Characteristics
 
 Figures at the specification's corners: tt at 1.8 V and 27 C, ss and fs at 1.6 V and -40 C, ff
 at 1.98 V and 85 C, sf at 1.6 V and 85 C, from the ``signoff run`` of ``.ci/run`` named in the
-README. "extracted" marks figures simulated on the drawn column's extracted netlist (capacitance
+README. "extracted" marks figures simulated on the drawn columns' extracted netlists (capacitance
 only), in the macro benches too, "schematic" marks leaf-cell benches, and "model" marks figures of
 the real-number model. The hold SNM and write margin are taken at 1.6 V at every corner, over 30
 fixed-seed mismatch samples. The passed level minus the trip misses its limit of 300 mV at ss and
@@ -580,6 +580,7 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 252
      - extracted
      - 300 at most
+
 .. list-table::
    :header-rows: 1
 
@@ -608,6 +609,10 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 229 mV
      - 100 mV at least
    * - Drawn column area (nor8t_column.area_um2)
+     -
+     - 697.79 um2
+     -
+   * - Drawn replica column area (nor8t_replica_column.area_um2)
      -
      - 697.79 um2
      -
@@ -641,6 +646,11 @@ command, corner, samples and commit of each.
    The read of a 1 and a 0 in row 0 at tt and ss: rwl_n, both read bitlines, vref, sae and dout
    (extracted column).
 
+.. figure:: replica_ss.png
+
+   The self-timed sense at ss: the replica bitline up to its trip, the sense timer's output, sae
+   at the columns and a read 1 with its dout (extracted data and replica columns).
+
 .. figure:: hold_snm_samples.png
 
    Hold SNM at 1.6 V of the 30 mismatch samples at each corner, with mean minus three sigma and
@@ -657,7 +667,7 @@ command, corner, samples and commit of each.
 
 .. figure:: replica_layout.png
 
-   The replica column's two top rows. Row 15, at the top, has q tied to vdd and qb to vss. Row
-   14's read wordline is tied to vdd and both write wordlines to vss.
+   The replica column's two top rows. Rows 14 and 15 have q tied to vdd and qb to vss, their
+   read wordlines joined at the left, and both write wordlines tied to vss.
 
 .. include:: figures.rst
