@@ -68,6 +68,31 @@ proc collect_run {name channel log} {
     set finished $name
 }
 
+# A run whose only misses are rows on the pending list has still drawn its waves. Any other
+# non-zero exit, or a run that did not reach signoff's closing line, fails.
+proc pending_misses_only {name} {
+    global root
+    set channel [open $root/$name.log r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^Not a sign-off\.} $text]} {
+        return 0
+    }
+    set channel [open signoff/pending r]
+    set pending [read $channel]
+    close $channel
+    set misses [regexp -all -inline -line {^row (\S+), missed} $text]
+    if {[llength $misses] == 0} {
+        return 0
+    }
+    foreach {line row} $misses {
+        if {![regexp -line "^nor8t:spec:$row\\s" $pending]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 set started [clock seconds]
 file mkdir $root
 set active 0
@@ -82,6 +107,11 @@ while {[llength $queue] > 0 || $active > 0} {
     vwait finished
     set status [dict get $runs $finished status]
     set seconds [expr {[dict get $runs $finished finished] - [dict get $runs $finished started]}]
+    if {$status eq "1" && [pending_misses_only $finished]} {
+        puts "datasheet: $finished missed only rows on the pending list"
+        set status 0
+        dict set runs $finished status 0
+    }
     if {$status ne "0" && $failed eq ""} {
         set failed "run $finished failed (exit $status), log in $root/$finished.log"
     }
