@@ -95,7 +95,7 @@ make test       # builds everything, runs the Tcl tests and the whole sign-off, 
 
 `make macro CORNER=ff VDD=1.98 TEMP=85` runs the pattern at another corner, and `make margins CORNER=ss VDD=1.6 TEMP=-40` sweeps the butterfly curves and the write margin there. `make mc` repeats the margins with 300 fixed-seed mismatch samples. `make column` draws the data and replica columns and runs their DRC, LVS and extraction, and `make crossings` runs each block's shortest bench at the corner crossings outside the sign-off corners (doc/crossings.rst). `make model` runs the model bench at the five corners and writes the real-number model's parameters into model/CORNER/, `make rtl` synthesises the sequencer, `make flow` takes it through the stock OpenROAD flow, and `make datasheet` redraws the datasheet's figures in doc/ from fresh runs and lists those runs in doc/figures.rst.
 
-The project needs these tools of the machine: `signoff`, ngspice with d_cosim and Icarus Verilog, xschem, Magic, netgen, Yosys, OpenROAD-flow-scripts and Tcl, and for `make datasheet` and the layout picture gnuplot and the klayout Python module of `$PYTHON_EXE`. `.ci/run` installs the Debian packages that it uses and checks that the rest is there.
+The project needs these tools of the machine: `signoff`, ngspice with d_cosim and Icarus Verilog, xschem, Magic, netgen, Yosys, OpenROAD-flow-scripts and Tcl, and for `make datasheet` and the layout picture gnuplot (Debian's gnuplot-nox, which `.ci/run` does not install) and the klayout Python module of `$PYTHON_EXE`. `.ci/run` installs the Debian packages that it uses and checks that the rest is there.
 
 `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
