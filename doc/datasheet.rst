@@ -648,8 +648,9 @@ command, corner, samples and commit of each.
 
 .. figure:: replica_ss.png
 
-   The self-timed sense at ss: the replica bitline up to its trip, the sense timer's output, sae
-   at the columns and a read 1 with its dout (extracted data and replica columns).
+   The self-timed sense at ss: the replica bitline, the sense timer's output, sae at the columns
+   and a read 1 with its dout (extracted data and replica columns). The detector answers about
+   0.8 ns after the replica bitline passes its static trip, so the bitline ends near VDD.
 
 .. figure:: hold_snm_samples.png
 
