@@ -99,7 +99,8 @@ puts $out ".ends nor8t_macro"
 close $out
 
 # Initial conditions for the macro benches, which start with uic and no operating point. A
-# line a cell, and every column's output latch at 0, which would otherwise start between states.
+# line a cell, and the output latch of every column and of the replica column at 0, which would
+# otherwise start between states.
 proc write_ic {path instances bit_of} {
     global rows columns
     set out [open $path w]
@@ -118,6 +119,7 @@ proc write_ic {path instances bit_of} {
         foreach c [range $columns] {
             puts $out ".ic v($instance.xcol$c.xsense_q)=0 v($instance.xcol$c.xsense_qn)={vdd}"
         }
+        puts $out ".ic v($instance.xreplica.xsense_q)=0 v($instance.xreplica.xsense_qn)={vdd}"
     }
     close $out
 }
