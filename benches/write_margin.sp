@@ -5,7 +5,6 @@ write margin of the nor8t column with assist
 
 .include spice/nor8t_column.spice
 
-.param level_a={vdd} level_b={vdd}
 vdd vdd 0 {vdd}
 vref vref_source 0 0.4
 rvref vref_source vref 1k
@@ -15,8 +14,8 @@ vwd wd_source 0 pwl 0 0 0.2n 0 0.35n {vdd} 15n {vdd} 15.15n 0
 vwa wa_source 0 pwl 0 0 5n 0 5.15n {vdd} 15n {vdd} 15.15n 0
 vpd pdis_source 0 {vdd}
 vben ben_source 0 {vdd}
-vwl_a wl_a_source 0 pwl 0 0 5.2n 0 5.35n {level_a} 10n {level_a} 10.15n 0
-vwl_b wl_b_source 0 pwl 0 0 5.2n 0 5.35n {level_b} 10n {level_b} 10.15n 0
+vwl_a wl_a_source 0 pwl 0 0 5.2n 0 5.35n {vdd} 10n {vdd} 10.15n 0
+vwl_b wl_b_source 0 pwl 0 0 5.2n 0 5.35n {vdd} 10n {vdd} 10.15n 0
 vone one_source 0 {vdd}
 rwd wd_source wd_en 200
 rwa wa_source wa_en 200
@@ -58,9 +57,9 @@ let step = 0
 while step lt steps
   let middle_a = (low[0] + high[0]) / 2
   let middle_b = (low[1] + high[1]) / 2
-  alterparam level_a = $&middle_a
-  alterparam level_b = $&middle_b
-  reset
+  * the wordline levels are altered in place, because a reset sets up every device again
+  alter @vwl_a[pwl] = [ 0 0 5.2n 0 5.35n $&middle_a 10n $&middle_a 10.15n 0 ]
+  alter @vwl_b[pwl] = [ 0 0 5.2n 0 5.35n $&middle_b 10n $&middle_b 10.15n 0 ]
   run
   meas tran qb_close_a find v(xa.qb0) at=10.1n
   meas tran q_end_a find v(xa.q0) at=19.9n

@@ -1,6 +1,6 @@
 Block runs of the extracted nor8t column for the real-number model
-* each column's rbl is held by a source on the column's own net, so the read stack current,
-* the rbl capacitance and the write-back trip are read off that source
+* each column's rbl is held by a source on the column's own net, so the read stack current
+* and the rbl capacitance are read off that source
 
 vdd vdd 0 {vdd}
 vref vref 0 0.4
@@ -22,12 +22,6 @@ xzero 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + open closed closed closed closed closed closed closed closed closed closed closed closed closed closed closed
 + 0 0 0 0 0 0 vref dout_zero vdd 0 nor8t_column
 vzero xzero.rbl 0 0.15
-
-* write-back of a lane without ben: wbl follows rbl through the low-trip inverter
-xtrip 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ closed closed closed closed closed closed closed closed closed closed closed closed closed closed closed closed
-+ 0 0 high 0 0 0 vref dout_trip vdd 0 nor8t_column
-vtrip xtrip.rbl 0 0
 
 .nodeset v(xone.q0)={vdd} v(xone.qb0)=0
 .nodeset v(xone.q1)=0 v(xone.qb1)={vdd} v(xone.q2)=0 v(xone.qb2)={vdd} v(xone.q3)=0 v(xone.qb3)={vdd}
@@ -59,9 +53,5 @@ ac lin 1 10meg 10meg
 let rbl_capacitance_ff = 1e15 * abs(imag(i(vone))) / (2 * pi * 10e6)
 print rbl_capacitance_ff
 
-dc vtrip 0 1.2 0.005
-let half = v(vdd) / 2
-meas dc writeback_trip_v when v(xtrip.wbl)=half rise=1
-print writeback_trip_v
 .endc
 .end

@@ -51,8 +51,8 @@ proc simulate {name names} {
     return $figures
 }
 
-set figures [simulate blocks {read_current_ua leak_current_ua rbl_capacitance_ff writeback_trip_v
-    state_one state_zero}]
+set figures [simulate blocks {read_current_ua leak_current_ua rbl_capacitance_ff state_one state_zero}]
+set figures [dict merge $figures [simulate trip {writeback_trip_v}]]
 set supply $::env(SIGNOFF_VDD)
 foreach state {state_one state_zero} {
     if {[dict get $figures $state] < 0.8 * $supply} {
