@@ -107,7 +107,13 @@ xtrip 0 vdd 0 0 vdd 0 vdd 0 trip_q trip_qb nor8t_bitcell
 vtrip trip_q 0 0
 
 .control
-dc vtrip 0 2 0.005
+* every point of a dc sweep solves the whole deck, so a coarse sweep finds the trip and a 5 mV
+* sweep on the same grid resolves it
+dc vtrip 0 2 0.05
+meas dc coarse_trip when v(trip_qb)=v(trip_q)
+let fine_start = 0.005 * floor((coarse_trip - 0.05) / 0.005 + 0.5)
+let fine_stop = fine_start + 0.1
+dc vtrip $&fine_start $&fine_stop 0.005
 meas dc trip when v(trip_qb)=v(trip_q)
 set trip_value = "$&trip"
 tran 0.1n 20n
