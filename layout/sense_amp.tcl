@@ -14,9 +14,9 @@ proc draw_sense_amp {cell pitch sa_x_din} {
     set sae_p_w 1.5;   set sae_n_w 1.5
     set rst_p_w 0.84;  set rst_n_w 0.84
     set out_inv_p_w 0.42; set out_inv_n_w 0.84
-    set buf_p_w 1.5;   set buf_n_w 0.42
-    set latch_w 0.42
-    set drive_p_w 4.0; set drive_n_w 1.2; set drive_stack_w 0.84
+    set buf_p_w 1.5;   set buf_n_w 0.84
+    set latch_p_w 0.42; set latch_n_w 0.84
+    set drive_p_w 4.0; set drive_n_w 1.2; set drive_stack_w 0.84; set keep_p_w 0.84
     set l 0.15
 
     # longer shared contact between unequal widths, hvt boundaries and gate contacts at 0.58 um
@@ -42,58 +42,60 @@ proc draw_sense_amp {cell pitch sa_x_din} {
         [list MND2 nfet_01v8 $drive_stack_w $l 0 0 0 $share] \
         [list MND3 nfet_01v8 $drive_stack_w $l 0]]
     chain $x_nand2 $yn bottom [list \
-        [list MNL3 nfet_01v8 $latch_w $l 0] \
-        [list MNL4 nfet_01v8 $latch_w $l 0]]
+        [list MNL3 nfet_01v8 $latch_n_w $l 0] \
+        [list MNL4 nfet_01v8 $latch_n_w $l 0]]
     chain $x_nand1 $yn bottom [list \
-        [list MNL2 nfet_01v8 $latch_w $l h] \
-        [list MNL1 nfet_01v8 $latch_w $l h]]
+        [list MNL2 nfet_01v8 $latch_n_w $l h] \
+        [list MNL1 nfet_01v8 $latch_n_w $l h]]
     set n_top [expr {$yn + $drive_n_w}]
     set level_a [expr {$n_top + 0.275}]
     set level_b [expr {$level_a + 0.5}]
     set level_c [expr {$level_b + 0.5}]
     set yp [expr {$level_c + 0.32}]
     chain $x_out $yp bottom [list \
-        [list MPD1 pfet_01v8 $drive_p_w $l h] \
-        [list MPD2 pfet_01v8_hvt $drive_p_w $l h 0 0 $share] \
-        [list MPD3 pfet_01v8_hvt $drive_p_w $l 0]]
+        [list MPD3 pfet_01v8_hvt $keep_p_w $l h] \
+        [list MPD2 pfet_01v8_hvt $drive_p_w $l 0 0 0 $share]]
     chain $x_nand2 $yp bottom [list \
-        [list MPL3 pfet_01v8_hvt $latch_w $l 0] \
-        [list MPL4 pfet_01v8_hvt $latch_w $l h]]
+        [list MPL3 pfet_01v8_hvt $latch_p_w $l 0] \
+        [list MPL4 pfet_01v8_hvt $latch_p_w $l h]]
     chain $x_nand1 $yp bottom [list \
-        [list MPL2 pfet_01v8_hvt $latch_w $l 0] \
-        [list MPL1 pfet_01v8_hvt $latch_w $l h]]
+        [list MPL2 pfet_01v8_hvt $latch_p_w $l 0] \
+        [list MPL1 pfet_01v8_hvt $latch_p_w $l h]]
     set p_top [expr {$yp + $drive_p_w}]
 
     # gates straight through the gap, contacts staggered on three levels
-    foreach {n p level} {MND1 MPD1 a MND2 MPD2 b MND3 MPD3 c MNL3 MPL3 b MNL4 MPL4 a MNL2 MPL2 b MNL1 MPL1 a} {
+    foreach {n p level} {MND2 MPD2 b MNL3 MPL3 b MNL4 MPL4 a MNL2 MPL2 b MNL1 MPL1 a} {
         set x [cx $n g]
         strap poly 0.15 [list $x [edge $n g n] $x [edge $p g s]]
         polycon $x [set level_$level]
     }
+
+    # the keeper sits over the rst pull-down, so the two gates stop at their own contacts
+    strap poly 0.15 [list [cx MND1 g] [edge MND1 g n] [cx MND1 g] $level_a]
+    polycon [cx MND1 g] $level_a
+    strap poly 0.15 [list [cx MND3 g] [edge MND3 g n] [cx MND3 g] $level_c]
+    polycon [cx MND3 g] $level_c
+    strap poly 0.15 [list [cx MPD3 g] $level_c [cx MPD3 g] [edge MPD3 g s]]
+    polycon [cx MPD3 g] $level_c
 
     # sources to the rails
     foreach {name pin} {MND1 s MND3 s MNL4 s MNL2 s} {
         strap li 0.17 [list [cx $name $pin] [cy $name $pin] [cx $name $pin] $rail_vss0]
     }
     set rail_vdd1 [expr {$p_top + 0.9}]
-    foreach {name pin} {MPD1 s MPL3 s MPL2 s} {
+    foreach {name pin} {MPD3 s MPD2 s MPL3 s MPL2 s} {
         strap li 0.17 [list [cx $name $pin] [cy $name $pin] [cx $name $pin] $rail_vdd1]
     }
 
-    # dout: drain of the pull-down to the drain of the pull-up, and down to its pin
+    # dout: drain of the pull-down up beside the rst entry, across the pull-up's vdd contact
     set y_low [expr {$yn + 0.6}]
+    set y_dout_p [expr {$yp + 0.3}]
     mcon [cx MND1 d] $y_low
     via1 [cx MND1 d] $y_low
-    mcon [cx MPD2 d] [expr {$yp + 0.3}]
-    strap m1 0.23 [list [cx MND1 d] $y_low [cx MPD2 d] $y_low [cx MPD2 d] [expr {$yp + 0.3}]]
+    mcon [cx MPD2 d] $y_dout_p
+    strap m1 0.23 [list [cx MND1 d] $y_low [cx MPD2 s] $y_low [cx MPD2 s] $y_dout_p [cx MPD2 d] $y_dout_p]
     strap m2 0.2 [list [cx MND1 d] $y_low [cx MND1 d] 0]
     set sa(dout) [list m2 [cx MND1 d] 0.1]
-
-    # dout_up between the two outer pull-up contacts
-    set y_up [expr {$p_top - 0.4}]
-    mcon [cx MPD1 d] $y_up
-    mcon [cx MPD3 s] $y_up
-    strap m1 0.23 [list [cx MPD1 d] $y_up [cx MPD3 s] $y_up]
 
     # qn: nand2 output, to the output stage on level c and to nand1 on level b
     set y_q [expr {$yp + 0.21}]
@@ -101,7 +103,7 @@ proc draw_sense_amp {cell pitch sa_x_din} {
     mcon [cx MNL3 d] [cy MNL3 d]
     strap m1 0.23 [list [cx MPL4 d] $y_q [cx MPL3 d] $y_q [cx MNL3 d] [cy MNL3 d]]
     mcon [cx MNL3 d] $level_c
-    strap li 0.17 [list [cx MND3 g] $level_c [cx MNL3 d] $level_c]
+    strap li 0.17 [list [cx MPD3 g] $level_c [cx MNL3 d] $level_c]
     mcon [cx MPL4 d] $level_b
     strap m1 0.23 [list [cx MPL4 d] $y_q [cx MPL4 d] $level_b]
     strap li 0.17 [list [cx MPL4 d] $level_b [cx MNL2 g] $level_b]

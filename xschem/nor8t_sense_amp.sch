@@ -31,19 +31,18 @@ T {fires early on the rising outp} 1080 750 0 0 0.2 0.2 {}
 T {same as MPS} 1080 900 0 0 0.2 0.2 {}
 T {same as MNS} 1080 1050 0 0 0.2 0.2 {}
 T {hvt, off in standby; drives 5 um of dout driver gates} 1080 1200 0 0 0.2 0.2 {}
-T {minimum: rst falls long before the next sense} 1080 1350 0 0 0.2 0.2 {}
+T {pulls rst down as rstn rises, before the edge lifts rst over vdd} 1080 1350 0 0 0.2 0.2 {}
 T {minimum hvt: keeps the state off the sense path} 1080 1500 0 0 0.2 0.2 {}
 T {same as MPL1} 1080 1650 0 0 0.2 0.2 {}
-T {minimum, off the sense path} 1080 1800 0 0 0.2 0.2 {}
-T {minimum, off the sense path} 1080 1950 0 0 0.2 0.2 {}
+T {fast fall on q, so a rising qn lifts q little; 0.84 um fits the row} 1080 1800 0 0 0.2 0.2 {}
+T {same as MNL1} 1080 1950 0 0 0.2 0.2 {}
 T {same as MPL1} 1080 2100 0 0 0.2 0.2 {}
 T {same as MPL1} 1080 2250 0 0 0.2 0.2 {}
-T {minimum, off the sense path} 1080 2400 0 0 0.2 0.2 {}
-T {minimum, off the sense path} 1080 2550 0 0 0.2 0.2 {}
+T {same as MNL1, for qn} 1080 2400 0 0 0.2 0.2 {}
+T {same as MNL1} 1080 2550 0 0 0.2 0.2 {}
 T {dout driver} 1900 -120 0 0 0.3 0.3 {}
-T {on in standby, so svt; wide for the dout rise} 2080 -30 0 0 0.2 0.2 {}
-T {hvt, off in standby; lifts 10 fF and a gate in 0.2 ns at ss} 2080 120 0 0 0.2 0.2 {}
-T {same as MPD2, holds a 1} 2080 270 0 0 0.2 0.2 {}
+T {hvt, off in standby; from vdd with no series device, so no stacked node floats over vdd; lifts 10 fF and a gate in 0.2 ns at ss} 2080 120 0 0 0.2 0.2 {}
+T {keeper: holds a 1 and gives way to MND1 as qn rises; narrow, so dout couples little into qn} 2080 270 0 0 0.2 0.2 {}
 T {pulls dout low straight from the reset side} 2080 420 0 0 0.2 0.2 {}
 T {holds a 0 with MND3} 2080 570 0 0 0.2 0.2 {}
 T {same as MND2} 2080 720 0 0 0.2 0.2 {}
@@ -162,7 +161,7 @@ C {lab_pin.sym} 1020 1200 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 980 1230 0 0 {name=l90 lab=rstn}
 C {lab_pin.sym} 1020 1260 0 0 {name=l91 lab=rst}
 C {lab_pin.sym} 1020 1230 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1380 0 0 {name=MNB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1380 0 0 {name=MNB W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1350 0 0 {name=l93 lab=rst}
 C {lab_pin.sym} 980 1380 0 0 {name=l94 lab=rstn}
 C {lab_pin.sym} 1020 1410 0 0 {name=l95 lab=vss}
@@ -177,12 +176,12 @@ C {lab_pin.sym} 1020 1650 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 980 1680 0 0 {name=l102 lab=qn}
 C {lab_pin.sym} 1020 1710 0 0 {name=l103 lab=q}
 C {lab_pin.sym} 1020 1680 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1830 0 0 {name=MNL1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1830 0 0 {name=MNL1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1800 0 0 {name=l105 lab=q}
 C {lab_pin.sym} 980 1830 0 0 {name=l106 lab=setn}
 C {lab_pin.sym} 1020 1860 0 0 {name=l107 lab=q_stack}
 C {lab_pin.sym} 1020 1830 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1980 0 0 {name=MNL2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1980 0 0 {name=MNL2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1950 0 0 {name=l109 lab=q_stack}
 C {lab_pin.sym} 980 1980 0 0 {name=l110 lab=qn}
 C {lab_pin.sym} 1020 2010 0 0 {name=l111 lab=vss}
@@ -197,28 +196,23 @@ C {lab_pin.sym} 1020 2250 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 980 2280 0 0 {name=l118 lab=q}
 C {lab_pin.sym} 1020 2310 0 0 {name=l119 lab=qn}
 C {lab_pin.sym} 1020 2280 0 0 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2430 0 0 {name=MNL3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2430 0 0 {name=MNL3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2400 0 0 {name=l121 lab=qn}
 C {lab_pin.sym} 980 2430 0 0 {name=l122 lab=rstn}
 C {lab_pin.sym} 1020 2460 0 0 {name=l123 lab=qn_stack}
 C {lab_pin.sym} 1020 2430 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2580 0 0 {name=MNL4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2580 0 0 {name=MNL4 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2550 0 0 {name=l125 lab=qn_stack}
 C {lab_pin.sym} 980 2580 0 0 {name=l126 lab=q}
 C {lab_pin.sym} 1020 2610 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1020 2580 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPD1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 1980 0 0 0 {name=l130 lab=rst}
-C {lab_pin.sym} 2020 30 0 0 {name=l131 lab=dout_up}
-C {lab_pin.sym} 2020 0 0 0 {name=l132 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 150 0 0 {name=MPD2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2020 120 0 0 {name=l133 lab=dout_up}
+C {lab_pin.sym} 2020 120 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 1980 150 0 0 {name=l134 lab=setn}
 C {lab_pin.sym} 2020 180 0 0 {name=l135 lab=dout}
 C {lab_pin.sym} 2020 150 0 0 {name=l136 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 300 0 0 {name=MPD3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 0 {name=l137 lab=dout_up}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 300 0 0 {name=MPD3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 1980 300 0 0 {name=l138 lab=qn}
 C {lab_pin.sym} 2020 330 0 0 {name=l139 lab=dout}
 C {lab_pin.sym} 2020 300 0 0 {name=l140 lab=vdd}
