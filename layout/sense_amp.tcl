@@ -17,6 +17,7 @@ proc draw_sense_amp {cell pitch sa_x_din} {
     set buf_p_w 1.5;   set buf_n_w 0.84
     set latch_p_w 0.42; set latch_n_w 0.84
     set drive_p_w 4.0; set drive_n_w 1.2; set drive_stack_w 0.84; set keep_p_w 0.84
+    set rst_cap_w 1.0; set rst_cap_l 0.45
     set l 0.15
 
     # longer shared contact between unequal widths, hvt boundaries and gate contacts at 0.58 um
@@ -128,6 +129,20 @@ proc draw_sense_amp {cell pitch sa_x_din} {
     set x_setn_nand [cx MNL1 s]
     strap li 0.17 [list $x_setn_nand $level_a [cx MNL1 g] $level_a]
     stack2 $x_setn_nand $level_a
+
+    # rst capacitor in the free part of the p row: a pfet with its gate on vss, whose channel
+    # holds charge only while rst is high
+    set x_cap [expr {([cx MPL3 s] + [cx MPL2 s]) / 2.0}]
+    chain $x_cap [expr {$yp + 1.0}] bottom [list [list MCR pfet_01v8 $rst_cap_w $rst_cap_l 0]]
+    gate_contact MCR n
+    set y_cap_rst [expr {$yp + 1.5}]
+    foreach pin {d s} {mcon [cx MCR $pin] $y_cap_rst}
+    strap m1 0.23 [list [cx MCR s] $y_cap_rst $x_rst_l1 $y_cap_rst]
+    via1 $x_rst_l1 $y_cap_rst
+    set y_cap_gate [cy MCR gt]
+    mcon $x_cap $y_cap_gate
+    strap m1 0.23 [list $x_cap $y_cap_gate 0.10 $y_cap_gate]
+    via1 0.10 $y_cap_gate
 
     # inverters, row pair L2 (p row below, n row above)
     set yp2 [expr {$rail_vdd1 + 0.75}]

@@ -46,6 +46,7 @@ T {keeper: holds a 1 and gives way to MND1 as qn rises; narrow, so dout couples 
 T {pulls dout low straight from the reset side} 2080 420 0 0 0.2 0.2 {}
 T {holds a 0 with MND3} 2080 570 0 0 0.2 0.2 {}
 T {same as MND2} 2080 720 0 0 0.2 0.2 {}
+T {rst capacitor, channel on while rst is high: stands in for the gate load of the rst pull-up removed from the pull-up path, so the rise of rstn lifts rst less} 2080 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sae}
@@ -231,6 +232,11 @@ C {lab_pin.sym} 2020 720 0 0 {name=l149 lab=dout_down}
 C {lab_pin.sym} 1980 750 0 0 {name=l150 lab=qn}
 C {lab_pin.sym} 2020 780 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 2020 750 0 0 {name=l152 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=MCR W=1 L=0.45 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 0 {name=l153 lab=rst}
+C {lab_pin.sym} 1980 900 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 2020 930 0 0 {name=l155 lab=rst}
+C {lab_pin.sym} 2020 900 0 0 {name=l156 lab=vdd}
 C {ipin.sym} 1900 1050 0 0 {name=p1 lab=sae}
 C {ipin.sym} 1900 1080 0 0 {name=p2 lab=rbl}
 C {ipin.sym} 1900 1110 0 0 {name=p3 lab=vref}
