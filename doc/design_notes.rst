@@ -546,6 +546,183 @@ at sf, 107 mV at tt and 156 to 200 mV at ss, ff, fs and ff, -40 C. What remained
 amplifier's dout_up (up to 200 mV) and qn (107 mV at tt), vvdd (up to 118 mV), qb at ss (113 mV)
 and the rs node at ff (115 mV).
 
+Sense amplifier
+~~~~~~~~~~~~~~~
+
+The first output stage pulled dout up through MPD1 (gate rst, 4 um) in series with MPD2 (setn)
+and MPD3 (qn) in parallel, and dout_up was the node between them. It rose above vdd in two ways,
+both when rst rose at the start of a read of 0. With the latch already at 0, MPD2 and MPD3 were
+off, and MPD1's channel charge and gate overlap were left on the floating dout_up, which stayed
+there until rst fell at the end of the read. With the latch at 1, MPD3 joined dout_up to dout, and
+the rising rst lifted both before MND1 conducted (101 mV at tt). Which of the two a run shows
+depends on the state in which the operating point leaves the latch of column xa, so the figures
+of single runs differ from those of CI (183 mV at fs and 200 mV at ff, -40 C).
+
+qn rose above vdd in a read of 1 with the latch at 0. q rises as soon as setn falls, and qn is then
+held only by MPL4, whose gate is q, until MNL3 and MNL4 pull it down. The extraction of the block
+alone gives 0.36 fF of wiring between q and qn where the two outputs cross between the NAND gates.
+That wiring and dout's rise through MPD3's overlap lifted qn by 100 mV at tt and 121 mV at fs. In a
+copy of the extracted tt run with MPD1 already removed, qn reached 87 mV, 61 mV with half of that
+wiring capacitance and 42 mV without it. q rises above vdd in the same way in a read of 0 with the
+latch at 1.
+
+Three fixes were tried on copies of the ``write_time`` run folders and not kept:
+
+- Capacitance on dout_up. An ideal 5 fF or 10 fF from dout_up to vss left the floating node at 144
+  or 118 mV at ff, -40 C, so the node already carries about 18 fF, and 100 mV would take about
+  15 fF more. Every read of 0 after a 1 would charge and discharge it, and the active current has
+  2.5 uA of headroom.
+- The stack reordered, with MPD1 next to dout and MPD2 and MPD3 at vdd. dout_up then floats at vdd
+  once qn has risen in a read of 0 after a 1, and reached 135 mV at tt, with dout itself at 139 mV.
+  With MPD3 also narrowed to 0.84 um, all of MPD1's channel charge landed on dout_up and dout, which
+  reached 231 mV at ff, -40 C.
+- Charge compensation was not simulated. The only edge opposite to rst is rstn, which falls before
+  rst rises, so a dummy device on rstn would take its charge while MPD1 still holds dout_up at vdd.
+
+The kept stage has no series pull-up. MPD1 is removed, and MPD2 (setn, 4 um hvt) and MPD3 (qn)
+pull dout up straight from vdd, so no node of the stage can float above vdd. rst now only pulls
+dout down through MND1. In a read of 0 after a 1, MND1 must overcome MPD3 until qn has risen, so
+MPD3 becomes a keeper of 0.84 um, which also couples dout's rise far less into qn. The latch
+pull-downs MNL1 to MNL4 are widened from 0.42 to 0.84 um, so that q and qn fall sooner after their
+inputs rise.
+
+Without MPD1's gate, rst is lighter, and the rise of rstn at the end of a read of 0 lifted it by
+109 mV at ss. MNB is widened to 0.84 um, and MCR, a pfet of 1/0.45 um with its gate on vss, puts
+about 4 fF back on rst while rst is high. In copies of the ss run, MNB at 0.42 um gave 117 mV on
+rst, and an svt MPB 83 mV on rst but 95 mV on q. An nfet capacitor would have suited rst as well,
+but the n rows have no room, while the p row above the latch is mostly empty.
+
+In the layout, MPD3 takes MPD1's place over MND1 with its gate on the qn line, and MCR sits in
+the p row above the latch. The block keeps its width, height and ports. DRC and LVS of the drawn
+columns pass.
+
+Largest excursions of ``signoff sim`` of ``write_time`` at each corner's supply before (main) and
+after the change, with the largest excursion above vdd of a sense amplifier node beside them.
+The sense amplifier figures come from copies of the same run folders with a scan of the sense
+amplifier's nodes added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Above vdd, before
+     - Sense amplifier, before
+     - Above vdd, after
+     - Sense amplifier, after
+     - Below vss, before
+     - Below vss, after
+   * - tt
+     - 182 mV, xa.xcell0_rs
+     - 101 mV, xa.xsense_dout_up
+     - 182 mV, xa.xcell0_rs
+     - 76 mV, xa.xsense_reset
+     - 240 mV, xa.xsense_drain_rbl
+     - 239 mV, xa.xsense_drain_rbl
+   * - ss
+     - 172 mV, xa.xsense_dout_up
+     - 172 mV, xa.xsense_dout_up
+     - 172 mV, xb.qb0
+     - 90 mV, xa.xsense_reset
+     - 255 mV, xa.qb0
+     - 255 mV, xa.qb0
+   * - ff
+     - 176 mV, xa.xsense_dout_up
+     - 176 mV, xa.xsense_dout_up
+     - 176 mV, xa.xcell0_rs
+     - 67 mV, xa.xsense_qn
+     - 255 mV, xc.xsense_drain_rbl
+     - 255 mV, xd.xsense_drain_rbl
+   * - ff, -40 C
+     - 200 mV, xa.xcell0_rs
+     - 102 mV, xa.xsense_dout_up
+     - 200 mV, xa.xcell0_rs
+     - 75 mV, xa.xsense_qn
+     - 254 mV, xc.xsense_drain_rbl
+     - 254 mV, xc.xsense_drain_rbl
+   * - sf
+     - 151 mV, xa.xcell0_rs
+     - 151 mV, xa.xsense_dout_up
+     - 151 mV, xa.xcell0_rs
+     - 70 mV, xa.xsense_reset
+     - 217 mV, xd.xsense_drain_rbl
+     - 217 mV, xd.xsense_drain_rbl
+   * - fs
+     - 177 mV, xa.xcell0_rs
+     - 131 mV, xb.xsense_dout_up
+     - 177 mV, xa.xcell0_rs
+     - 95 mV, xb.xsense_reset
+     - 251 mV, xa.qb0
+     - 251 mV, xa.qb0
+
+Every node of the sense amplifier now stays within 100 mV of vdd at every corner. qn and q reach
+89 mV at most (q at ss), against 121 mV (qn at fs) before. The highest, reset at fs (95 mV, the
+same before), is the inverted sae, lifted through MP1 and MN1 by the bench's sae edge, which
+itself overshoots by about 100 mV. ``node_above_vdd`` stays missed, by the read stack node and qb
+of the bitcell. The lowest node of the sense amplifier, drain_rbl, is unchanged and within the
+300 mV of ``node_below_vss``.
+
+The table gives the other rows of the block before (main, or CI of commit 63e0991 where marked)
+and after the change. The ``write_time`` figures are from ``signoff sim`` of the bench at each corner, the
+``sense_amp`` figures from ``signoff sim`` after and from the same run folders with main's
+netlist of the amplifier before. Both ``sense_amp`` runs read every case right, and so did all 30
+mismatch samples at each of the five corners after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Before
+     - After
+   * - read0_margin (``write_time``)
+     - tt, ss, ff, sf, fs, ff -40 C
+     - 388.6, 400.0, 379.1, 390.0, 397.0, 388.8 mV
+     - 388.4, 399.9, 378.8, 389.7, 396.8, 389.0 mV
+   * - read1_margin (``write_time``)
+     - same
+     - 911.9, 622.5, 1124, 701.1, 826.7, 974.7 mV
+     - unchanged to 0.2 mV
+   * - clock to dout (``write_time``)
+     - same
+     - 7.352, 9.359, 6.780, 8.312, 8.203, 7.146 ns
+     - 7.342, 9.345, 6.774, 8.299, 8.188, 7.139 ns
+   * - fixed_read_errors
+     - ss
+     - 0
+     - 0
+   * - sense_time
+     - tt, ss, ff, sf, fs
+     - 0.341, 0.711, 0.292, 0.461, 0.449 ns
+     - 0.331, 0.655, 0.255, 0.423, 0.412 ns
+   * - replica_read1_margin, mean minus 3 sigma of 30 samples
+     - ss
+     - 542.5 mV
+     - 542.3 mV
+   * - standby_current
+     - ff
+     - 0.074 uA (CI)
+     - 0.075 uA
+   * - active_current
+     - tt
+     - 197.5 uA (CI)
+     - 198.0 uA
+
+Write time, write-back level and bitline rise did not move. Two rows got worse within their limits.
+The active current rose by 0.5 uA, with MCR and the wider latch devices switching in reads, and
+2.0 uA of headroom remain (the full-word figure fell from 196.9 to 196.0 uA).
+The standby current rose from 0.074 to 0.075 uA (the macro holding ones from 0.068 to 0.069 uA),
+most likely through the wider latch pull-downs, half of which are off in standby.
+
+The replica margin before is from copies of the sample runs with main's extracted columns. A run
+of the stage without MCR gave 525.4 mV, with the same nominal margin (685.12 mV) as main. The
+samples draw their mismatch in the order of the extracted devices, which each layout change moves,
+so single samples moved by up to 45 mV while the nominal figure stayed the same.
+
+``pass_margin`` stays at 240.5 mV at fs (``signoff sim`` of ``half_select`` at fs, and a copy of
+that run with main's extracted column and amplifier). Not run after the change: the pattern,
+reset_write, write_margin and model benches, ``half_select`` at the other corners and
+``write_time`` with mismatch.
+
 Replica column layout
 ---------------------
 
