@@ -41,12 +41,12 @@ T {same as MPL1} 1080 2250 0 0 0.2 0.2 {}
 T {same as MNL1, for qn} 1080 2400 0 0 0.2 0.2 {}
 T {same as MNL1} 1080 2550 0 0 0.2 0.2 {}
 T {dout driver} 1900 -120 0 0 0.3 0.3 {}
-T {hvt, off in standby; from vdd with no series device, so no stacked node floats over vdd; lifts 10 fF and a gate in 0.2 ns at ss} 2080 120 0 0 0.2 0.2 {}
+T {hvt, off in standby; nothing in series, so no stacked node can float over vdd; lifts 10 fF and a gate in 0.2 ns at ss} 2080 120 0 0 0.2 0.2 {}
 T {keeper: holds a 1 and gives way to MND1 as qn rises; narrow, so dout couples little into qn} 2080 270 0 0 0.2 0.2 {}
 T {pulls dout low straight from the reset side} 2080 420 0 0 0.2 0.2 {}
 T {holds a 0 with MND3} 2080 570 0 0 0.2 0.2 {}
 T {same as MND2} 2080 720 0 0 0.2 0.2 {}
-T {rst capacitor, channel on while rst is high: stands in for the gate load of the rst pull-up removed from the pull-up path, so the rise of rstn lifts rst less} 2080 870 0 0 0.2 0.2 {}
+T {rst capacitor, its channel on while rst is high: the gate load of the former rst pull-up, so a rising rstn lifts rst less} 2080 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sae}
