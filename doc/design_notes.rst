@@ -1267,3 +1267,100 @@ on the same circuit and load), and the replica path and its wordline loads add a
 transistors to about 3,500. Shortening the guard to six pulses, or moving the third cycle of the
 column bench into a bench of its own at ss, would take out well under 1,000 s, so the aim stays
 missed and is recorded in ``signoff/pending`` (ci-time).
+
+Cheaper block benches
+~~~~~~~~~~~~~~~~~~~~~
+
+Three block benches spent most of their time on work that did not bear on their figures. Each
+change below gave the same figures to every printed digit at the corner it was run at.
+
+- The model bench swept the write-back trip with all three block columns in one deck, so each of
+  its 241 dc points solved three columns. The sweep now has its own deck with the one column it
+  reads (``benches/model/trip.sp``). ``signoff sim`` of the model bench at tt took 51.9 s of CPU
+  time against 104.5 s. It runs ten times in CI, five of them under the planted wordline fault.
+- The half-select bench found the right inverter's trip with a 5 mV dc sweep from 0 to 2 V, and
+  each of its 401 points solved the whole deck at about 39 Newton iterations (50 of the run's
+  64 s at fs). A 50 mV sweep now finds the crossing and a 5 mV sweep over 0.1 V around it, on
+  the same grid, resolves it: 23.5 s at fs.
+- The write-margin bisection set each wordline level with ``alterparam`` and ``reset``, which
+  sets up every device again. It now alters the two wordline sources in place: 8.1 s of CPU time
+  a sample at fs against 11.0 s, and the same 165.1 mV at mean minus 3 sigma over 30 samples.
+
+Pattern bench cost, second release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pattern runs are two thirds of the CI's CPU time. Copies of the pattern run at ff, 1.98 V,
+cut to its first 675 ns (32 cycles, 16 of them reads) and run with ``rusage``, measured what
+each candidate would save. A run whose time step crosses the self-timed decision too coarsely
+reads wrong words, so every copy also reports its wrong bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck change (ff, first 675 ns)
+     - Time points
+     - Newton iterations
+     - Bits wrong
+     - Clock to dout
+   * - as in CI, guard of eight pulses from sense_window
+     - 4326
+     - 17,592
+     - 0
+     - 6.980 ns
+   * - no guard
+     - 3408
+     - 15,062
+     - 24
+     - word read wrong
+   * - guard breakpoints every 0.5 ns instead of 0.25 ns
+     - 3806
+     - 16,228
+     - 8
+     - word read wrong
+   * - no guard, 0.2 ns step cap
+     - 4989
+     - 20,014
+     - 16
+     - word read wrong
+   * - no guard, trapezoidal damping (xmu 0.45 and 0.4)
+     - 3333, 3210
+     - 15,018, 13,978
+     - 8, 8
+     - word read wrong
+   * - no guard, Gear integration
+     - 4638
+     - 19,327
+     - 0
+     - 6.761 ns
+   * - guard of three pulses from rbl_rep at 0.3 of VDD
+     - 3877
+     - 16,483
+     - 0
+     - 6.756 ns
+   * - as in CI, 1 ns and 2 ns step caps
+     - 4107, 3962
+     - 17,568, 16,906
+     - 0
+     - 6.972, 6.948 ns
+   * - bench core replaced by a d_source vector file from the same Verilog
+     - 4355
+     - 17,789
+     - 0
+     - 6.972 ns
+   * - vector file and 2 ns step cap
+     - 3853
+     - 16,843
+     - 0
+     - 6.939 ns
+
+Without the guard, the wrong bits are every bit of one value in one word, for example the eight
+zeros of word 0 in the first read. With steps of 0.2 ns through the sense, the trapezoidal rule
+rings on the shared sense controls (sae_timed, sae, rwl_rep_n and sense_window move by 0.1 to
+0.2 V from one step to the next) and every amplifier reading 0 then resolves the wrong way. The
+guard's steps of 25 to 100 ps avoid it, and a 0.2 ns cap does not. Gear integration reads right
+without a guard but takes more points, and together with the guard started from the replica
+bitline it moves clock to dout by 0.22 ns at ff, far more than the guard placements differ in
+cost. The co-simulated core costs nothing measurable: the same stimulus from a vector file took
+as many iterations. A larger step cap saves 4 % of the iterations, but with the co-simulated
+core a rejected step can back up past a Verilog event, as it did at four corners with a 1 ns
+cap in the first release. None of these was kept, so the pattern bench is unchanged.
