@@ -5,11 +5,13 @@ proc draw_bitcell {cell pitch} {
     # device sizes (W L in um)
     set p1_w 0.42; set p1_l 0.15
     set n1_w 0.42; set n1_l 0.5
-    set p2_w 0.84; set p2_l 0.7
+    set p2_w 0.42; set p2_l 0.35
     set n2_w 2.0;  set n2_l 0.35
     set n3_w 2.0;  set n3_l 0.35
     set p5_w 0.84; set p5_l 0.15
     set p4_w 0.84; set p4_l 0.15
+    set p6_w 0.84; set p6_l 0.15
+    set n4_w 2.0;  set n4_l 0.27
     set share 0.14
 
     # column lines on metal 2: rbl runs between vss and its own wbl
@@ -32,9 +34,11 @@ proc draw_bitcell {cell pitch} {
     set y_top [expr {$p_top + 0.32}]
     set height [expr {$y_top + 0.42}]
 
-    # n row: [vss N2 qb] [wbl N3 q N1 vvss]
+    # n row: [vss N4 vss N2 qb] [wbl N3 q N1 vvss]
     set x_qb 2.3
-    chain [expr {$x_qb - 0.145 - $n2_l / 2.0}] $n_top top [list \
+    set x_n2 [expr {$x_qb - 0.145 - $n2_l / 2.0}]
+    chain [expr {$x_n2 - [shared_pitch $n4_l $n2_l]}] $n_top top [list \
+        [list MN4 nfet_01v8_lvt $n4_w $n4_l 0] \
         [list MN2 nfet_01v8_lvt $n2_w $n2_l h]]
     set x_wbl_contact [expr {$x_qb + 0.56}]
     chain [expr {$x_wbl_contact + 0.145 + $n3_l / 2.0}] $n_top top [list \
@@ -42,13 +46,16 @@ proc draw_bitcell {cell pitch} {
         [list MN1 nfet_01v8 $n1_w $n1_l 0 0 0 $share]]
     set x_q [cx MN3 d]
 
-    # p row: [rbl P4 rs P5 vdd P2 qb] [q P1 vvdd]
+    # p row: [rbl P4 rs P6 rs P5 vdd P2 qb] [q P1 vvdd]
+    # P2 sits right of N2 by p2_shift, so that its gate clears the full-height vdd diffusion
+    set p2_shift 0.1
     set x_p2 [expr {$x_qb - 0.145 - $p2_l / 2.0}]
-    set x_p4 [expr {$x_p2 - [shared_pitch $p5_l $p2_l] - [shared_pitch $p4_l $p5_l]}]
+    set x_p4 [expr {$x_p2 - [shared_pitch $p5_l $p2_l] - [shared_pitch $p6_l $p5_l] - [shared_pitch $p4_l $p6_l]}]
     chain $x_p4 $p_bot bottom [list \
         [list MP4 pfet_01v8_hvt $p4_w $p4_l 0] \
+        [list MP6 pfet_01v8_hvt $p6_w $p6_l 0] \
         [list MP5 pfet_01v8_hvt $p5_w $p5_l 0] \
-        [list MP2 pfet_01v8_hvt $p2_w $p2_l h]]
+        [list MP2 pfet_01v8_hvt $p2_w $p2_l h 0 0 $p2_shift]]
     chain [expr {$x_q + 0.145 + $p1_l / 2.0}] $p_bot bottom [list \
         [list MP1 pfet_01v8_hvt $p1_w $p1_l 0]]
 
@@ -56,7 +63,7 @@ proc draw_bitcell {cell pitch} {
     lassign $term(MN2,g) nx0 ny0 nx1 ny1
     lassign $term(MP2,g) px0 py0 px1 py1
     rect poly [expr {max($nx0, $px0)}] $ny1 [expr {min($nx1, $px1)}] $py0
-    set x_pc [expr {$x_qb + 0.21}]
+    set x_pc [expr {$x_qb + 0.21 + $p2_shift}]
     lassign $term(MN1,g) nx0 ny0 nx1 ny1
     lassign $term(MP1,g) px0 py0 px1 py1
     rect poly $px0 [expr {$y_branch - 0.075}] $px1 $py0
@@ -65,13 +72,34 @@ proc draw_bitcell {cell pitch} {
 
     # qb: drains joined by li, to the left inverter's gate through the poly branch
     # and to the read stack's gate on li under the right inverter's gate
-    strap li 0.17 [list $x_qb [cy MN2 d] $x_qb [cy MP2 d]]
+    strap li 0.17 [list $x_qb [cy MN2 d] $x_qb $y_branch [cx MP2 d] $y_branch [cx MP2 d] [cy MP2 d]]
     polycon $x_pc $y_branch
     gate_contact MP5 s
     strap li 0.17 [list [cx MP5 gb] $y_branch $x_pc $y_branch]
 
+    # qb load: the read stack's gate runs on down as N4's gate
+    lassign $term(MN4,g) nx0 ny0 nx1 ny1
+    lassign $term(MP5,g) px0 py0 px1 py1
+    lassign $term(MP5,gb) cx0 cy0 cx1 cy1
+    rect poly [expr {($cx0 + $cx1) / 2.0 - 0.135}] [expr {$ny1 + 0.075}] [expr {($cx0 + $cx1) / 2.0 + 0.135}] [cy MP5 gb]
+    set y_n4 [cy MN4 d]
+    strap li 0.17 [list [cx MN4 d] $y_n4 [cx MN4 d] 0]
+    mcon [cx MN4 d] 0
+
+    # rs load: both sides of P6 joined on li, its gate under P4's end cap and over to vss on metal 2
+    strap li 0.17 [list [cx MP6 d] [cy MP6 d] [cx MP6 s] [cy MP6 s]]
+    lassign $term(MP6,g) gx0 gy0 gx1 gy1
+    set y_p6 [expr {$gy0 - 0.13 - 0.21 - 0.075}]
+    set x_p6c [expr {$x_vss + 0.2}]
+    set y_p6c [expr {$y_p6 - 0.135}]
+    rect poly $gx0 [expr {$y_p6 - 0.075}] $gx1 $gy0
+    rect poly $x_p6c [expr {$y_p6 - 0.075}] $gx1 [expr {$y_p6 + 0.075}]
+    polycon $x_p6c $y_p6c
+    strap li 0.17 [list $x_p6c $y_p6c $x_vss $y_p6c]
+    stack2 $x_vss $y_p6c
+
     # q: drains joined by li, over the p row to the right inverter's gate
-    gate_contact MP2 n
+    gate_contact MP2 n [expr {$y_top - $p_bot - $p2_w}]
     strap li 0.17 [list $x_q [cy MN3 d] $x_q $y_top [cx MP2 gt] $y_top]
 
     # read wordline
@@ -99,11 +127,15 @@ proc draw_bitcell {cell pitch} {
     stack2 [cx MN1 s] $y_n1
     set x_vvss [cx MN1 s]
 
-    # vdd: the read stack's and right inverter's source to the n-well tap on the top edge
-    strap li 0.17 [list [cx MP5 s] [cy MP5 s] [cx MP5 s] $height]
-    ntap [expr {[cx MP5 s] - 0.09}] [expr {$height - 0.085}] [expr {[cx MP5 s] + 0.09}] [expr {$height + 0.085}]
-    mcon [cx MP5 s] $height
-    rect m1 [expr {[cx MP5 s] - 0.115}] [expr {$height - 0.145}] [expr {$x_vdd + 0.18}] [expr {$height + 0.145}]
+    # vdd: the read stack's and right inverter's source to the n-well tap on the top edge,
+    # on metal 1 past the q strap
+    set y_vdd [expr {$p_top - 0.2}]
+    mcon [cx MP5 s] $y_vdd
+    rect m1 [expr {[cx MP5 s] - 0.07}] $y_vdd [expr {[cx MP5 s] + 0.07}] $height
+    set x_tap [expr {[cx MP5 s] - 0.3}]
+    ntap [expr {$x_tap - 0.09}] [expr {$height - 0.085}] [expr {$x_tap + 0.09}] [expr {$height + 0.085}]
+    mcon $x_tap $height
+    rect m1 [expr {$x_tap - 0.115}] [expr {$height - 0.145}] [expr {$x_vdd + 0.18}] [expr {$height + 0.145}]
     via1 $x_vdd $height
     rect nwell 0 [expr {$p_bot - 0.35}] $pitch [expr {$height + 0.4}]
 
@@ -125,5 +157,6 @@ proc draw_bitcell {cell pitch} {
     set bc(x_qb) $x_qb
     set bc(x_q_gate) [cx MP2 gt]
     set bc(x_vdd_source) [cx MP5 s]
+    set bc(y_p_top) $p_top
     set bc(x_vss_source) [cx MN2 s]
 }
