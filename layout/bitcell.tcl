@@ -5,7 +5,7 @@ proc draw_bitcell {cell pitch} {
     # device sizes (W L in um)
     set p1_w 0.42; set p1_l 0.15
     set n1_w 0.42; set n1_l 0.5
-    set p2_w 0.42; set p2_l 0.35
+    set p2_w 0.42; set p2_l 0.65
     set n2_w 2.0;  set n2_l 0.35
     set n3_w 2.0;  set n3_l 0.35
     set p5_w 0.84; set p5_l 0.15
@@ -47,10 +47,11 @@ proc draw_bitcell {cell pitch} {
     set x_q [cx MN3 d]
 
     # p row: [rbl P4 rs P6 rs P5 vdd P2 qb] [q P1 vvdd]
-    # P2 sits right of N2 by p2_shift, so that its gate clears the full-height vdd diffusion
+    # P5's gate ends where N4's does, and P2's gate starts p2_shift right of N2's, clear of the
+    # full-height vdd diffusion
     set p2_shift 0.1
-    set x_p2 [expr {$x_qb - 0.145 - $p2_l / 2.0}]
-    set x_p4 [expr {$x_p2 - [shared_pitch $p5_l $p2_l] - [shared_pitch $p6_l $p5_l] - [shared_pitch $p4_l $p6_l]}]
+    set x_p5 [expr {$x_n2 - $n2_l / 2.0 - 0.29 - $p5_l / 2.0}]
+    set x_p4 [expr {$x_p5 - [shared_pitch $p6_l $p5_l] - [shared_pitch $p4_l $p6_l]}]
     chain $x_p4 $p_bot bottom [list \
         [list MP4 pfet_01v8_hvt $p4_w $p4_l 0] \
         [list MP6 pfet_01v8_hvt $p6_w $p6_l 0] \
@@ -63,9 +64,9 @@ proc draw_bitcell {cell pitch} {
     lassign $term(MN2,g) nx0 ny0 nx1 ny1
     lassign $term(MP2,g) px0 py0 px1 py1
     rect poly [expr {max($nx0, $px0)}] $ny1 [expr {min($nx1, $px1)}] $py0
-    set x_pc [expr {$x_qb + 0.21 + $p2_shift}]
     lassign $term(MN1,g) nx0 ny0 nx1 ny1
     lassign $term(MP1,g) px0 py0 px1 py1
+    set x_pc [expr {($px0 + $px1) / 2.0}]
     rect poly $px0 [expr {$y_branch - 0.075}] $px1 $py0
     rect poly $nx0 $ny1 $nx1 [expr {$y_branch + 0.075}]
     rect poly $x_pc [expr {$y_branch - 0.075}] [expr {max($nx1, $px1)}] [expr {$y_branch + 0.075}]
@@ -98,9 +99,15 @@ proc draw_bitcell {cell pitch} {
     strap li 0.17 [list $x_p6c $y_p6c $x_vss $y_p6c]
     stack2 $x_vss $y_p6c
 
-    # q: drains joined by li, over the p row to the right inverter's gate
+    # q: drains joined on metal 1, which leaves li free for qb under it, then li over the p row
+    # to the right inverter's gate
     gate_contact MP2 n [expr {$y_top - $p_bot - $p2_w}]
-    strap li 0.17 [list $x_q [cy MN3 d] $x_q $y_top [cx MP2 gt] $y_top]
+    set y_q_n [expr {$n_top - 0.2}]
+    mcon $x_q $y_q_n
+    mcon $x_q [cy MP1 d]
+    mcon $x_q $y_top
+    strap m1 0.17 [list $x_q $y_q_n $x_q $y_top]
+    strap li 0.17 [list $x_q $y_top [cx MP2 gt] $y_top]
 
     # read wordline
     gate_contact MP4 n

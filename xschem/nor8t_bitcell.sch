@@ -8,7 +8,7 @@ T {left inverter on the assisted rails} -180 -420 0 0 0.3 0.3 {}
 T {small hvt: a write of 0 drains little of the floating vvdd} 80 -330 0 0 0.2 0.2 {}
 T {L = 0.5: less charge into vvss during a write of 1, light on qb} 80 -130 0 0 0.2 0.2 {}
 T {right inverter, trip skewed low} 420 -420 0 0 0.3 0.3 {}
-T {hvt, the W/L of 0.84/0.7 in a quarter of the gate area: less of q's rise in a write of 1 couples into qb} 680 -330 0 0 0.2 0.2 {}
+T {narrow hvt: about half the gate area of 0.84/0.7, so less of q's rise in a write of 1 couples into qb; L = 0.65 keeps the trip at 0.54 V at fs} 680 -330 0 0 0.2 0.2 {}
 T {wide lvt at L = 0.35, strongest near threshold: pulls qb down from a passed 1} 680 -130 0 0 0.2 0.2 {}
 T {write access} -180 60 0 0 0.3 0.3 {}
 T {wide lvt at L = 0.35: passes 0.78 V in a column of zeros at fs, leaks 60 times less than L = 0.15} 80 140 0 0 0.2 0.2 {}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=q}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=qb}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=vvss}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -300 0 0 {name=MP2 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -300 0 0 {name=MP2 W=0.42 L=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 -300 0 0 {name=l10 lab=q}
 C {lab_pin.sym} 620 -270 0 0 {name=l11 lab=qb}
