@@ -12,6 +12,7 @@ proc draw_bitcell {cell pitch} {
     set p4_w 0.84; set p4_l 0.15
     set p6_w 0.84; set p6_l 0.15
     set n4_w 2.0;  set n4_l 0.27
+    set n5_w 1.32; set n5_l 0.35
     set share 0.14
 
     # column lines on metal 2: rbl runs between vss and its own wbl
@@ -86,6 +87,23 @@ proc draw_bitcell {cell pitch} {
     set y_n4 [cy MN4 d]
     strap li 0.17 [list [cx MN4 d] $y_n4 [cx MN4 d] 0]
     mcon [cx MN4 d] 0
+
+    # more qb load under N1, on N1's gate, 0.27 um clear of N3's drain
+    set x_n5 [expr {[lindex $term(MN3,d) 2] + 0.06 + 0.27 + 0.06 + 0.085 + 0.145 + $n5_l / 2.0}]
+    set y_n5_top [expr {[lindex $term(MN1,g) 1] - 0.075 - 0.235 - 0.075}]
+    mos MN5 nfet_01v8 $n5_w $n5_l $x_n5 [expr {$y_n5_top - $n5_w / 2.0}] 0 0 0
+    lassign $term(MN1,g) nx0 ny0 nx1 ny1
+    rect poly $nx0 [expr {$y_n5_top + 0.075}] [lindex $term(MN5,g) 2] [expr {$ny0 - 0.075}]
+    # N5's vss on metal 1 across the n row from the vss line, as the bottom edge is taken by N3's
+    # wordline stack; its sides are joined over a tap of their own
+    foreach pin {d s} {
+        strap li 0.17 [list [cx MN5 $pin] [cy MN5 $pin] [cx MN5 $pin] 0]
+    }
+    ptap [expr {[cx MN5 d] - 0.09}] -0.085 [expr {[cx MN5 s] + 0.09}] 0.085
+    set y_n5_vss [expr {$n_bot + 0.4}]
+    via1 $x_vss $y_n5_vss
+    mcon [cx MN5 d] $y_n5_vss
+    strap m1 0.17 [list $x_vss $y_n5_vss [cx MN5 d] $y_n5_vss]
 
     # rs load: both sides of P6 joined on li, its gate under P4's end cap and over to vss on metal 2
     strap li 0.17 [list [cx MP6 d] [cy MP6 d] [cx MP6 s] [cy MP6 s]]

@@ -62,6 +62,12 @@ C {lab_pin.sym} 620 520 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 580 550 0 0 {name=l34 lab=qb}
 C {lab_pin.sym} 620 580 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 620 550 0 0 {name=l36 lab=vss}
+T {more qb load, under N1 on N1's gate: with N4 it holds qb within 100 mV of vdd against the weak P2} 680 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 680 0 0 {name=MN5 W=1.32 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 650 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 580 680 0 0 {name=l38 lab=qb}
+C {lab_pin.sym} 620 710 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 620 680 0 0 {name=l40 lab=vss}
 C {ipin.sym} -400 400 0 0 {name=p1 lab=wwl}
 C {ipin.sym} -400 430 0 0 {name=p2 lab=rwl_n}
 C {iopin.sym} -300 400 0 0 {name=p3 lab=wbl}
