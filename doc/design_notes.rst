@@ -546,6 +546,138 @@ at sf, 107 mV at tt and 156 to 200 mV at ss, ff, fs and ff, -40 C. What remained
 amplifier's dout_up (up to 200 mV) and qn (107 mV at tt), vvdd (up to 118 mV), qb at ss (113 mV)
 and the rs node at ff (115 mV).
 
+Bitcell
+~~~~~~~
+
+Three nodes of the cell went above vdd, each a node that only a weak or switched-off device holds
+when a neighbour moves:
+
+- qb in a write of 1 (xb.qb0). As q rises, its charge reaches qb through P2's gate, N2's overlap
+  and N1's channel, which rides up with q and vvss. P2 alone pulls qb back, and it must stay weak
+  to keep the right inverter's trip low. At the slow corners the wordline rises over about
+  0.8 ns, so qb settles near where the coupled current meets P2's current, and load on qb helps
+  less than a charge share would suggest. In a copy at ss with a P2 of 0.42/0.35 um, a qb load
+  of 2.0/0.15 um instead of 1.0/0.15 um lowered qb only from 108 to 100 mV.
+- The read stack node of a cell written with 0 (xa.xcell0_rs). P5 turns off while qb is still
+  rising, and its channel charge and overlap lift rs, which then floats until the next read.
+- The read stack nodes of cells that hold 0 on a bitline that reads 1. rbl's rise couples into
+  rs through P4 and the wiring.
+
+The fix loads each node with drawn gate capacitance and makes P2 smaller:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Connection and reason
+   * - P2
+     - pfet_01v8_hvt
+     - 0.42/0.65, was 0.84/0.7
+     - about half the gate area, so less of q reaches qb; the length keeps the trip at 543 mV at fs
+   * - N4
+     - nfet_01v8_lvt
+     - 2.0/0.27
+     - gate qb (P5's gate poly run on down), source and drain vss, shares N2's vss contact
+   * - N5
+     - nfet_01v8
+     - 1.32/0.35
+     - gate qb (N1's gate poly run on down), source and drain vss, under N1
+   * - P6
+     - pfet_01v8_hvt
+     - 0.84/0.15
+     - gate vss, source and drain rs, between P4 and P5; always on, so it loads rs by its full
+       gate capacitance while rs is near vdd
+
+N4 and N5 are inverted only while qb is above their thresholds, which is where the excursion
+happens. In a copy of the extracted column at ss with a P2 of 0.42/0.35 um, a P6 of 0.84/0.3 um
+and a qb load of 2.0/0.45 um held rs to 59 mV and qb to 78 mV, but the cell's width leaves room
+for no more than the sizes above. The cell keeps its 4.9 by 4.93 um outline and its ports. P2's gate starts 0.1 um right of
+N2's, clear of the full-height vdd diffusion that P5 shares with it, which was the poly.4 error
+that had kept P2 at 0.84 um before. vdd now leaves the shared source on metal 1. q runs up to
+the right inverter's gate on metal 1, so that qb's li can pass under it to a poly contact on P1's
+gate, beyond N3 and clear of P2's longer gate. P6's gate runs under P4's end cap to a contact on
+the vss line. N5's vss arrives on metal 1 across the n row from the vss line, because the
+wordline stacks of N3 in two mirrored rows leave no room on the shared bottom edge.
+
+Largest excursions of ``write_time`` at each corner's supply before (commit 6a72fce) and after,
+with the node. The before figures are ``signoff sim`` runs of the bench. The after figures are
+runs of the same deck and extracted netlist by hand, with a line that prints every node's peak,
+and the cell's own highest node is given beside the bench's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Above vdd, before
+     - Above vdd, after
+     - Cell's highest after
+     - Below vss, before
+     - Below vss, after
+   * - tt
+     - 182 mV, xa.xcell0_rs
+     - 184 mV, xa.xsense_dout_up
+     - 92 mV, xb.qb0
+     - 240 mV, xa.xsense_drain_rbl
+     - 230 mV, xd.xsense_drain_rbl
+   * - ss
+     - 172 mV, xa.xsense_dout_up
+     - 160 mV, xa.xsense_dout_up
+     - 94 mV, xb.qb0
+     - 255 mV, xa.qb0
+     - 245 mV, xd.xsense_drain_rbl
+   * - ff
+     - 176 mV, xa.xsense_dout_up
+     - 138 mV, xd.xwrite_rbl_n
+     - 87 mV, xc.q0
+     - 255 mV, xc.xsense_drain_rbl
+     - 255 mV, xd.xsense_drain_rbl
+   * - ff, -40 C
+     - 200 mV, xa.xcell0_rs
+     - 129 mV, xb.vvdd
+     - 83 mV, xc.q0 and xb.qb0
+     - 254 mV, xc.xsense_drain_rbl
+     - 251 mV, xd.xsense_drain_rbl
+   * - sf
+     - 151 mV, xa.xcell0_rs
+     - 151 mV, xa.xsense_dout_up
+     - 83 mV, xb.qb0
+     - 217 mV, xd.xsense_drain_rbl
+     - 216 mV, xd.xsense_drain_rbl
+   * - fs
+     - 177 mV, xa.xcell0_rs
+     - 183 mV, xa.xsense_dout_up
+     - 92 mV, xb.qb0
+     - 251 mV, xa.qb0
+     - 229 mV, xa.xsense_drain_rbl
+
+Every node of the cell now stays within 100 mV above vdd at every corner, with the read stack
+nodes at 43 to 62 mV. xc.q0 is the 1 of column c rewritten with its own data, which wwl's rise
+lifts through N3 (up to 87 mV at ff). The lowest node of the cell is qb in a write of 0, at most
+174 mV below vss (ss). ``node_above_vdd`` is
+still missed, by the sense amplifier's dout_up, the write-back inverter's output and vvdd, which
+rose from 117 to 129 mV at ff, -40 C as qb now falls more slowly in a write of 1.
+
+The rows that moved, from ``signoff sim`` of each bench:
+
+ROWS_TABLE
+
+Attempts that were not kept, on copies of the extracted column unless noted:
+
+- P2 of 0.42/0.35 um with P6 and N4 (drawn, commit 276d300). The cell's nodes stayed within
+  67 to 88 mV at tt, ss and fs, but the right inverter's trip rose from 536 to 578 mV at fs, and
+  ``pass_margin`` fell from 241 to 211 mV (``signoff sim`` of half_select at fs).
+- P2 of 0.42/0.5 and 0.42/0.6 um gave ``pass_margin`` of 231 and 240.0 mV at fs. At 0.42/0.65 um
+  it gave 242.4 mV, and at 0.42/0.7 um 244.5 mV.
+- P2 of 0.42/0.65 um with N4 alone left qb at 117 mV at tt and 120 mV at ss. A qb load of
+  2.0/0.72 um brought it to 81 and 82 mV, but the write time at ss grew to 2.38 ns against
+  2.5 ns, because P2 must charge the load in a write of 0. The kept N4 and N5 are close to a
+  2.0/0.57 um load, which gave 92 mV at ss and 2.19 ns.
+- P6 of 0.84/0.15 um, the most that fits between P4 and P5, held rs to 80 mV at tt and 94 mV at
+  ff, -40 C in copies, against 77 and 86 mV with 0.84/0.3 um. The drawn cell, with its longer P2
+  and both qb loads, gives 52 and 62 mV.
+
 Replica column layout
 ---------------------
 
@@ -554,11 +686,11 @@ top cell. Every wwl is tied to the vss line and rows 0 to 13's rwl_n to the vdd 
 through a via2 where the metal 3 wordline crosses the metal 2 supply. The write driver's
 controls and the sense amplifier's sae and vref are tied to vss the same way, and din through a
 via3 onto the tied wd_en line. Rows 14 and 15 are the replica cells, both on rwl_rep_n. In each,
-an li bridge joins q to the vdd source beside the right inverter's gate contact, and an li strap
-below the n row joins qb to N2's vss source. Row 14 is upright and row 15 mirrored, and the same
-straps fit both rows unchanged, because they stay inside the cell and row 13 carries no tie at
-the shared edge. A metal 3 jumper, 0.3 um wide at the column's left edge, joins the two rows'
-read wordlines. It crosses only the vss line, to avoid adding wire to rbl_rep.
+an li strap runs from the vdd source beside P2 up to the right inverter's gate contact and joins q
+to it, and an li strap below the n row joins qb to N2's vss source. Row 14 is upright and row 15
+mirrored, and the same straps fit both rows unchanged, because they stay inside the cell and
+row 13 carries no tie at the shared edge. A metal 3 jumper, 0.3 um wide at the column's left
+edge, joins the two rows' read wordlines. It crosses only the vss line, to avoid adding wire to rbl_rep.
 
 rbl_rep is labelled on the array's metal 2 line, so the bitline gets no added wire. The extracted
 rbl_rep carries 25.43 fF, the same as in the first drawing with one tied cell, against 25.35 fF

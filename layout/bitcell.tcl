@@ -72,20 +72,17 @@ proc draw_bitcell {cell pitch} {
     rect poly $nx0 $ny1 $nx1 [expr {$y_branch + 0.075}]
     rect poly $x_pc [expr {$y_branch - 0.075}] [expr {max($nx1, $px1)}] [expr {$y_branch + 0.075}]
 
-    # qb: drains joined by li, to the left inverter's gate through the poly branch
-    # and to the read stack's gate on li under the right inverter's gate
+    # qb: drains joined by li, to the read stack's gate under the right inverter's gate, and on
+    # past N3 under q's metal 1 to the left inverter's gates
     strap li 0.17 [list $x_qb [cy MN2 d] $x_qb $y_branch [cx MP2 d] $y_branch [cx MP2 d] [cy MP2 d]]
     polycon $x_pc $y_branch
     gate_contact MP5 s
     strap li 0.17 [list [cx MP5 gb] $y_branch $x_pc $y_branch]
 
     # qb load: the read stack's gate runs on down as N4's gate
-    lassign $term(MN4,g) nx0 ny0 nx1 ny1
-    lassign $term(MP5,g) px0 py0 px1 py1
-    lassign $term(MP5,gb) cx0 cy0 cx1 cy1
-    rect poly [expr {($cx0 + $cx1) / 2.0 - 0.135}] [expr {$ny1 + 0.075}] [expr {($cx0 + $cx1) / 2.0 + 0.135}] [cy MP5 gb]
-    set y_n4 [cy MN4 d]
-    strap li 0.17 [list [cx MN4 d] $y_n4 [cx MN4 d] 0]
+    set y_n4_cap [expr {[lindex $term(MN4,g) 3] + 0.075}]
+    rect poly [expr {[cx MP5 gb] - 0.135}] $y_n4_cap [expr {[cx MP5 gb] + 0.135}] [cy MP5 gb]
+    strap li 0.17 [list [cx MN4 d] [cy MN4 d] [cx MN4 d] 0]
     mcon [cx MN4 d] 0
 
     # more qb load under N1, on N1's gate, 0.27 um clear of N3's drain
