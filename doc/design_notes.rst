@@ -554,9 +554,9 @@ when a neighbour moves:
 
 - qb in a write of 1 (xb.qb0). As q rises, its charge reaches qb through P2's gate, N2's overlap
   and N1's channel, which rides up with q and vvss. P2 alone pulls qb back, and it must stay weak
-  to keep the right inverter's trip low. At the slow corners the wordline rises over about
-  0.8 ns, so qb settles near where the coupled current meets P2's current, and load on qb helps
-  less than a charge share would suggest. In a copy at ss with a P2 of 0.42/0.35 um, a qb load
+  to keep the right inverter's trip low. At the slow corners q rises over about 0.8 ns, so qb
+  settles near where the coupled current meets P2's current, and load on qb helps less than a
+  charge share would suggest. In a copy at ss with a P2 of 0.42/0.35 um, a qb load
   of 2.0/0.15 um instead of 1.0/0.15 um lowered qb only from 108 to 100 mV.
 - The read stack node of a cell written with 0 (xa.xcell0_rs). P5 turns off while qb is still
   rising, and its channel charge and overlap lift rs, which then floats until the next read.
@@ -593,18 +593,21 @@ The fix loads each node with drawn gate capacitance and makes P2 smaller:
 N4 and N5 are inverted only while qb is above their thresholds, which is where the excursion
 happens. In a copy of the extracted column at ss with a P2 of 0.42/0.35 um, a P6 of 0.84/0.3 um
 and a qb load of 2.0/0.45 um held rs to 59 mV and qb to 78 mV, but the cell's width leaves room
-for no more than the sizes above. The cell keeps its 4.9 by 4.93 um outline and its ports. P2's gate starts 0.1 um right of
-N2's, clear of the full-height vdd diffusion that P5 shares with it, which was the poly.4 error
-that had kept P2 at 0.84 um before. vdd now leaves the shared source on metal 1. q runs up to
+for no more than the sizes above.
+
+The cell keeps its 4.9 by 4.93 um outline and its ports. P2's gate starts 0.1 um right of N2's,
+clear of the full-height vdd diffusion that P5 shares with it, which was the poly.4 error that
+had kept P2 at 0.84 um before. vdd now leaves the shared source on metal 1. q runs up to
 the right inverter's gate on metal 1, so that qb's li can pass under it to a poly contact on P1's
 gate, beyond N3 and clear of P2's longer gate. P6's gate runs under P4's end cap to a contact on
 the vss line. N5's vss arrives on metal 1 across the n row from the vss line, because the
 wordline stacks of N3 in two mirrored rows leave no room on the shared bottom edge.
 
 Largest excursions of ``write_time`` at each corner's supply before (commit 6a72fce) and after,
-with the node. The before figures are ``signoff sim`` runs of the bench. The after figures are
-runs of the same deck and extracted netlist by hand, with a line that prints every node's peak,
-and the cell's own highest node is given beside the bench's:
+with the node, from ``signoff sim`` of the bench (ff, -40 C with ``--at temp=-40``). The cell's
+own highest node comes from copies of the same run folders run by hand with a line that prints
+every node's peak. Those copies give the bench's figures too, except for the floating dout_up
+at ff (138 mV by hand, 175 mV in ``signoff sim``):
 
 .. list-table::
    :header-rows: 1
@@ -629,10 +632,10 @@ and the cell's own highest node is given beside the bench's:
      - 245 mV, xd.xsense_drain_rbl
    * - ff
      - 176 mV, xa.xsense_dout_up
-     - 138 mV, xd.xwrite_rbl_n
+     - 175 mV, xa.xsense_dout_up
      - 87 mV, xc.q0
      - 255 mV, xc.xsense_drain_rbl
-     - 255 mV, xd.xsense_drain_rbl
+     - 259 mV, xd.xsense_drain_rbl
    * - ff, -40 C
      - 200 mV, xa.xcell0_rs
      - 129 mV, xb.vvdd
@@ -655,19 +658,81 @@ and the cell's own highest node is given beside the bench's:
 Every node of the cell now stays within 100 mV above vdd at every corner, with the read stack
 nodes at 43 to 62 mV. xc.q0 is the 1 of column c rewritten with its own data, which wwl's rise
 lifts through N3 (up to 87 mV at ff). The lowest node of the cell is qb in a write of 0, at most
-174 mV below vss (ss). ``node_above_vdd`` is
-still missed, by the sense amplifier's dout_up, the write-back inverter's output and vvdd, which
-rose from 117 to 129 mV at ff, -40 C as qb now falls more slowly in a write of 1.
+174 mV below vss (ss). ``node_above_vdd`` is still missed, by the sense amplifier's dout_up, the
+write-back inverter's output and vvdd, which rose from 117 to 129 mV at ff, -40 C (hand runs) as
+qb now falls more slowly in a write of 1.
 
-The rows that moved, from ``signoff sim`` of each bench:
+The rows that moved, from ``signoff sim`` of each bench. The before figures of write_time and
+half_select come from runs of commit 6a72fce, the others from the CI of commit 63e0991, whose
+cell is the same. Hold SNM and write margin are taken over 30 samples at every corner:
 
-ROWS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Before
+     - After
+   * - write_time
+     - 2.5 ns
+     - 1.22 ns at ss
+     - 2.19 ns at ss (1.74 at sf, 1.51 at fs, 1.12 at tt)
+   * - read0_margin
+     - 250 mV
+     - 379 mV at ff (389 at tt)
+     - 308 mV at ff (335 at tt)
+   * - read1_margin
+     - 250 mV
+     - 622 mV at ss
+     - 603 mV at ss
+   * - writeback_level_1v5
+     - 90 %
+     - 100.0 % at ss
+     - 99.7 % at ss
+   * - pass_margin (pending)
+     - 300 mV
+     - 240.5 mV at fs, 295 at ss
+     - 242.5 mV at fs, 303 at ss
+   * - vvss_retention
+     - 200 mV
+     - 244 mV at ss
+     - 256 mV at ss
+   * - vvdd_retention
+     - 300 mV
+     - 679 mV at fs
+     - 613 mV at fs
+   * - row_half_select
+     - 200 mV
+     - 75 mV at sf
+     - 76 mV at sf
+   * - hold_snm
+     - 200 mV
+     - 427 mV at sf
+     - 408 mV at sf
+   * - hold_snm_1v0 (stretch)
+     - 100 mV
+     - 229 mV at tt
+     - 232 mV at tt
+   * - write_margin
+     - 100 mV
+     - 165 mV at fs
+     - 138 mV at fs (157 at ss)
+   * - replica_bitline
+     - 1.5 ns
+     - 0.97 ns at ss
+     - 0.99 ns at ss
+
+The write time grows most, because P2 now charges the qb load in a write of 0. The read-0
+margin falls because P6's charge on rs reaches rbl when a cell holding 0 is read. The write
+margin at fs falls because in a write of 1 qb must drop below half of VDD with its load before
+wwl closes. The model bench and ``wordline_open`` were not run, as the wordline driver is
+unchanged. The pattern, active current and standby benches of the macro were not run.
 
 Attempts that were not kept, on copies of the extracted column unless noted:
 
 - P2 of 0.42/0.35 um with P6 and N4 (drawn, commit 276d300). The cell's nodes stayed within
-  67 to 88 mV at tt, ss and fs, but the right inverter's trip rose from 536 to 578 mV at fs, and
-  ``pass_margin`` fell from 241 to 211 mV (``signoff sim`` of half_select at fs).
+  88 mV at tt, ss and fs, but the right inverter's trip rose from 536 to 578 mV at fs, and
+  ``pass_margin`` fell from 240.5 to 211 mV (``signoff sim`` of half_select at fs).
 - P2 of 0.42/0.5 and 0.42/0.6 um gave ``pass_margin`` of 231 and 240.0 mV at fs. At 0.42/0.65 um
   it gave 242.4 mV, and at 0.42/0.7 um 244.5 mV.
 - P2 of 0.42/0.65 um with N4 alone left qb at 117 mV at tt and 120 mV at ss. A qb load of
@@ -690,7 +755,8 @@ an li strap runs from the vdd source beside P2 up to the right inverter's gate c
 to it, and an li strap below the n row joins qb to N2's vss source. Row 14 is upright and row 15
 mirrored, and the same straps fit both rows unchanged, because they stay inside the cell and
 row 13 carries no tie at the shared edge. A metal 3 jumper, 0.3 um wide at the column's left
-edge, joins the two rows' read wordlines. It crosses only the vss line, to avoid adding wire to rbl_rep.
+edge, joins the two rows' read wordlines. It crosses only the vss line, to avoid adding wire to
+rbl_rep.
 
 rbl_rep is labelled on the array's metal 2 line, so the bitline gets no added wire. The extracted
 rbl_rep carries 25.43 fF, the same as in the first drawing with one tied cell, against 25.35 fF
