@@ -721,12 +721,18 @@ cell is the same. Hold SNM and write margin are taken over 30 samples at every c
      - 1.5 ns
      - 0.97 ns at ss
      - 0.99 ns at ss
+   * - read_bitline, column alone
+     - 4.0 ns
+     - 0.60 ns at ss
+     - 0.61 ns at ss
 
 The write time grows most, because P2 now charges the qb load in a write of 0. The read-0
 margin falls because P6's charge on rs reaches rbl when a cell holding 0 is read. The write
 margin at fs falls because in a write of 1 qb must drop below half of VDD with its load before
 wwl closes. The model bench and ``wordline_open`` were not run, as the wordline driver is
-unchanged. The pattern, active current and standby benches of the macro were not run.
+unchanged. The pattern, active current and standby benches of the macro were not run. The
+drawn columns give DRC 0 and an LVS match, and the column stays at 697.79 um2 (``signoff run``
+of the drawn columns' configuration).
 
 Attempts that were not kept, on copies of the extracted column unless noted:
 
