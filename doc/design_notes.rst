@@ -740,7 +740,8 @@ when a neighbour moves:
 - The read stack nodes of cells that hold 0 on a bitline that reads 1. rbl's rise couples into
   rs through P4 and the wiring.
 
-The fix loads each node with drawn gate capacitance and makes P2 smaller:
+A drawn attempt (commit c5e68ba) loaded each node with gate capacitance drawn in the cell and made
+P2 smaller:
 
 .. list-table::
    :header-rows: 1
@@ -772,12 +773,12 @@ happens. In a copy of the extracted column at ss with a P2 of 0.42/0.35 um, a P6
 and a qb load of 2.0/0.45 um held rs to 59 mV and qb to 78 mV, but the cell's width leaves room
 for no more than the sizes above.
 
-The cell keeps its 4.9 by 4.93 um outline and its ports. P2's gate starts 0.1 um right of N2's,
+That cell kept its 4.9 by 4.93 um outline and its ports. P2's gate started 0.1 um right of N2's,
 clear of the full-height vdd diffusion that P5 shares with it, which was the poly.4 error that
-had kept P2 at 0.84 um before. vdd now leaves the shared source on metal 1. q runs up to
-the right inverter's gate on metal 1, so that qb's li can pass under it to a poly contact on P1's
-gate, beyond N3 and clear of P2's longer gate. P6's gate runs under P4's end cap to a contact on
-the vss line. N5's vss arrives on metal 1 across the n row from the vss line, because the
+had kept P2 at 0.84 um. vdd left the shared source on metal 1, and q ran up to the right
+inverter's gate on metal 1, so that qb's li could pass under it to a poly contact on P1's gate,
+beyond N3 and clear of P2's longer gate. P6's gate ran under P4's end cap to a contact on the
+vss line, and N5's vss arrived on metal 1 across the n row from the vss line, because the
 wordline stacks of N3 in two mirrored rows leave no room on the shared bottom edge.
 
 Largest excursions of ``write_time`` at each corner's supply before (commit 6a72fce) and after,
@@ -832,7 +833,7 @@ at ff (138 mV by hand, 175 mV in ``signoff sim``):
      - 251 mV, xa.qb0
      - 229 mV, xa.xsense_drain_rbl
 
-Every node of the cell now stays within 100 mV above vdd at every corner, with the read stack
+Every node of that cell stayed within 100 mV above vdd at every corner, with the read stack
 nodes at 43 to 62 mV. xc.q0 is the 1 of column c rewritten with its own data, which wwl's rise
 lifts through N3 (up to 87 mV at ff). The lowest node of the cell is qb in a write of 0, at most
 174 mV below vss (ss). ``node_above_vdd`` is still missed, by the sense amplifier's dout_up, the
@@ -903,15 +904,15 @@ cell is the same. Hold SNM and write margin are taken over 30 samples at every c
      - 0.60 ns at ss
      - 0.61 ns at ss
 
-The write time grows most, because P2 now charges the qb load in a write of 0. The read-0
-margin falls because P6's charge on rs reaches rbl when a cell holding 0 is read. The write
-margin at fs falls because in a write of 1 qb must drop below half of VDD with its load before
+The write time grew most, because P2 charges the qb load in a write of 0. The read-0
+margin fell because P6's charge on rs reaches rbl when a cell holding 0 is read. The write
+margin at fs fell because in a write of 1 qb must drop below half of VDD with its load before
 wwl closes. The model bench and ``wordline_open`` were not run, as the wordline driver is
 unchanged. The pattern, active current and standby benches of the macro were not run. The
 drawn columns give DRC 0 and an LVS match, and the column stays at 697.79 um2 (``signoff run``
 of the drawn columns' configuration).
 
-Attempts that were not kept, on copies of the extracted column unless noted:
+Steps toward that cell, on copies of the extracted column unless noted:
 
 - P2 of 0.42/0.35 um with P6 and N4 (drawn, commit 276d300). The cell's nodes stayed within
   88 mV at tt, ss and fs, but the right inverter's trip rose from 536 to 578 mV at fs, and
@@ -920,11 +921,19 @@ Attempts that were not kept, on copies of the extracted column unless noted:
   it gave 242.4 mV, and at 0.42/0.7 um 244.5 mV.
 - P2 of 0.42/0.65 um with N4 alone left qb at 117 mV at tt and 120 mV at ss. A qb load of
   2.0/0.72 um brought it to 81 and 82 mV, but the write time at ss grew to 2.38 ns against
-  2.5 ns, because P2 must charge the load in a write of 0. The kept N4 and N5 are close to a
+  2.5 ns, because P2 must charge the load in a write of 0. The drawn N4 and N5 are close to a
   2.0/0.57 um load, which gave 92 mV at ss and 2.19 ns.
 - P6 of 0.84/0.15 um, the most that fits between P4 and P5, held rs to 80 mV at tt and 94 mV at
   ff, -40 C in copies, against 77 and 86 mV with 0.84/0.3 um. The drawn cell, with its longer P2
   and both qb loads, gives 52 and 62 mV.
+
+The drawn attempt was not kept, and the cell is the seven-transistor cell of commit 6a72fce.
+N4, N5 and P6 are transistors, so the cell would hold ten devices against the seven of the
+specification's cell, and the loads nearly double the write time at ss (2.19 ns against
+1.22 ns, with 2.5 ns the limit) and take 27 mV off the write margin at fs. ``node_above_vdd``
+therefore stays missed by the cell's qb in a write of 1 (about 170 mV at ss) and its read stack
+node (up to 200 mV at ff, -40 C), with this attempt and the three on the wordline driver on
+record.
 
 Replica column layout
 ---------------------

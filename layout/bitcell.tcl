@@ -5,14 +5,11 @@ proc draw_bitcell {cell pitch} {
     # device sizes (W L in um)
     set p1_w 0.42; set p1_l 0.15
     set n1_w 0.42; set n1_l 0.5
-    set p2_w 0.42; set p2_l 0.65
+    set p2_w 0.84; set p2_l 0.7
     set n2_w 2.0;  set n2_l 0.35
     set n3_w 2.0;  set n3_l 0.35
     set p5_w 0.84; set p5_l 0.15
     set p4_w 0.84; set p4_l 0.15
-    set p6_w 0.84; set p6_l 0.15
-    set n4_w 2.0;  set n4_l 0.27
-    set n5_w 1.32; set n5_l 0.35
     set share 0.14
 
     # column lines on metal 2: rbl runs between vss and its own wbl
@@ -35,11 +32,9 @@ proc draw_bitcell {cell pitch} {
     set y_top [expr {$p_top + 0.32}]
     set height [expr {$y_top + 0.42}]
 
-    # n row: [vss N4 vss N2 qb] [wbl N3 q N1 vvss]
+    # n row: [vss N2 qb] [wbl N3 q N1 vvss]
     set x_qb 2.3
-    set x_n2 [expr {$x_qb - 0.145 - $n2_l / 2.0}]
-    chain [expr {$x_n2 - [shared_pitch $n4_l $n2_l]}] $n_top top [list \
-        [list MN4 nfet_01v8_lvt $n4_w $n4_l 0] \
+    chain [expr {$x_qb - 0.145 - $n2_l / 2.0}] $n_top top [list \
         [list MN2 nfet_01v8_lvt $n2_w $n2_l h]]
     set x_wbl_contact [expr {$x_qb + 0.56}]
     chain [expr {$x_wbl_contact + 0.145 + $n3_l / 2.0}] $n_top top [list \
@@ -47,17 +42,13 @@ proc draw_bitcell {cell pitch} {
         [list MN1 nfet_01v8 $n1_w $n1_l 0 0 0 $share]]
     set x_q [cx MN3 d]
 
-    # p row: [rbl P4 rs P6 rs P5 vdd P2 qb] [q P1 vvdd]
-    # P5's gate ends where N4's does, and P2's gate starts p2_shift right of N2's, clear of the
-    # full-height vdd diffusion
-    set p2_shift 0.1
-    set x_p5 [expr {$x_n2 - $n2_l / 2.0 - 0.29 - $p5_l / 2.0}]
-    set x_p4 [expr {$x_p5 - [shared_pitch $p6_l $p5_l] - [shared_pitch $p4_l $p6_l]}]
+    # p row: [rbl P4 rs P5 vdd P2 qb] [q P1 vvdd]
+    set x_p2 [expr {$x_qb - 0.145 - $p2_l / 2.0}]
+    set x_p4 [expr {$x_p2 - [shared_pitch $p5_l $p2_l] - [shared_pitch $p4_l $p5_l]}]
     chain $x_p4 $p_bot bottom [list \
         [list MP4 pfet_01v8_hvt $p4_w $p4_l 0] \
-        [list MP6 pfet_01v8_hvt $p6_w $p6_l 0] \
         [list MP5 pfet_01v8_hvt $p5_w $p5_l 0] \
-        [list MP2 pfet_01v8_hvt $p2_w $p2_l h 0 0 $p2_shift]]
+        [list MP2 pfet_01v8_hvt $p2_w $p2_l h]]
     chain [expr {$x_q + 0.145 + $p1_l / 2.0}] $p_bot bottom [list \
         [list MP1 pfet_01v8_hvt $p1_w $p1_l 0]]
 
@@ -65,64 +56,23 @@ proc draw_bitcell {cell pitch} {
     lassign $term(MN2,g) nx0 ny0 nx1 ny1
     lassign $term(MP2,g) px0 py0 px1 py1
     rect poly [expr {max($nx0, $px0)}] $ny1 [expr {min($nx1, $px1)}] $py0
+    set x_pc [expr {$x_qb + 0.21}]
     lassign $term(MN1,g) nx0 ny0 nx1 ny1
     lassign $term(MP1,g) px0 py0 px1 py1
-    set x_pc [expr {($px0 + $px1) / 2.0}]
     rect poly $px0 [expr {$y_branch - 0.075}] $px1 $py0
     rect poly $nx0 $ny1 $nx1 [expr {$y_branch + 0.075}]
     rect poly $x_pc [expr {$y_branch - 0.075}] [expr {max($nx1, $px1)}] [expr {$y_branch + 0.075}]
 
-    # qb: drains joined by li, to the read stack's gate under the right inverter's gate, and on
-    # past N3 under q's metal 1 to the left inverter's gates
-    strap li 0.17 [list $x_qb [cy MN2 d] $x_qb $y_branch [cx MP2 d] $y_branch [cx MP2 d] [cy MP2 d]]
+    # qb: drains joined by li, to the left inverter's gate through the poly branch
+    # and to the read stack's gate on li under the right inverter's gate
+    strap li 0.17 [list $x_qb [cy MN2 d] $x_qb [cy MP2 d]]
     polycon $x_pc $y_branch
     gate_contact MP5 s
     strap li 0.17 [list [cx MP5 gb] $y_branch $x_pc $y_branch]
 
-    # qb load: the read stack's gate runs on down as N4's gate
-    set y_n4_cap [expr {[lindex $term(MN4,g) 3] + 0.075}]
-    rect poly [expr {[cx MP5 gb] - 0.135}] $y_n4_cap [expr {[cx MP5 gb] + 0.135}] [cy MP5 gb]
-    strap li 0.17 [list [cx MN4 d] [cy MN4 d] [cx MN4 d] 0]
-    mcon [cx MN4 d] 0
-
-    # more qb load under N1, on N1's gate, 0.27 um clear of N3's drain
-    set x_n5 [expr {[lindex $term(MN3,d) 2] + 0.06 + 0.27 + 0.06 + 0.085 + 0.145 + $n5_l / 2.0}]
-    set y_n5_top [expr {[lindex $term(MN1,g) 1] - 0.075 - 0.235 - 0.075}]
-    mos MN5 nfet_01v8 $n5_w $n5_l $x_n5 [expr {$y_n5_top - $n5_w / 2.0}] 0 0 0
-    lassign $term(MN1,g) nx0 ny0 nx1 ny1
-    rect poly $nx0 [expr {$y_n5_top + 0.075}] [lindex $term(MN5,g) 2] [expr {$ny0 - 0.075}]
-    # N5's vss on metal 1 across the n row from the vss line, as the bottom edge is taken by N3's
-    # wordline stack; its sides are joined over a tap of their own
-    foreach pin {d s} {
-        strap li 0.17 [list [cx MN5 $pin] [cy MN5 $pin] [cx MN5 $pin] 0]
-    }
-    ptap [expr {[cx MN5 d] - 0.09}] -0.085 [expr {[cx MN5 s] + 0.09}] 0.085
-    set y_n5_vss [expr {$n_bot + 0.4}]
-    via1 $x_vss $y_n5_vss
-    mcon [cx MN5 d] $y_n5_vss
-    strap m1 0.17 [list $x_vss $y_n5_vss [cx MN5 d] $y_n5_vss]
-
-    # rs load: both sides of P6 joined on li, its gate under P4's end cap and over to vss on metal 2
-    strap li 0.17 [list [cx MP6 d] [cy MP6 d] [cx MP6 s] [cy MP6 s]]
-    lassign $term(MP6,g) gx0 gy0 gx1 gy1
-    set y_p6 [expr {$gy0 - 0.13 - 0.21 - 0.075}]
-    set x_p6c [expr {$x_vss + 0.2}]
-    set y_p6c [expr {$y_p6 - 0.135}]
-    rect poly $gx0 [expr {$y_p6 - 0.075}] $gx1 $gy0
-    rect poly $x_p6c [expr {$y_p6 - 0.075}] $gx1 [expr {$y_p6 + 0.075}]
-    polycon $x_p6c $y_p6c
-    strap li 0.17 [list $x_p6c $y_p6c $x_vss $y_p6c]
-    stack2 $x_vss $y_p6c
-
-    # q: drains joined on metal 1, which leaves li free for qb under it, then li over the p row
-    # to the right inverter's gate
-    gate_contact MP2 n [expr {$y_top - $p_bot - $p2_w}]
-    set y_q_n [expr {$n_top - 0.2}]
-    mcon $x_q $y_q_n
-    mcon $x_q [cy MP1 d]
-    mcon $x_q $y_top
-    strap m1 0.17 [list $x_q $y_q_n $x_q $y_top]
-    strap li 0.17 [list $x_q $y_top [cx MP2 gt] $y_top]
+    # q: drains joined by li, over the p row to the right inverter's gate
+    gate_contact MP2 n
+    strap li 0.17 [list $x_q [cy MN3 d] $x_q $y_top [cx MP2 gt] $y_top]
 
     # read wordline
     gate_contact MP4 n
@@ -149,15 +99,11 @@ proc draw_bitcell {cell pitch} {
     stack2 [cx MN1 s] $y_n1
     set x_vvss [cx MN1 s]
 
-    # vdd: the read stack's and right inverter's source to the n-well tap on the top edge,
-    # on metal 1 past the q strap
-    set y_vdd [expr {$p_top - 0.2}]
-    mcon [cx MP5 s] $y_vdd
-    rect m1 [expr {[cx MP5 s] - 0.07}] $y_vdd [expr {[cx MP5 s] + 0.07}] $height
-    set x_tap [expr {[cx MP5 s] - 0.3}]
-    ntap [expr {$x_tap - 0.09}] [expr {$height - 0.085}] [expr {$x_tap + 0.09}] [expr {$height + 0.085}]
-    mcon $x_tap $height
-    rect m1 [expr {$x_tap - 0.115}] [expr {$height - 0.145}] [expr {$x_vdd + 0.18}] [expr {$height + 0.145}]
+    # vdd: the read stack's and right inverter's source to the n-well tap on the top edge
+    strap li 0.17 [list [cx MP5 s] [cy MP5 s] [cx MP5 s] $height]
+    ntap [expr {[cx MP5 s] - 0.09}] [expr {$height - 0.085}] [expr {[cx MP5 s] + 0.09}] [expr {$height + 0.085}]
+    mcon [cx MP5 s] $height
+    rect m1 [expr {[cx MP5 s] - 0.115}] [expr {$height - 0.145}] [expr {$x_vdd + 0.18}] [expr {$height + 0.145}]
     via1 $x_vdd $height
     rect nwell 0 [expr {$p_bot - 0.35}] $pitch [expr {$height + 0.4}]
 
@@ -179,6 +125,5 @@ proc draw_bitcell {cell pitch} {
     set bc(x_qb) $x_qb
     set bc(x_q_gate) [cx MP2 gt]
     set bc(x_vdd_source) [cx MP5 s]
-    set bc(y_p_top) $p_top
     set bc(x_vss_source) [cx MN2 s]
 }

@@ -38,14 +38,14 @@ for {set r 0} {$r < $rows} {incr r} {
 
 # row 15: q on the vdd source beside it, qb on the vss source below the n row
 set y_q [replica_row_y $bc(y_rwl)]
-strap li 0.17 [list $bc(x_vdd_source) [replica_row_y $bc(y_p_top)] $bc(x_vdd_source) $y_q $bc(x_q_gate) $y_q]
+rect li $bc(x_vdd_source) [expr {$y_q - 0.085}] $bc(x_q_gate) [expr {$y_q + 0.085}]
 set y_qb_tie [replica_row_y [expr {$bc(y_n_bot) - 0.255}]]
 strap li 0.17 [list $bc(x_qb) [replica_row_y [expr {$bc(y_n_bot) + 0.5}]] $bc(x_qb) $y_qb_tie \
     $bc(x_vss_source) $y_qb_tie]
 
 # row 14: the same ties, drawn upright
 set y_q [replica_row14_y $bc(y_rwl)]
-strap li 0.17 [list $bc(x_vdd_source) [replica_row14_y $bc(y_p_top)] $bc(x_vdd_source) $y_q $bc(x_q_gate) $y_q]
+rect li $bc(x_vdd_source) [expr {$y_q - 0.085}] $bc(x_q_gate) [expr {$y_q + 0.085}]
 set y_qb_tie [replica_row14_y [expr {$bc(y_n_bot) - 0.255}]]
 strap li 0.17 [list $bc(x_qb) [replica_row14_y [expr {$bc(y_n_bot) + 0.5}]] $bc(x_qb) $y_qb_tie \
     $bc(x_vss_source) $y_qb_tie]

@@ -8,7 +8,7 @@ T {left inverter on the assisted rails} -180 -420 0 0 0.3 0.3 {}
 T {small hvt: a write of 0 drains little of the floating vvdd} 80 -330 0 0 0.2 0.2 {}
 T {L = 0.5: less charge into vvss during a write of 1, light on qb} 80 -130 0 0 0.2 0.2 {}
 T {right inverter, trip skewed low} 420 -420 0 0 0.3 0.3 {}
-T {narrow hvt: about half the gate area of 0.84/0.7, so less of q's rise in a write of 1 couples into qb; L = 0.65 keeps the trip at 0.54 V at fs} 680 -330 0 0 0.2 0.2 {}
+T {long hvt, as wide as the read stack so that the p row is one diffusion height: trip 0.49 V at ss} 680 -330 0 0 0.2 0.2 {}
 T {wide lvt at L = 0.35, strongest near threshold: pulls qb down from a passed 1} 680 -130 0 0 0.2 0.2 {}
 T {write access} -180 60 0 0 0.3 0.3 {}
 T {wide lvt at L = 0.35: passes 0.78 V in a column of zeros at fs, leaks 60 times less than L = 0.15} 80 140 0 0 0.2 0.2 {}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=q}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=qb}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=vvss}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -300 0 0 {name=MP2 W=0.42 L=0.65 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -300 0 0 {name=MP2 W=0.84 L=0.7 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 -300 0 0 {name=l10 lab=q}
 C {lab_pin.sym} 620 -270 0 0 {name=l11 lab=qb}
@@ -49,25 +49,6 @@ C {lab_pin.sym} 620 230 0 0 {name=l25 lab=rs}
 C {lab_pin.sym} 580 260 0 0 {name=l26 lab=rwl_n}
 C {lab_pin.sym} 620 290 0 0 {name=l27 lab=rbl}
 C {lab_pin.sym} 620 260 0 0 {name=l28 lab=vdd}
-T {loads on the floating nodes} 420 330 0 0 0.3 0.3 {}
-T {rs load, always on with its gate at vss: keeps a floating rs within 100 mV of vdd as qb or rbl rises; the longest gate between P4 and P5 at the cell's width} 680 410 0 0 0.2 0.2 {}
-T {qb load under P5's gate, shares N2's vss: slows qb's climb above vdd while q rises in a write of 1; as long as P6's gate leaves room} 680 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 420 0 0 {name=MP6 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 620 390 0 0 {name=l29 lab=rs}
-C {lab_pin.sym} 580 420 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 620 450 0 0 {name=l31 lab=rs}
-C {lab_pin.sym} 620 420 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 550 0 0 {name=MN4 W=2 L=0.27 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 520 0 0 {name=l33 lab=vss}
-C {lab_pin.sym} 580 550 0 0 {name=l34 lab=qb}
-C {lab_pin.sym} 620 580 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 620 550 0 0 {name=l36 lab=vss}
-T {more qb load, under N1 on N1's gate: with N4 it holds qb within 100 mV of vdd against the weak P2} 680 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 680 0 0 {name=MN5 W=1.32 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 650 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 580 680 0 0 {name=l38 lab=qb}
-C {lab_pin.sym} 620 710 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 620 680 0 0 {name=l40 lab=vss}
 C {ipin.sym} -400 400 0 0 {name=p1 lab=wwl}
 C {ipin.sym} -400 430 0 0 {name=p2 lab=rwl_n}
 C {iopin.sym} -300 400 0 0 {name=p3 lab=wbl}
