@@ -546,6 +546,153 @@ at sf, 107 mV at tt and 156 to 200 mV at ss, ff, fs and ff, -40 C. What remained
 amplifier's dout_up (up to 200 mV) and qn (107 mV at tt), vvdd (up to 118 mV), qb at ss (113 mV)
 and the rs node at ff (115 mV).
 
+Write driver
+~~~~~~~~~~~~
+
+Three nets of the write driver left the rails on main, and each now stays within 100 mV of them
+at every corner. The nets, their causes and their fixes:
+
+- The write-back inverter's output (rbl_n). P11 (0.42/1 um hvt) is on while rbl is low, so its
+  channel, about 3.5 fF, couples rbl to rbl_n, and the same long channel is all that holds rbl_n
+  at vdd until N11 conducts. A read of 1 lifted rbl_n by 168 mV at fs, and the predischarge of
+  rbl pulled it 228 mV below vss at ss. P11 is now 0.42/0.35 um: a third of the gate area with
+  three times the drive. The inverter's trip rises from 0.45 to 0.50 V at sf and from 0.58 to
+  0.67 V at ff (a dc sweep of the inverter alone), still well above a read 0 of 0.1 V, and the
+  write-back at ss, 1.5 V reaches 100.1 % of VDD at the wordline's rise against 99.997 % before.
+- vvdd. With every cell of the column at 0, vvdd carries little more than the source junctions
+  of the 16 P1 devices, and header_off's rise lifted it through the overlap of the 2 um header
+  (50 mV at fs). In a write of 1, vvss then rises by 183 mV at fs, and 7.2 fF of wiring between
+  the vvdd and vvss lines of the array lifts vvdd by a further 80 mV, to 131 mV in all. The
+  header (P8) is now 1 um wide, and MC2, an nfet of 1/1.15 um with its gate on vvdd (9.3 fF in
+  inversion), sits beside the footer and shares its source. vvdd stays within 72 mV at fs.
+- header_off. When footer_en rises at the end of a write, its edge couples through P7's channel
+  into header_off before N7 conducts: 95 mV at fs, and 105 mV with the 1 um header, whose gate
+  is a smaller load. N7 is now an lvt device, which conducts earlier in the edge, and P7 is
+  0.42 um instead of 0.84 um: 65 mV at fs.
+
+The header's smaller width slows the recovery of vvdd after a write. In the column of 16 ones
+at fs, vvdd is back within 30 mV of vdd 1 ns after the header turns on, against 11 mV before,
+and well within the 5 ns of phase D. The p row of the header is 1 um lower, so the write driver
+and the column (132.69 um) are 1 um shorter. MC2 is as long as the diffusion spacing to N12
+allows, and it is only as wide as the footer, because a wider shared diffusion comes too close to
+the end of the footer's gate.
+
+The figures of the write driver's nets come from copies of the ``signoff sim`` run folders of
+``write_time`` that list every node's excursion. Before and after, with the net of the write
+driver that went furthest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Above vdd, before
+     - Above vdd, after
+     - Below vss, before
+     - Below vss, after
+   * - tt
+     - 136 mV, xb.xwrite_rbl_n
+     - 72 mV, xc.xwrite_stack5
+     - 170 mV, xd.xwrite_rbl_n
+     - 134 mV, xb.xwrite_stack4
+   * - ss
+     - 153 mV, xb.xwrite_rbl_n
+     - 66 mV, xb.vvdd
+     - 228 mV, xc.xwrite_rbl_n
+     - 139 mV, xb.xwrite_stack4
+   * - ff
+     - 141 mV, xd.xwrite_rbl_n
+     - 89 mV, xc.xwrite_stack5
+     - 119 mV, xd.xwrite_rbl_n
+     - 95 mV, xa.xwrite_stack2
+   * - ff, -40 C
+     - 130 mV, xc.xwrite_rbl_n
+     - 89 mV, xa.xwrite_wbl_n
+     - 200 mV, xb.xwrite_stack4
+     - 87 mV, xa.xwrite_stack1
+   * - sf
+     - 114 mV, xd.xwrite_rbl_n
+     - 55 mV, xc.xwrite_stack5
+     - 156 mV, xc.xwrite_rbl_n
+     - 86 mV, xa.xwrite_stack1
+   * - fs
+     - 168 mV, xa.xwrite_rbl_n
+     - 72 mV, xb.vvdd
+     - 222 mV, xc.xwrite_rbl_n
+     - 131 mV, xb.xwrite_stack4
+
+The highest net left is stack5, between the pull-ups of the wbl_n gate (89 mV at ff). In a read
+of 1 with ben and din high, rd's rise turns P10 off and lifts stack5, which only P9 and P3 in
+series hold to vdd. It is inside the limit and was left as it is.
+
+The rows of the whole column, from ``signoff sim`` of ``write_time`` at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - node_above_vdd, before
+     - node_above_vdd, after
+     - node_below_vss, before
+     - node_below_vss, after
+   * - tt
+     - 182.1 mV, xa.xcell0_rs
+     - 181.6 mV, xa.xcell0_rs
+     - 239.6 mV, xa.xsense_drain_rbl
+     - 223.5 mV, xc.xsense_drain_rbl
+   * - ss
+     - 172.1 mV, xa.xsense_dout_up
+     - 171.6 mV, xb.qb0
+     - 254.6 mV, xa.qb0
+     - 254.4 mV, xa.qb0
+   * - ff
+     - 176.1 mV, xa.xsense_dout_up
+     - 176.1 mV, xa.xsense_dout_up
+     - 255.2 mV, xc.xsense_drain_rbl
+     - 255.4 mV, xd.xsense_drain_rbl
+   * - ff, -40 C
+     - 200.0 mV, xa.xcell0_rs
+     - 198.5 mV, xa.xcell0_rs
+     - 254.4 mV, xc.xsense_drain_rbl
+     - 266.8 mV, xa.xsense_drain_rbl
+   * - sf
+     - 151.5 mV, xa.xcell0_rs
+     - 153.3 mV, xa.xsense_dout_up
+     - 217.0 mV, xd.xsense_drain_rbl
+     - 217.1 mV, xc.xsense_drain_rbl
+   * - fs
+     - 177.5 mV, xa.xcell0_rs
+     - 183.8 mV, xa.xsense_dout_up
+     - 251.5 mV, xa.qb0
+     - 251.4 mV, xa.qb0
+
+``node_above_vdd`` stays missed, on nodes of the cell and the sense amplifier. Two figures moved
+for reasons outside the write driver:
+
+- At fs, column a's output latch now starts at 0 instead of 1. The bench gives that latch no
+  initial state, so the operating point decides it, and a small change anywhere in the column can
+  turn it. Its read of 0 then leaves dout_up floating above vdd (183.8 mV, the case described
+  above for the sense amplifier), where it had been 124 mV.
+- At ff, -40 C the operating point no longer converges with dynamic gmin stepping. True gmin
+  stepping starts the transient with rwl_n0 near 1 V and column d's rbl near 1.8 V, so the
+  write-back time is measured from the start of the run (2.08 ns) and column a's sense amplifier
+  goes to 266.8 mV below vss. On main the same happens at ff, -40 C, 1.5 V. In a copy of the run
+  with ``gminsteps=0``, which reaches the operating point by source stepping, the figures were
+  198.5 and 254.6 mV, the write-back took 0.90 ns, and stack5 was the write driver's highest net
+  (87 mV) with stack4 its lowest (200 mV, as before). The bench's operating point needs a fix of
+  its own.
+
+Attempts not kept, all in copies of the extracted bench with ideal capacitors:
+
+- 5 fF on rbl_n with P11 unchanged held it to 90 mV at tt, but the write-back at tt slowed from
+  1.33 to 1.48 ns. P11 of L = 0.5 um with 3 fF on rbl_n gave 69 mV at fs. That size was not
+  kept, because in the column at ss, -40 C its model bin gives a negative Dsub and Pclm, which
+  ngspice's parameter check rejects (the signoff start-up file turns the check off). The sizes
+  now drawn pass the check at every corner.
+- The vvdd capacitor without the header's change. With a 2 um header and 10 fF, vvdd reached
+  89 mV at fs. With the 1 um header, vvdd reached 109 mV with no capacitor, 88 mV with 5 fF, 73
+  mV with 10 fF and 63 mV with 15 fF. The drawn 9.3 fF gave 72 mV.
+- P7 at 0.42 um alone, with N7 still svt, left header_off at 93 mV at fs.
+
 Replica column layout
 ---------------------
 

@@ -17,11 +17,12 @@ proc draw_write_driver {cell pitch} {
     set wd_p_w 0.42;      set wd_n_w 0.84
     set wbl_p_w 1.5;      set wbl_n_w 1.5
     set nand_p_w 0.42;    set nand_n_w 0.64
-    set hdr_inv_p_w 0.84; set hdr_inv_n_w 0.42
+    set hdr_inv_p_w 0.42; set hdr_inv_n_w 0.42
     set ben_inv_p_w 0.42; set ben_inv_n_w 0.42
-    set header_w 2.0;     set footer_w 1.0
+    set header_w 1.0;     set footer_w 1.0
     set cap_w 4.0;        set cap_l 1.0
-    set rbl_inv_p_w 0.42; set rbl_inv_p_l 1.0
+    set vcap_w 1.0;       set vcap_l 1.15
+    set rbl_inv_p_w 0.42; set rbl_inv_p_l 0.35
     set rbl_inv_n_w 0.64; set rbl_inv_n_l 0.35
     set rd_inv_p_w 0.42;  set rd_inv_n_w 0.42
     set l 0.15
@@ -146,7 +147,7 @@ proc draw_write_driver {cell pitch} {
         [list MN13 nfet_01v8 $ben_inv_n_w $l 0] \
         [list MN6 nfet_01v8 $nand_n_w $l h 0 0 $share] \
         [list MN5 nfet_01v8 $nand_n_w $l h]]
-    chain 2.32 $n2_bot bottom [list [list MN7 nfet_01v8 $hdr_inv_n_w $l 0]]
+    chain 2.32 $n2_bot bottom [list [list MN7 nfet_01v8_lvt $hdr_inv_n_w $l 0]]
     set n2_top [expr {$n2_bot + $nand_n_w}]
     set a2 [expr {$n2_top + 0.275}]
     set b2 [expr {$a2 + 0.5}]
@@ -157,7 +158,8 @@ proc draw_write_driver {cell pitch} {
         [list MP6 pfet_01v8_hvt $nand_p_w $l h 0 0 $share] \
         [list MP5 pfet_01v8_hvt $nand_p_w $l 0]]
     chain 2.32 $p2_bot bottom [list [list MP7 pfet_01v8_hvt $hdr_inv_p_w $l 0]]
-    set p2_top [expr {$p2_bot + $hdr_inv_p_w}]
+    # the row keeps its 0.84 um, so that the routing above it stays where it was
+    set p2_top [expr {$p2_bot + 0.84}]
 
     foreach {n p} {MN13 MP13 MN6 MP6 MN5 MP5 MN7 MP7} {
         set x [cx $n g]
@@ -214,17 +216,19 @@ proc draw_write_driver {cell pitch} {
     # header_off: inverter output up to the header
     set x_header [cx MN7 d]
     mcon $x_header [expr {$n2_bot + 0.21}]
-    mcon $x_header [expr {$p2_bot + 0.42}]
-    strap m1 0.23 [list $x_header [expr {$n2_bot + 0.21}] $x_header [expr {$p2_bot + 0.42}]]
-    via1 $x_header [expr {$p2_bot + 0.42}]
+    set y_header [expr {$p2_bot + $hdr_inv_p_w / 2.0}]
+    mcon $x_header $y_header
+    strap m1 0.23 [list $x_header [expr {$n2_bot + 0.21}] $x_header $y_header]
+    via1 $x_header $y_header
 
     # W3: write-back read and rail switches
     wd_rail vdd $rail_vdd2 $pitch
     set p3_bot [expr {$rail_vdd2 + 0.75}]
     set p3_top [expr {$p3_bot + $header_w}]
+    # MP12 keeps the place it had beside a 1 um MP11, clear of the rbl line on metal 4
     chain [expr {0.75 + 0.145 + $rbl_inv_p_l / 2.0}] $p3_top top [list \
         [list MP11 pfet_01v8_hvt $rbl_inv_p_w $rbl_inv_p_l 0] \
-        [list MP12 pfet_01v8_hvt $rd_inv_p_w $l h]]
+        [list MP12 pfet_01v8_hvt $rd_inv_p_w $l h 0 0 [expr {1.0 - $rbl_inv_p_l}]]]
     chain 3.72 $p3_top top [list [list MP8 pfet_01v8 $header_w $l h]]
     set a3 [expr {$p3_top + 0.32}]
     set b3 [expr {$a3 + 0.5}]
@@ -234,8 +238,10 @@ proc draw_write_driver {cell pitch} {
     chain [expr {0.75 + 0.145 + $rbl_inv_n_l / 2.0}] $n3_bot bottom [list \
         [list MN11 nfet_01v8_lvt $rbl_inv_n_w $rbl_inv_n_l 0] \
         [list MN12 nfet_01v8 $rd_inv_n_w $l h 0 0 $share]]
-    chain 4.21 $n3_bot bottom [list [list MN8 nfet_01v8 $footer_w $l h]]
-    set n3_top [expr {$n3_bot + $footer_w}]
+    chain [expr {4.21 - [shared_pitch $vcap_l $l]}] $n3_bot bottom [list \
+        [list MC2 nfet_01v8 $vcap_w $vcap_l 0] \
+        [list MN8 nfet_01v8 $footer_w $l h]]
+    set n3_top [expr {$n3_bot + max($footer_w, $vcap_w)}]
 
     # low-trip inverter on rbl: one poly across, contact on level c3
     lassign $term(MN11,g) gx0 gy0 gx1 gy1
@@ -271,7 +277,7 @@ proc draw_write_driver {cell pitch} {
     gate_contact MP8 n
     gate_contact MN8 s
     set x_header_up 2.0
-    strap m2 0.2 [list $x_header [expr {$p2_bot + 0.42}] $x_header $rail_vdd2 $x_header_up $rail_vdd2 $x_header_up $a3]
+    strap m2 0.2 [list $x_header $y_header $x_header $rail_vdd2 $x_header_up $rail_vdd2 $x_header_up $a3]
     stack2 $x_header_up $a3
     strap li 0.17 [list $x_header_up $a3 [cx MP8 gt] $a3]
     strap m2 0.2 [list $x_footer_up [expr {$p2_bot + 0.21}] $x_footer_up $d3]
@@ -280,14 +286,22 @@ proc draw_write_driver {cell pitch} {
 
     # switches to the virtual rails
     set rail_vss3 [expr {$n3_top + 0.75}]
-    stack2 [cx MP8 d] [expr {$p3_bot + 1.0}]
+    set y_vvdd [expr {$p3_bot + $header_w / 2.0}]
+    stack2 [cx MP8 d] $y_vvdd
     stack2 [cx MN8 d] [expr {$n3_bot + 0.5}]
-    foreach name {MP11 MP8} {
+    foreach name {MP11 MP12 MP8} {
         strap li 0.17 [list [cx $name s] [cy $name s] [cx $name s] $rail_vdd2]
     }
-    foreach name {MN11 MN8} {
-        strap li 0.17 [list [cx $name s] [cy $name s] [cx $name s] $rail_vss3]
+    foreach {name pin} {MN11 s MN8 s MC2 d} {
+        strap li 0.17 [list [cx $name $pin] [cy $name $pin] [cx $name $pin] $rail_vss3]
     }
+
+    # vvdd capacitor gate, from level c3 to the vvdd line
+    set x_vcap [cx MC2 g]
+    rect poly [expr {$x_vcap - 0.075}] $c3 [expr {$x_vcap + 0.075}] [edge MC2 g s]
+    polycon $x_vcap $c3
+    strap li 0.17 [list $x_vcap $c3 $x_vvdd $c3]
+    stack2 $x_vvdd $c3
 
     # W4: vvss capacitor
     wd_rail vss $rail_vss3 $pitch
@@ -318,7 +332,7 @@ proc draw_write_driver {cell pitch} {
     strap m2 0.14 [list $x_vdd_edge 0 $x_vdd_edge $rail_vdd1]
     via1 $x_vdd_edge $rail_vdd1
     foreach y [list $rail_vss1 $rail_vss3] {via1 $x_vss $y}
-    strap m2 0.14 [list $x_vvdd [expr {$p3_bot + 1.0}] $x_vvdd $top]
+    strap m2 0.14 [list $x_vvdd $y_vvdd $x_vvdd $top]
     strap m2 0.14 [list $x_vvss [expr {$n3_bot + 0.5}] $x_vvss $top]
     strap m4 0.3 [list $x_wbl4 $y_out $x_wbl4 $top]
     strap m4 0.3 [list $x_rbl4 0 $x_rbl4 $top]

@@ -93,24 +93,25 @@ C {lab_pin.sym} 20 930 0 0 {name=l45 lab=stack3}
 C {lab_pin.sym} -20 960 0 0 {name=l46 lab=ben}
 C {lab_pin.sym} 20 990 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 20 960 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 960 0 0 {name=MP7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 960 0 0 {name=MP7 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 930 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 580 960 0 0 {name=l50 lab=footer_en}
 C {lab_pin.sym} 620 990 0 0 {name=l51 lab=header_off}
 C {lab_pin.sym} 620 960 0 0 {name=l52 lab=vdd}
-T {header gate} 680 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MN7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {header gate, minimum: its channel couples less of footer_en's rise into header_off} 680 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 960 0 0 {name=MN7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 0 {name=l53 lab=header_off}
 C {lab_pin.sym} 1180 960 0 0 {name=l54 lab=footer_en}
 C {lab_pin.sym} 1220 990 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 960 0 0 {name=l56 lab=vss}
+T {lvt: conducts early in footer_en's rise, before that edge lifts header_off above vdd} 1280 940 0 0 0.2 0.2 {}
 T {assist switches} -100 1220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=MP8 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=MP8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} -20 1280 0 0 {name=l58 lab=header_off}
 C {lab_pin.sym} 20 1310 0 0 {name=l59 lab=vvdd}
 C {lab_pin.sym} 20 1280 0 0 {name=l60 lab=vdd}
-T {header: restores vvdd of 16 cells within 1 ns} 80 1260 0 0 0.2 0.2 {}
+T {header, 1 um: half the gate kick of 2 um on the floated vvdd; vvdd of 16 ones is back within 30 mV of vdd 1 ns after a write at fs} 80 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MN8 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1250 0 0 {name=l61 lab=vvss}
 C {lab_pin.sym} 580 1280 0 0 {name=l62 lab=footer_en}
@@ -123,13 +124,19 @@ C {lab_pin.sym} 1180 1280 0 0 {name=l66 lab=vvss}
 C {lab_pin.sym} 1220 1310 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1220 1280 0 0 {name=l68 lab=vdd}
 T {vvss capacitor, 96 fF in inversion: keeps a single 0 beside a written 1 about 245 mV under the trip at ss} 1280 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1380 0 0 {name=MC2 W=1 L=1.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1350 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 1180 1380 0 0 {name=l70 lab=vvdd}
+C {lab_pin.sym} 1220 1410 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 1220 1380 0 0 {name=l72 lab=vss}
+T {vvdd capacitor, 9.3 fF in inversion: dilutes the kicks of header_off and of the vvss rise on the floated vvdd; as long as fits beside the footer} 1280 1360 0 0 0.2 0.2 {}
 T {write-back read of rbl} -100 1420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1480 0 0 {name=MP11 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1480 0 0 {name=MP11 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 0 {name=g41 lab=vdd}
 C {lab_pin.sym} -20 1480 0 0 {name=g42 lab=rbl}
 C {lab_pin.sym} 20 1510 0 0 {name=g43 lab=rbl_n}
 C {lab_pin.sym} 20 1480 0 0 {name=g44 lab=vdd}
-T {long and weak: trip 0.45 V at sf to 0.59 V at ff, well above a read 0 of 0.1 V} 80 1460 0 0 0.2 0.2 {}
+T {L = 0.35 um, not longer: the channel of a long one couples rbl's rise into rbl_n; trip 0.50 V at sf to 0.67 V at ff, well above a read 0 of 0.1 V} 80 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1480 0 0 {name=MN11 W=0.64 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1450 0 0 {name=g45 lab=rbl_n}
 C {lab_pin.sym} 580 1480 0 0 {name=g46 lab=rbl}
