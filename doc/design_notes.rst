@@ -549,15 +549,15 @@ and the rs node at ff (115 mV).
 Write driver
 ~~~~~~~~~~~~
 
-Three nets of the write driver left the rails on main, and each now stays within 100 mV of them
-at every corner. The nets, their causes and their fixes:
+Three nets of the write driver went more than 100 mV beyond the rails in the column bench, and
+each now stays within that at every corner. The nets, their causes and their fixes:
 
 - The write-back inverter's output (rbl_n). P11 (0.42/1 um hvt) is on while rbl is low, so its
   channel, about 3.5 fF, couples rbl to rbl_n, and the same long channel is all that holds rbl_n
-  at vdd until N11 conducts. A read of 1 lifted rbl_n by 168 mV at fs, and the predischarge of
-  rbl pulled it 228 mV below vss at ss. P11 is now 0.42/0.35 um: a third of the gate area with
-  three times the drive. The inverter's trip rises from 0.45 to 0.50 V at sf and from 0.58 to
-  0.67 V at ff (a dc sweep of the inverter alone), still well above a read 0 of 0.1 V, and the
+  at vdd until N11 conducts. A read of 1 lifted rbl_n by 168 mV at fs, and the predischarge of rbl
+  pulled it 228 mV below vss at ss. P11 is now 0.42/0.35 um, with a third of the gate area and
+  nearly three times the drive. The inverter's trip rises from 0.45 to 0.50 V at sf and from 0.58
+  to 0.67 V at ff (a dc sweep of the inverter alone), still well above a read 0 of 0.1 V, and the
   write-back at ss, 1.5 V reaches 100.1 % of VDD at the wordline's rise against 99.997 % before.
 - vvdd. With every cell of the column at 0, vvdd carries little more than the source junctions
   of the 16 P1 devices, and header_off's rise lifted it through the overlap of the 2 um header
@@ -570,12 +570,12 @@ at every corner. The nets, their causes and their fixes:
   is a smaller load. N7 is now an lvt device, which conducts earlier in the edge, and P7 is
   0.42 um instead of 0.84 um: 65 mV at fs.
 
-The header's smaller width slows the recovery of vvdd after a write. In the column of 16 ones
-at fs, vvdd is back within 30 mV of vdd 1 ns after the header turns on, against 11 mV before,
-and well within the 5 ns of phase D. The p row of the header is 1 um lower, so the write driver
-and the column (132.69 um) are 1 um shorter. MC2 is as long as the diffusion spacing to N12
-allows, and it is only as wide as the footer, because a wider shared diffusion comes too close to
-the end of the footer's gate.
+The header's smaller width slows the recovery of vvdd after a write. In column a at fs, whose
+other 15 cells hold 1, vvdd is back within 30 mV of vdd 1 ns after the header turns on, against 11
+mV before, and well within the 5 ns of phase D. The p row of the header is 1 um lower, so the
+write driver and the column (132.69 um) are 1 um shorter. MC2 is as long as the diffusion spacing
+to N12 allows, and it is only as wide as the footer, because a wider shared diffusion comes too
+close to the end of the footer's gate.
 
 The figures of the write driver's nets come from copies of the ``signoff sim`` run folders of
 ``write_time`` that list every node's excursion. Before and after, with the net of the write
@@ -673,13 +673,84 @@ for reasons outside the write driver:
   turn it. Its read of 0 then leaves dout_up floating above vdd (183.8 mV, the case described
   above for the sense amplifier), where it had been 124 mV.
 - At ff, -40 C the operating point no longer converges with dynamic gmin stepping. True gmin
-  stepping starts the transient with rwl_n0 near 1 V and column d's rbl near 1.8 V, so the
-  write-back time is measured from the start of the run (2.08 ns) and column a's sense amplifier
-  goes to 266.8 mV below vss. On main the same happens at ff, -40 C, 1.5 V. In a copy of the run
-  with ``gminsteps=0``, which reaches the operating point by source stepping, the figures were
-  198.5 and 254.6 mV, the write-back took 0.90 ns, and stack5 was the write driver's highest net
-  (87 mV) with stack4 its lowest (200 mV, as before). The bench's operating point needs a fix of
-  its own.
+  stepping starts the transient with rwl_n0 near 1 V and column d's rbl near 1.8 V. The write-back
+  time is then measured from the start of the run (2.08 ns), column c's dout is already high
+  before its read, so clock to dout is counted as the whole cycle (20 ns), and column a's sense
+  amplifier goes to 266.8 mV below vss. Every read still returns the right data. On main the same
+  happens at ff, -40 C, 1.5 V. In a copy of the run with ``gminsteps=0``, which reaches the
+  operating point by source stepping, the figures were 198.5 and 254.6 mV, the write-back took
+  0.90 ns, clock to dout 7.13 ns, and stack5 was the write driver's highest net (87 mV) with
+  stack4 its lowest (200 mV, as before). The bench's operating point needs a fix of its own.
+
+The rows that the write driver bears on, from ``signoff sim`` before and after the change. The
+write margin is the mean less three sigma of 30 samples at 1.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Before
+     - After
+     - Limit
+   * - write_time
+     - tt, ss, ff, sf, fs, ff at -40 C
+     - 0.518, 1.217, 0.375, 0.749, 1.199, 0.383 ns
+     - 0.518, 1.219, 0.375, 0.748, 1.202, 0.383 ns
+     - at most 2.5 ns
+   * - writeback_level
+     - same six
+     - 100.3 to 100.5 %
+     - 100.3 to 100.5 %
+     - at least 90 %
+   * - writeback_level_1v5
+     - ss
+     - 99.997 %
+     - 100.10 %
+     - at least 90 %
+   * - write_margin
+     - fs, ss
+     - 165.1, 181.7 mV
+     - 167.9, 187.4 mV
+     - at least 100 mV
+   * - write_margin
+     - tt, ff, sf
+     - not run
+     - 322.1, 412.0, 451.5 mV
+     - at least 100 mV
+   * - pass_margin
+     - tt, ss, ff, sf, fs
+     - 427.5, 294.7, 609.0, 416.2, 240.5 mV
+     - 427.5, 294.7, 607.9, 416.2, 240.5 mV
+     - at least 300 mV
+   * - row_half_select
+     - tt, ss, ff, sf, fs
+     - 67.8, 57.4, 73.3, 74.6, 54.5 mV
+     - 68.0, 57.4, 73.3, 74.6, 54.7 mV
+     - at most 200 mV
+   * - vvss_retention
+     - tt, ss, ff, sf, fs
+     - 467.7, 244.6, 517.2, 382.0, 263.7 mV
+     - 468.1, 244.6, 517.3, 382.0, 263.7 mV
+     - at least 200 mV
+   * - vvdd_retention
+     - tt, ss, ff, sf, fs
+     - 914.4, 827.8, 1000.0, 892.0, 678.6 mV
+     - 950.8, 852.5, 1048.6, 918.1, 713.2 mV
+     - at least 300 mV
+   * - reset_in_write, reset_order
+     - fs
+     - 0 bits, 0.994 ns
+     - 0 bits, 0.996 ns
+     - 0 bits, at least 0.5 ns
+
+The trades are small: pass_margin at ff lost 1.1 mV, row_half_select at fs gained 0.2 mV, and the
+write at fs takes 3 ps longer. pass_margin stays missed at ss and fs by the same amounts as
+before. vvdd_retention gained 25 to 49 mV, because the capacitor holds vvdd up during a write. The
+read margins of the same bench stayed above 360 mV, and the read bitline rises about 4 % faster,
+because P11's smaller gate loads rbl less. DRC and LVS of both drawn columns pass. Not run after
+the change: the standby and active current, the pattern, the model, the replica and the macro
+benches, and ``make datasheet``, whose column area is now 4.9 um2 smaller.
 
 Attempts not kept, all in copies of the extracted bench with ideal capacitors:
 

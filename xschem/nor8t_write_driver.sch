@@ -111,7 +111,7 @@ C {lab_pin.sym} 20 1250 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} -20 1280 0 0 {name=l58 lab=header_off}
 C {lab_pin.sym} 20 1310 0 0 {name=l59 lab=vvdd}
 C {lab_pin.sym} 20 1280 0 0 {name=l60 lab=vdd}
-T {header, 1 um: half the gate kick of 2 um on the floated vvdd; vvdd of 16 ones is back within 30 mV of vdd 1 ns after a write at fs} 80 1260 0 0 0.2 0.2 {}
+T {header, 1 um: half the gate kick of 2 um on the floated vvdd} 80 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MN8 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1250 0 0 {name=l61 lab=vvss}
 C {lab_pin.sym} 580 1280 0 0 {name=l62 lab=footer_en}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 20 1450 0 0 {name=g41 lab=vdd}
 C {lab_pin.sym} -20 1480 0 0 {name=g42 lab=rbl}
 C {lab_pin.sym} 20 1510 0 0 {name=g43 lab=rbl_n}
 C {lab_pin.sym} 20 1480 0 0 {name=g44 lab=vdd}
-T {L = 0.35 um, not longer: the channel of a long one couples rbl's rise into rbl_n; trip 0.50 V at sf to 0.67 V at ff, well above a read 0 of 0.1 V} 80 1460 0 0 0.2 0.2 {}
+T {short: a long channel lifts rbl_n on rbl's rise; trip 0.50 V at sf to 0.67 V at ff} 80 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1480 0 0 {name=MN11 W=0.64 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1450 0 0 {name=g45 lab=rbl_n}
 C {lab_pin.sym} 580 1480 0 0 {name=g46 lab=rbl}
