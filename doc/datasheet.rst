@@ -610,11 +610,11 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 100 mV at least
    * - Drawn column area (nor8t_column.area_um2)
      -
-     - 697.79 um2
+     - 692.59 um2
      -
    * - Drawn replica column area (nor8t_replica_column.area_um2)
      -
-     - 697.79 um2
+     - 692.59 um2
      -
 
 Stability, start-up and noise

@@ -22,6 +22,7 @@ set benches {
     write_time {write_ns {max 2.5} rise_ns {max 4.0} read1_margin_mv {min 250} read0_margin_mv {min 250} writeback_pct {min 90}}
     sense_amp {read_errors {max 0} sense_ns {max 1.0}}
     row_path {row_decode {max 0} wordline_enable {max 0}}
+    replica_margin {read1_margin_mv {min 250} read_errors {max 0} trip_pct {min 50}}
 }
 
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
