@@ -107,8 +107,13 @@ xa wwl0 wwl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rwl_n0 rwl_n1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 ben wd_en wa_en pdis sae vref dout_a vdd 0 nor8t_column
 xload_a dout_a 0 0 vdd vdd load_a sky130_fd_sc_hd__inv_1
-* the output latch of column c starts at 0, so that its read of a 1 shows clock to dout
+* output latches: c starts at 0, so that its read of a 1 shows clock to dout, and a at 1, so that
+* its read of 0 drives dout down; every latch is set, because the operating point otherwise picks
+* a state of its own at each corner
 .ic v(xc.xsense_q)=0 v(xc.xsense_qn)={vdd}
+.ic v(xa.xsense_q)={vdd} v(xa.xsense_qn)=0
+.ic v(xb.xsense_q)=0 v(xb.xsense_qn)={vdd} v(xd.xsense_q)=0 v(xd.xsense_qn)={vdd}
+.ic v(xreplica.xsense_q)=0 v(xreplica.xsense_qn)={vdd}
 .ic v(xa.q0)={vdd} v(xa.qb0)=0 v(xa.q1)={vdd} v(xa.qb1)=0 v(xa.q2)={vdd} v(xa.qb2)=0 v(xa.q3)={vdd} v(xa.qb3)=0
 .ic v(xa.q4)={vdd} v(xa.qb4)=0 v(xa.q5)={vdd} v(xa.qb5)=0 v(xa.q6)={vdd} v(xa.qb6)=0 v(xa.q7)={vdd} v(xa.qb7)=0
 .ic v(xa.q8)={vdd} v(xa.qb8)=0 v(xa.q9)={vdd} v(xa.qb9)=0 v(xa.q10)={vdd} v(xa.qb10)=0 v(xa.q11)={vdd} v(xa.qb11)=0

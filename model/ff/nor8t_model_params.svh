@@ -2,10 +2,10 @@
 localparam real vdd_v = 1.98;
 localparam real read_current_ua = 83.367;
 localparam real leak_current_ua = 0.000153801;
-localparam real rbl_capacitance_ff = 38.7542;
-localparam real wordline_delay_ns = 0.426188;
-localparam real wordline_edge_ns = 0.1056;
-localparam real sense_delay_ns = 0.563146;
-localparam real replica_sense_ns = 1.05359;
-localparam real write_time_ns = 0.356417;
-localparam real writeback_trip_v = 0.5875;
+localparam real rbl_capacitance_ff = 36.3724;
+localparam real wordline_delay_ns = 0.426181;
+localparam real wordline_edge_ns = 0.10559;
+localparam real sense_delay_ns = 0.553946;
+localparam real replica_sense_ns = 1.04391;
+localparam real write_time_ns = 0.359237;
+localparam real writeback_trip_v = 0.6775;

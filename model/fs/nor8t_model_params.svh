@@ -2,10 +2,10 @@
 localparam real vdd_v = 1.6;
 localparam real read_current_ua = 40.0583;
 localparam real leak_current_ua = 2.65676e-05;
-localparam real rbl_capacitance_ff = 38.6075;
-localparam real wordline_delay_ns = 0.599131;
-localparam real wordline_edge_ns = 0.13263;
-localparam real sense_delay_ns = 0.922686;
-localparam real replica_sense_ns = 1.65898;
-localparam real write_time_ns = 1.20769;
-localparam real writeback_trip_v = 0.4975;
+localparam real rbl_capacitance_ff = 36.272;
+localparam real wordline_delay_ns = 0.599611;
+localparam real wordline_edge_ns = 0.13258;
+localparam real sense_delay_ns = 0.90691;
+localparam real replica_sense_ns = 1.62108;
+localparam real write_time_ns = 1.21207;
+localparam real writeback_trip_v = 0.6075;

@@ -2,10 +2,10 @@
 localparam real vdd_v = 1.6;
 localparam real read_current_ua = 32.0422;
 localparam real leak_current_ua = 3.20334e-05;
-localparam real rbl_capacitance_ff = 39.7211;
-localparam real wordline_delay_ns = 0.65082;
+localparam real rbl_capacitance_ff = 37.4525;
+localparam real wordline_delay_ns = 0.650484;
 localparam real wordline_edge_ns = 0.14612;
-localparam real sense_delay_ns = 0.946315;
-localparam real replica_sense_ns = 1.82367;
-localparam real write_time_ns = 0.728038;
-localparam real writeback_trip_v = 0.4525;
+localparam real sense_delay_ns = 0.936959;
+localparam real replica_sense_ns = 1.79495;
+localparam real write_time_ns = 0.7328;
+localparam real writeback_trip_v = 0.5025;

@@ -2,10 +2,10 @@
 localparam real vdd_v = 1.6;
 localparam real read_current_ua = 21.7705;
 localparam real leak_current_ua = 2.60212e-05;
-localparam real rbl_capacitance_ff = 39.2871;
-localparam real wordline_delay_ns = 0.802868;
-localparam real wordline_edge_ns = 0.15795;
-localparam real sense_delay_ns = 1.34927;
-localparam real replica_sense_ns = 2.38661;
-localparam real write_time_ns = 1.22838;
-localparam real writeback_trip_v = 0.4125;
+localparam real rbl_capacitance_ff = 37.0024;
+localparam real wordline_delay_ns = 0.808712;
+localparam real wordline_edge_ns = 0.15793;
+localparam real sense_delay_ns = 1.34734;
+localparam real replica_sense_ns = 2.33021;
+localparam real write_time_ns = 1.2306;
+localparam real writeback_trip_v = 0.5725;

@@ -2,10 +2,10 @@
 localparam real vdd_v = 1.8;
 localparam real read_current_ua = 52.3805;
 localparam real leak_current_ua = 3.65525e-05;
-localparam real rbl_capacitance_ff = 39.0536;
-localparam real wordline_delay_ns = 0.500859;
-localparam real wordline_edge_ns = 0.12062;
-localparam real sense_delay_ns = 0.753883;
-localparam real replica_sense_ns = 1.37006;
-localparam real write_time_ns = 0.485747;
-localparam real writeback_trip_v = 0.5675;
+localparam real rbl_capacitance_ff = 36.6981;
+localparam real wordline_delay_ns = 0.500858;
+localparam real wordline_edge_ns = 0.12063;
+localparam real sense_delay_ns = 0.738909;
+localparam real replica_sense_ns = 1.33556;
+localparam real write_time_ns = 0.486656;
+localparam real writeback_trip_v = 0.6225;
