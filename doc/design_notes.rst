@@ -930,7 +930,9 @@ Steps toward that cell, on copies of the extracted column unless noted:
 The drawn attempt was not kept, and the cell is the seven-transistor cell of commit 6a72fce.
 N4, N5 and P6 are transistors, so the cell would hold ten devices against the seven of the
 specification's cell, and the loads nearly double the write time at ss (2.19 ns against
-1.22 ns, with 2.5 ns the limit) and take 27 mV off the write margin at fs. ``node_above_vdd``
+1.22 ns, with 2.5 ns the limit) and take 27 mV off the write margin at fs. With the new sense amplifier, ``signoff sim`` of
+``active_current`` at tt gave 200.47 uA with that cell, over the 200 uA limit, against 188.46 uA
+with the seven-transistor cell and the new write driver. ``node_above_vdd``
 therefore stays missed by the cell's qb in a write of 1 (about 170 mV at ss) and its read stack
 node (up to 200 mV at ff, -40 C), with this attempt and the three on the wordline driver on
 record.
