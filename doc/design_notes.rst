@@ -596,7 +596,7 @@ In the layout, MPD3 takes MPD1's place over MND1 with its gate on the qn line, a
 the p row above the latch. The block keeps its width, height and ports. DRC and LVS of the drawn
 columns pass.
 
-Largest excursions of ``signoff sim`` of ``write_time`` at each corner's supply before (main) and
+Largest excursions of ``signoff sim`` of ``write_time`` at each corner's supply before (commit 6a72fce) and
 after the change, with the largest excursion above vdd of a sense amplifier node beside them.
 The sense amplifier figures come from copies of the same run folders with a scan of the sense
 amplifier's nodes added.
@@ -661,9 +661,9 @@ itself overshoots by about 100 mV. ``node_above_vdd`` stays missed, by the read 
 of the bitcell. The lowest node of the sense amplifier, drain_rbl, is unchanged and within the
 300 mV of ``node_below_vss``.
 
-The table gives the other rows of the block before (main, or CI of commit 63e0991 where marked)
+The table gives the other rows of the block before (commit 6a72fce, or the CI of commit 63e0991 where marked)
 and after the change. The ``write_time`` figures are from ``signoff sim`` of the bench at each corner, the
-``sense_amp`` figures from ``signoff sim`` after and from the same run folders with main's
+``sense_amp`` figures from ``signoff sim`` after and from the same run folders with the earlier
 netlist of the amplifier before. Both ``sense_amp`` runs read every case right, and so did all 30
 mismatch samples at each of the five corners after the change.
 
@@ -713,13 +713,13 @@ The active current rose by 0.5 uA, with MCR and the wider latch devices switchin
 The standby current rose from 0.074 to 0.075 uA (the macro holding ones from 0.068 to 0.069 uA),
 most likely through the wider latch pull-downs, half of which are off in standby.
 
-The replica margin before is from copies of the sample runs with main's extracted columns. A run
-of the stage without MCR gave 525.4 mV, with the same nominal margin (685.12 mV) as main. The
+The replica margin before is from copies of the sample runs with the extracted columns of commit 6a72fce. A run
+of the stage without MCR gave 525.4 mV, with the same nominal margin (685.12 mV) as before. The
 samples draw their mismatch in the order of the extracted devices, which each layout change moves,
 so single samples moved by up to 45 mV while the nominal figure stayed the same.
 
 ``pass_margin`` stays at 240.5 mV at fs (``signoff sim`` of ``half_select`` at fs, and a copy of
-that run with main's extracted column and amplifier). Not run after the change: the pattern,
+that run with the extracted column and amplifier of commit 6a72fce). Not run after the change: the pattern,
 reset_write, write_margin and model benches, ``half_select`` at the other corners and
 ``write_time`` with mismatch.
 
@@ -1067,7 +1067,7 @@ for reasons outside the write driver:
   stepping starts the transient with rwl_n0 near 1 V and column d's rbl near 1.8 V. The write-back
   time is then measured from the start of the run (2.08 ns), column c's dout is already high
   before its read, so clock to dout is counted as the whole cycle (20 ns), and column a's sense
-  amplifier goes to 266.8 mV below vss. Every read still returns the right data. On main the same
+  amplifier goes to 266.8 mV below vss. Every read still returns the right data. At commit 6a72fce the same
   happens at ff, -40 C, 1.5 V. In a copy of the run with ``gminsteps=0``, which reaches the
   operating point by source stepping, the figures were 198.5 and 254.6 mV, the write-back took
   0.90 ns, clock to dout 7.13 ns, and stack5 was the write driver's highest net (87 mV) with

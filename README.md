@@ -78,7 +78,7 @@ The first release gave 11.20, 12.15, 10.93, 11.64 and 11.66 ns in the pattern at
 
 The drawn column has a pitch of 4.9 um and a bounding box of 5.2 by 133.2 um, 692.59 um2 (nor8t_column.area_um2), which is 43.3 um2 a bit with its periphery. The bitcell is 4.9 by 4.93 um (24.2 um2), over the plan's target of 10 um2, and the 16 columns alone take about 11,080 um2, over the macro target of 10,000 um2. The column pitch meets its target of 5 um. The replica column, which times the self-timed sense, is the same drawing with its wordlines, its write driver's and sense amplifier's controls and the q and qb of rows 14 and 15 tied off, so it has the same size and a bitline of 25.43 fF against the data rbl's 25.35 fF. It is signed off beside the data column, and its row in `signoff/nor8t_column.toml` holds its bitline time from rwl_rep_n 50% to 0.6 of VDD, inside the detector's trip range.
 
-The model's parameters in model/ come from `make model` on the same day, at the commit that CI ran. Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn columns are signed off on their own by `signoff run signoff/nor8t_column.toml`, which ends SIGNOFF PASS. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst and were run on the first release.
+The model's parameters in model/ come from `make model` on the same day, after the sense amplifier and write driver changes, at the circuits that CI ran. Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn columns are signed off on their own by `signoff run signoff/nor8t_column.toml`, which ends SIGNOFF PASS. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst, from `make crossings` on the second release with the replica margin bench added. There the replica detector's static trip falls below half of VDD at ff, -40 C, 1.98 V (37.0 %) and at sf, -40 C, 1.6 V (49.7 %), while the self-timed reads stay right, and these misses stand in `signoff/pending`.
 
 The highest node of the column during a write stands 151 to 182 mV above vdd at the five corners, against the 100 mV of the kit's documented range, and every such node is now in the bitcell: the read-stack node of a cell written with 0, and the written cell's qb at ss. The sense amplifier's output stage no longer has a stacked pull-up, and the write driver's write-back inverter and vvdd header were resized, so their nodes stay within 100 mV (`signoff sim` of write_time at each corner). A cell with drawn gate loads on qb and on the read-stack node met the row but was not kept, because it adds three devices to the seven-transistor cell and nearly doubles the write time at ss (design notes, "Rail excursions in the column").
 
