@@ -169,8 +169,8 @@ The controls at the macro pins over one cycle, one character for every 0.5 ns:
    ben, ce, we
 
 The diagram shows the self-timed read at tt. dout is sampled by the system at 19 ns of a read
-cycle. The clock to dout, from the start of the cycle, is at most 9.63 ns at the five corners and
-11.39 ns at ss and 1.5 V with the self-timed sense, and 12.16 ns at ss with self_timed low (pattern
+cycle. The clock to dout, from the start of the cycle, is at most 9.54 ns at the five corners and
+11.31 ns at ss and 1.5 V with the self-timed sense, and 12.14 ns at ss with self_timed low (pattern
 bench, read of word 1 after word 0, and column bench).
 
 Self-timed sense
@@ -234,8 +234,8 @@ read of 1 and of 0), and the replica's delay from rd_en at the pin to the sense 
 (worse of the two reads), with the replica driver, its wordline loads and the extracted replica
 column in place. The same transient reads row 0 of the extracted column on transistors, and the
 model bench compares that 300 mV time with the model's own, which Icarus runs with the
-sequencer. Figures from ``make model`` on 26 December 2026, at commit 63e0991, which the CI run
-named in the README repeated:
+sequencer. Figures from ``make model`` on 26 December 2026, after the sense amplifier and write driver
+changes, which the CI run named in the README repeated:
 
 .. list-table::
    :header-rows: 1
@@ -264,18 +264,18 @@ named in the README repeated:
      - 1.5e-4
      - 3.2e-5
      - 2.7e-5
-   * - rbl_capacitance_ff (of which wire 25.4)
-     - 39.05
-     - 39.29
-     - 38.75
-     - 39.72
-     - 38.61
+   * - rbl_capacitance_ff (of which wire 25.0)
+     - 36.70
+     - 37.00
+     - 36.37
+     - 37.45
+     - 36.27
    * - wordline_delay_ns
      - 0.501
-     - 0.803
+     - 0.809
      - 0.426
-     - 0.651
-     - 0.599
+     - 0.650
+     - 0.600
    * - wordline_edge_ns
      - 0.121
      - 0.158
@@ -283,51 +283,51 @@ named in the README repeated:
      - 0.146
      - 0.133
    * - write_time_ns
-     - 0.486
-     - 1.228
-     - 0.356
-     - 0.728
-     - 1.208
+     - 0.487
+     - 1.231
+     - 0.359
+     - 0.733
+     - 1.212
    * - sense_delay_ns
-     - 0.754
-     - 1.349
-     - 0.563
-     - 0.946
-     - 0.923
+     - 0.739
+     - 1.347
+     - 0.554
+     - 0.937
+     - 0.907
    * - replica_sense_ns
-     - 1.370
-     - 2.387
-     - 1.054
-     - 1.824
-     - 1.659
+     - 1.336
+     - 2.330
+     - 1.044
+     - 1.795
+     - 1.621
    * - writeback_trip_v
-     - 0.568
-     - 0.412
-     - 0.588
-     - 0.453
-     - 0.497
+     - 0.623
+     - 0.573
+     - 0.677
+     - 0.502
+     - 0.608
    * - Model bitline time, 300 mV after rwl_n 50% (ns)
-     - 0.284
-     - 0.620
-     - 0.193
-     - 0.445
-     - 0.355
+     - 0.270
+     - 0.589
+     - 0.184
+     - 0.424
+     - 0.338
    * - The same on the extracted column (ns)
-     - 0.276
-     - 0.625
-     - 0.172
-     - 0.436
-     - 0.348
+     - 0.266
+     - 0.600
+     - 0.166
+     - 0.420
+     - 0.334
    * - Model error (%)
-     - 2.92
-     - 0.73
-     - 11.94
-     - 1.93
-     - 2.11
+     - 1.76
+     - 1.84
+     - 10.87
+     - 0.81
+     - 0.93
 
 The model_agreement row holds the error to 15 % at tt, and the model's own bitline time is held
-to the read bitline limit of 4.0 ns at every corner. At ff the model is 21 ps slow, because its
-edge term of 53 ps is longer than the 33 ps by which the transistors' rise there exceeds
+to the read bitline limit of 4.0 ns at every corner. At ff the model is 18 ps slow, because its
+edge term of 53 ps is longer than the 35 ps by which the transistors' rise there exceeds
 C_rbl 0.3 V / I_read. The sequencer's self-checking testbench
 (``benches/logic/sequencer_tb.sv``) runs the sequencer RTL with this model at tt and checks every
 dout of every read against a scoreboard.
@@ -375,20 +375,20 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 0 at most
    * - Read bitline rise of 300 mV from rwl_n 50 %
      - ns
-     - 0.28
-     - 0.64
+     - 0.27
+     - 0.61
      - 0.17
-     - 0.45
-     - 0.36
+     - 0.43
+     - 0.34
      - extracted
      - 4.0 at most
    * - Model bitline rise of 300 mV from rwl_n 50 %
      - ns
-     - 0.28
-     - 0.62
-     - 0.19
-     - 0.44
-     - 0.36
+     - 0.27
+     - 0.59
+     - 0.18
+     - 0.42
+     - 0.34
      - model
      - 4.0 at most
    * - Enable at the pin to wordline 50 %, opening edge
@@ -420,18 +420,18 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 200 at least
    * - Write margin at 1.6 V, mean - 3 sigma
      - mV
-     - 319
-     - 182
-     - 409
-     - 449
-     - 165
+     - 322
+     - 187
+     - 412
+     - 452
+     - 168
      - extracted
      - 100 at least
    * - Passed level minus trip, column of zeros
      - mV
      - 428
      - 295
-     - 609
+     - 608
      - 416
      - 241
      - schematic cells
@@ -442,13 +442,13 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 57
      - 73
      - 75
-     - 54
+     - 55
      - extracted
      - 200 at most
    * - Single 0 below the trip beside a write of 1
      - mV
      - 468
-     - 244
+     - 245
      - 517
      - 382
      - 264
@@ -456,11 +456,11 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 200 at least
    * - Single 1 above the trip beside a write of 0
      - mV
-     - 915
-     - 828
-     - 1000
-     - 892
-     - 679
+     - 951
+     - 853
+     - 1049
+     - 918
+     - 713
      - extracted
      - 300 at least
    * - Written-back wbl of a 1 at wwl 50 %
@@ -474,74 +474,74 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 90 at least
    * - Read 1 margin over vref
      - mV
-     - 912
-     - 623
-     - 1124
-     - 701
-     - 827
+     - 935
+     - 642
+     - 1139
+     - 706
+     - 851
      - extracted
      - 250 at least
    * - Read 0 margin under vref
      - mV
+     - 388
+     - 399
+     - 377
      - 389
-     - 400
-     - 379
-     - 390
-     - 397
+     - 396
      - extracted
      - 250 at least
    * - sae 50 % to dout 50 %
      - ns
-     - 0.34
-     - 0.71
-     - 0.29
-     - 0.46
-     - 0.45
+     - 0.33
+     - 0.65
+     - 0.26
+     - 0.42
+     - 0.41
      - schematic
      - 1.0 at most
    * - Model against the extracted column, the same rise
      - %
-     - 2.9
-     - 0.7
-     - 11.9
-     - 1.9
-     - 2.1
+     - 1.8
+     - 1.8
+     - 10.9
+     - 0.8
+     - 0.9
      - model
      - 15 at most at tt
    * - Clock to dout, read of word 1 after word 0, self-timed sense
      - ns
-     - 7.52
-     - 9.63
-     - 7.05
-     - 8.52
-     - 8.41
+     - 7.44
+     - 9.54
+     - 6.96
+     - 8.47
+     - 8.35
      - extracted
      - 10 at most at ss
    * - Clock to dout with self_timed low, column bench
      - ns
-     - 11.15
-     - 12.16
-     - 10.88
-     - 11.66
-     - 11.69
+     - 11.14
+     - 12.14
+     - 10.87
+     - 11.64
+     - 11.68
      - extracted
      - dout sampled at 19 ns
    * - rd_en at the pin to sae at the columns, self-timed, column bench
      - ns
-     - 1.56
-     - 2.66
-     - 1.22
-     - 2.05
-     - 1.89
+     - 1.54
+     - 2.62
+     - 1.20
+     - 2.01
+     - 1.88
      - extracted
      -
    * - Read 1 margin at the self-timed sae, far row, mean - 3 sigma
      - mV
-     - 930
-     - 542
-     - 1141
-     - 674
-     - 844
+     - 931
+     - 557
+     - 1166
+     - 691
+     - 840
      - extracted, 30 samples
      - 250 at least
    * - Replica detector's static trip
@@ -555,26 +555,26 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 50 at least
    * - Replica bitline from rwl_rep_n 50 % to 0.6 of VDD
      - ns
-     - 0.47
-     - 0.97
-     - 0.33
-     - 0.68
-     - 0.53
+     - 0.45
+     - 0.93
+     - 0.31
+     - 0.65
+     - 0.51
      - extracted
      - 1.5 at most
    * - Highest node of the column above vdd in a write
      - mV
      - 182
      - 172
-     - 176
+     - 175
      - 151
      - 178
      - extracted
      - 100 at most (missed)
    * - Lowest node of the column below vss
      - mV
-     - 240
-     - 255
+     - 223
+     - 254
      - 255
      - 217
      - 252
@@ -590,19 +590,19 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - Limit
    * - Standby current, clock stopped, worse of all ones and all zeros, sequencer included
      - ff, 1.98 V, 85 C
-     - 0.074 uA (macro holding ones 0.068 uA, sequencer 0.006 uA)
+     - 0.075 uA (macro holding ones 0.069 uA, sequencer 0.006 uA)
      - 3 uA at most
    * - Supply current, reads alternating with lane-0 writes beside a lane 1 of ones
      - tt, 1.8 V, 27 C
-     - 197.5 uA
+     - 188.5 uA
      - 200 uA at most
    * - The same with both lanes written
      - tt, 1.8 V, 27 C
-     - 196.9 uA
+     - 184.7 uA
      -
    * - The same with no lane enabled
      - tt, 1.8 V, 27 C
-     - 173.9 uA
+     - 172.9 uA
      -
    * - Hold SNM at 1.0 V, mean - 3 sigma (stretch)
      - tt, 27 C
@@ -631,6 +631,8 @@ Figures
 
 The figures are drawn by ``make datasheet`` from fresh runs, which doc/figures.rst lists with the
 command, corner, samples and commit of each.
+The figures below were drawn at the commit that doc/figures.rst names, before the sense
+amplifier's output stage and the write driver were changed, and have not been redrawn since.
 
 .. figure:: butterfly.png
 

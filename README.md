@@ -27,52 +27,52 @@ The second release fires the sense amplifiers from a replica of the read path. A
 
 ## Results
 
-Worst figure of each row over its corners, from `.ci/run` on a clean clone of commit 63e0991 on 26 December 2026, with a copy of the locked limits beside the clone, which exited 0 in 56 minutes on an 8-core machine. The extracted data and replica columns (capacitance only) stand in every bench that instantiates them, in the macro too, so every figure of the pattern, the columns, the margins and the model comes from the drawn columns. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) and the replica driver and sense timer run on schematics. Every locked row is taken with self_timed high.
+Worst figure of each row over its corners, from `.ci/run` on a clean clone of commit d475086 on 26 December 2026, with a copy of the locked limits beside the clone, which exited 0 in 56 minutes on an 8-core machine. The extracted data and replica columns (capacitance only) stand in every bench that instantiates them, in the macro too, so every figure of the pattern, the columns, the margins and the model comes from the drawn columns. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) and the replica driver and sense timer run on schematics. Every locked row is taken with self_timed high.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
 | main_typical: pattern at tt | 0 bits | 0 of 768 | tt | extracted columns | met |
 | pattern, every corner | 0 bits | 0 of 768 at every corner | - | extracted columns | met |
-| read_bitline | 4.0 ns | 0.64 ns | ss | extracted column | met |
-| read_bitline, column alone (drawn columns' configuration) | 4.0 ns | 0.60 ns | ss | extracted column | met |
+| read_bitline | 4.0 ns | 0.61 ns | ss | extracted column | met |
+| read_bitline, column alone (drawn columns' configuration) | 4.0 ns | 0.58 ns | ss | extracted column | met |
 | write_time | 2.5 ns | 1.22 ns | ss | extracted column | met |
 | hold_snm at 1.6 V, mean - 3 sigma | 200 mV | 427 mV | sf | schematic, 30 samples | met |
-| write_margin at 1.6 V, mean - 3 sigma | 100 mV | 165 mV | fs | extracted column, 30 samples | met |
-| standby_current | 3 uA | 0.074 uA (macro with ones 0.068, sequencer 0.006) | ff | schematic sequencer, extracted columns | met |
-| active_current | 200 uA | 197.5 uA (full word 196.9, no lane 173.9) | tt | extracted columns | met |
-| model_agreement | 15 % | 2.92 % | tt | model against extracted column | met |
-| model_bitline (project) | 4.0 ns | 0.620 ns | ss | model, parameters from the extracted column | met |
+| write_margin at 1.6 V, mean - 3 sigma | 100 mV | 168 mV | fs | extracted column, 30 samples | met |
+| standby_current | 3 uA | 0.075 uA (macro with ones 0.069, sequencer 0.006) | ff | schematic sequencer, extracted columns | met |
+| active_current | 200 uA | 188.5 uA (full word 184.7, no lane 172.9) | tt | extracted columns | met |
+| model_agreement | 15 % | 1.76 % | tt | model against extracted column | met |
+| model_bitline (project) | 4.0 ns | 0.589 ns | ss | model, parameters from the extracted column | met |
 | wordline_open (project) | 1.0 ns | 0.871 ns | ss | schematic driver and buffers | met |
-| logic_bench, logic_reset | 0 | 0 failed checks of 3684 (139 reads against the scoreboard), 0 unknown outputs | - | sequencer RTL with the model, in Icarus | met |
+| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | - | sequencer RTL with the model, in Icarus | met |
 | flow_slow_slack, flow_fast_slack | 0 ns | 0.198 ns, 0.283 ns | - | routed sequencer | met |
 | flow_violations | 0 | 0 | - | routed sequencer | met |
 | pattern_1v5 (stretch) | 0 bits | 0 of 768 at every corner | - | extracted columns | met |
 | hold_snm_1v0 (stretch) | 100 mV | 229 mV | tt | schematic, 30 samples | met |
-| clock_to_dout (project) | 10 ns | 9.63 ns | ss | extracted columns, pattern | met |
+| clock_to_dout (project) | 10 ns | 9.54 ns | ss | extracted columns, pattern | met |
 | fixed_sense_read (project) | 0 reads | 0 wrong reads with self_timed low | ss | extracted column | met |
-| replica_read1_margin (project), mean - 3 sigma | 250 mV | 542 mV | ss | extracted columns, 30 samples | met |
+| replica_read1_margin (project), mean - 3 sigma | 250 mV | 557 mV | ss | extracted columns, 30 samples | met |
 | replica_read, replica_trip (project) | 0 reads, 50 % | 0 wrong reads, static trip 54.3 % of VDD | sf | schematic timer, extracted columns | met |
-| replica_bitline (project, drawn columns' configuration) | 1.5 ns | 0.97 ns | ss | extracted replica column | met |
+| replica_bitline (project, drawn columns' configuration) | 1.5 ns | 0.93 ns | ss | extracted replica column | met |
 | node_above_vdd (project) | 100 mV | 182 mV | tt | extracted column | pending |
 | node_below_vss (project) | 300 mV | 255 mV | ff | extracted column | met |
 | pass_margin (project) | 300 mV | 241 mV (ss 295) | fs | schematic cells in a column of zeros | pending |
 | row_half_select (project) | 200 mV | 75 mV from its rail | sf | extracted column | met |
-| vvss_retention (project) | 200 mV | 244 mV | ss | extracted column | met |
-| vvdd_retention (project) | 300 mV | 679 mV | fs | extracted column | met |
-| read1_margin, read0_margin (project) | 250 mV | 623 mV (ss), 379 mV (ff) | - | extracted column | met |
-| writeback_level, writeback_level_1v5 (project) | 90 % | 100.3 % (ss), 100.0 % at 1.5 V (ss) | ss | extracted column | met |
-| reset_in_write, reset_order (project) | 0 bits, 0.5 ns | 0 lane-1 bits changed; wbl fell 1.01 ns (fs) to 1.19 ns (tt) after wwl closed | - | extracted columns | met |
-| sense_decision, sense_decision_mismatch, sense_time (project) | 0 reads, 1.0 ns | 0 wrong reads, 0 under 30 samples at every corner, 0.71 ns (ss) | - | schematic, 30 samples | met |
+| vvss_retention (project) | 200 mV | 245 mV | ss | extracted column | met |
+| vvdd_retention (project) | 300 mV | 713 mV | fs | extracted column | met |
+| read1_margin, read0_margin (project) | 250 mV | 642 mV (ss), 377 mV (ff) | - | extracted column | met |
+| writeback_level, writeback_level_1v5 (project) | 90 % | 100.3 % (ss), 100.1 % at 1.5 V (ss) | ss | extracted column | met |
+| reset_in_write, reset_order (project) | 0 bits, 0.5 ns | 0 lane-1 bits changed; wbl fell 0.91 ns (fs) to 1.20 ns (tt) after wwl closed | - | extracted columns | met |
+| sense_decision, sense_decision_mismatch, sense_time (project) | 0 reads, 1.0 ns | 0 wrong reads, 0 under 30 samples at every corner, 0.65 ns (ss) | - | schematic, 30 samples | met |
 | row_decode, wordline_enable, row_decode_fast_cold (project) | 0 | 0 wrong rows, 0 wrong wordlines, 0 at ff, -40 C | every corner | schematic | met |
 
 Clock to dout from the cycle start, with the self-timed sense, in the same CI run:
 
 | Bench | tt | ss | ff | sf | fs | ss, 1.5 V |
 |---|---|---|---|---|---|---|
-| pattern, read of word 1 after word 0 | 7.52 ns | 9.63 ns | 7.05 ns | 8.52 ns | 8.41 ns | 11.39 ns |
-| column bench, read that does not follow a write | 7.35 ns | 9.36 ns | 6.78 ns | 8.31 ns | 8.20 ns | 11.08 ns |
-| column bench, self_timed low | 11.15 ns | 12.16 ns | 10.88 ns | 11.66 ns | 11.69 ns | 13.27 ns |
-| column bench, sae at the columns from rd_en at the pin | 1.56 ns | 2.66 ns | 1.22 ns | 2.05 ns | 1.89 ns | 3.40 ns |
+| pattern, read of word 1 after word 0 | 7.44 ns | 9.54 ns | 6.96 ns | 8.47 ns | 8.35 ns | 11.31 ns |
+| column bench, read that does not follow a write | 7.32 ns | 9.30 ns | 6.75 ns | 8.26 ns | 8.17 ns | 11.01 ns |
+| column bench, self_timed low | 11.14 ns | 12.14 ns | 10.87 ns | 11.64 ns | 11.68 ns | 13.23 ns |
+| column bench, sae at the columns from rd_en at the pin | 1.54 ns | 2.62 ns | 1.20 ns | 2.01 ns | 1.88 ns | 3.35 ns |
 
 The first release gave 11.20, 12.15, 10.93, 11.64 and 11.66 ns in the pattern at tt, ss, ff, sf and fs.
 
