@@ -170,9 +170,15 @@ R24). Results marked "second release" are those of the CI run named in the READM
        instead of 0.12 ns and the written q couples less into qb. The write time grew from
        1.06 to 1.20 ns at fs and wordline_open from 0.72 to 0.87 ns at ss. The nodes still
        over the limit sit in the drawn cell, write driver and sense amplifier (design notes,
-       "Rail excursions in the column").
+       "Rail excursions in the column"). The sense amplifier's output stage then lost its
+       series pull-up on rst, so dout is pulled up straight from vdd with a narrow qn
+       keeper, and the write driver's write-back inverter (P11 of 0.42/0.35 um), a narrower
+       vvdd header and a 9.3 fF capacitor on vvdd keep those blocks' nodes within 100 mV. A
+       bitcell with drawn gate loads on qb and on the read-stack node met the row but was not
+       kept: it holds ten devices against seven, writes in 2.19 ns at ss and raised the active
+       current to 200.5 uA.
      - Rows node_above_vdd (100 mV) and node_below_vss (300 mV) on every node of the
-       column bench at every corner. Second release: the highest node stands 151 mV (sf) to 182 mV (tt) above vdd, against 213 to 256 mV before the change, and the limit of 100 mV is missed after three recorded attempts (pending). The lowest stands 217 to 255 mV below vss, met.
+       column bench at every corner. Second release: the highest node stands 151 mV (sf) to 182 mV (tt) above vdd, against 213 to 256 mV before the wordline change, all in the bitcell (the read-stack node of a cell written with 0, and qb at ss); the limit of 100 mV is missed after four recorded attempts (pending). The lowest stands 217 to 255 mV below vss, met (CI of commit d475086).
    * - R20
      - high
      - A replica wordline that followed rd_en would charge the replica bitline to VDD in
@@ -181,7 +187,7 @@ R24). Results marked "second release" are those of the CI run named in the READM
      - The replica wordline opens with rd_en while sense_window and self_timed are high and
        closes when the detector trips. sense_window is never raised in a write.
      - active_current at tt with the replica in place, and the logic bench on the order of
-       sense_window. Second release: active_current 197.5 uA at tt against 200 uA (193.7 uA in the first release), of which the replica path draws 6.8 uA in ``replica_margin``; the logic bench passed its 3684 checks with sense_window checked in every phase and a reset in phase B of a read. Met.
+       sense_window. Second release: active_current 188.5 uA at tt against 200 uA in the CI of commit d475086 (193.7 uA in the first release), of which the replica path draws 6.8 uA in ``replica_margin``; the logic bench passed its 3684 checks with sense_window checked in every phase and a reset in phase B of a read. Met.
    * - R21
      - high
      - A drawn macro listed in the models configuration would hide the columns' own
@@ -190,7 +196,7 @@ R24). Results marked "second release" are those of the CI run named in the READM
        configuration, and the replica column is signed off beside the data column in the
        column's own analog configuration.
      - ``signoff run signoff/nor8t_column.toml`` (DRC, LVS, extraction, replica_bitline) and
-       the extracted netlists in every models bench. Second release: ``nor8t_column`` SIGNOFF PASS with both columns (DRC, LVS, extraction), replica_bitline 0.97 ns at ss against 1.5 ns, and the extracted data and replica columns in every models bench that includes them. Met.
+       the extracted netlists in every models bench. Second release: ``nor8t_column`` SIGNOFF PASS with both columns (DRC, LVS, extraction), replica_bitline 0.93 ns at ss against 1.5 ns, and the extracted data and replica columns in every models bench that includes them. Met.
    * - R22
      - high
      - CI time on a machine with 2 cores. The new runs need something taken out, and each
@@ -209,7 +215,7 @@ R24). Results marked "second release" are those of the CI run named in the READM
        started by the sense timer's output, as the plan had it, came after a 0.36 ns step over
        the decision at ff and 380 bits were wrong (design notes, "Time-step guard too late
        at ff").
-     - The pattern at every corner and at 1.5 V. Second release: 0 bits wrong at every corner and at 1.5 V, 1274 to 1362 s of analysis a pattern run in the CI of commit 63e0991. Met.
+     - The pattern at every corner and at 1.5 V. Second release: 0 bits wrong at every corner and at 1.5 V, 1360 to 1642 s of analysis a pattern run in the CI of commit d475086. Met.
    * - R24
      - medium
      - The first clock-to-dout budget added up to more than its own 10 ns row.
@@ -218,4 +224,4 @@ R24). Results marked "second release" are those of the CI run named in the READM
        wordline at ss and clock to dout came to 10.5 ns (design notes, "Clock to dout at ss
        with one replica cell").
      - clock_to_dout at ss in the pattern (a row, 10 ns) and in the column bench. Second
-       release: clock to dout 9.63 ns at ss in the pattern (row met) and 9.36 ns in the column bench; 7.52, 7.05, 8.52 and 8.41 ns at tt, ff, sf and fs in the pattern. Met.
+       release: clock to dout 9.54 ns at ss in the pattern (row met) and 9.30 ns in the column bench; 7.44, 6.96, 8.47 and 8.35 ns at tt, ff, sf and fs in the pattern (CI of commit d475086). Met.
