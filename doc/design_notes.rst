@@ -1796,3 +1796,34 @@ cost. The co-simulated core costs nothing measurable: the same stimulus from a v
 as many iterations. A larger step cap saves 4 % of the iterations, but with the co-simulated
 core a rejected step can back up past a Verilog event, as it did at four corners with a 1 ns
 cap in the first release. None of these was kept, so the pattern bench is unchanged.
+
+CPU time after the block changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole ``.ci/run`` was measured again on the same 8-core machine, each on a clean clone with
+nothing else running, the first release last:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - User and system time
+     - Sum of the pattern runs' wall times
+   * - 03c2114, first release
+     - 48.3 minutes
+     - 18,412 s
+     - 12,021 s
+   * - d475086, second release with the new sense amplifier and write driver
+     - 56.3 minutes
+     - 21,945 s
+     - 15,192 s
+
+The first release took 17 % more than in its earlier measurement (15,792 s), so the machine was
+slower that day, and the two rows above are the fair comparison. The second release costs 3,533 s
+(19 %) more. The start with ``uic`` took 727 s out of the standby bench and the cheaper half-select
+trip 134 s, and the planted faults took 196 s against 320 s. The pattern runs grew by 3,171 s and
+the new replica margin runs cost 1,182 s. A pattern run took 1360 to 1642 s of analysis against
+1274 to 1362 s in the CI of commit 63e0991, the runs at 1.5 V most, and the replica margin runs
+grew by 46 %, so the new sense amplifier's output stage itself costs time steps. Where they go was
+not measured, because it was found after the last CI.

@@ -206,7 +206,7 @@ R24). Results marked "second release" are those of the CI run named in the READM
        bench, and the read-1 margin under mismatch runs on a short bench of one stack, the
        replica and one sense amplifier.
      - The whole CI's CPU time before and after on one machine (design notes, "Macro
-       transients started without an operating point"). Second release: the CI of commit 63e0991 took 19,945 s of user and system time (56 minutes of wall time) against 15,792 s (47 minutes) for commit 03c2114 of the first release, on the same 8-core machine. The start with ``uic`` took about 900 s out of the standby bench and 240 s out of the reset benches, but the longer guard (about 17 % of a pattern run), the replica margin runs (810 s) and the longer column bench (520 s) added more, so the budget is missed (pending row ci-time).
+       transients started without an operating point"). Second release: the CI of commit d475086 took 21,945 s of user and system time (56 minutes of wall time) against 18,412 s (48 minutes) for commit 03c2114 of the first release, both on clean clones on the same 8-core machine on 26 December 2026. The start with ``uic`` and cheaper block benches took out about 1,400 s, but the pattern runs grew by 3,171 s (guard, replica path and the new sense amplifier) and the replica margin runs added 1,182 s, so the budget is missed (pending row ci-time).
    * - R23
      - medium
      - The pattern's time-step guard started from the sae register, after the self-timed
