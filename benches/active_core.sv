@@ -25,7 +25,6 @@ module nor8t_active_core #(
     logic we = 1'b0;
     logic [1:0] lanes = LANES;
     logic [3:0] word = '0;
-    logic pass = 1'b0;
     logic write_next = 1'b1;
 
     nor8t_sequencer sequencer (
@@ -34,8 +33,8 @@ module nor8t_active_core #(
         .wa_en(wa_en), .sae(sae), .sense_window(sense_window), .cyc(cyc)
     );
 
-    // each word is written and then read back; its data flip on every pass, so
-    // successive writes alternate between 0x5555 and 0xaaaa
+    // Each word of an array of ones is written with all ones and then read back, so every read
+    // bitline and every write bitline, written or written back, charges in every access.
     always_ff @(posedge cyc or negedge rst_n) begin
         if (!rst_n) begin
             ce <= 1'b0;
@@ -44,21 +43,18 @@ module nor8t_active_core #(
             din <= '0;
             ben <= '0;
             word <= '0;
-            pass <= 1'b0;
             write_next <= 1'b1;
         end else begin
             ce <= 1'b1;
             we <= write_next;
             addr <= word;
             if (write_next) begin
-                din <= word[0] ^ pass ? 16'haaaa : 16'h5555;
+                din <= '1;
                 ben <= lanes;
             end else begin
                 din <= '0;
                 ben <= '0;
                 word <= word + 4'd1;
-                if (word == 4'd15)
-                    pass <= ~pass;
             end
             write_next <= ~write_next;
         end

@@ -1,7 +1,7 @@
-nor8t active supply current, reads alternating with byte-lane writes at 50 MHz
-* one macro on its own supply, driven by an active core whose writes enable lane 0 beside a lane 1
-* of all ones (the figure), then both lanes, then no lane; each case is averaged over 12 cycles,
-* from 70, 310 and 550 ns
+nor8t active supply current, reads alternating with writes at 50 MHz
+* one macro of all ones on its own supply, driven by an active core that writes all ones and reads
+* them back, with lane 0 written beside lane 1, then both lanes, then no lane; each case is averaged
+* over 12 cycles, from 70, 310 and 550 ns, and the figure is the highest of the three
 
 .include spice/nor8t_column.spice
 .include spice/nor8t_macro.spice
@@ -68,15 +68,27 @@ xload15 dout15 0 0 vdd vdd dout_load15 sky130_fd_sc_hd__inv_1
 .tran 0.5n 795n uic
 
 .control
-save vdd i(vmacro)
+save vdd i(vmacro) dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12
++ dout13 dout14 dout15
 run
 rusage time
+
+* every read returns ones, so a dout bit that falls below half supply after the first read is wrong
+let half = v(vdd)[0] / 2
+let dout_errors = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran lowest min v(dout$bit) from=70n to=790n
+  if lowest lt half
+    let dout_errors = dout_errors + 1
+  end
+end
 meas tran charge_lane0 integ i(vmacro) from=70n to=310n
 meas tran charge_full integ i(vmacro) from=310n to=550n
 meas tran charge_none integ i(vmacro) from=550n to=790n
-let idd_ua = -1e6 * charge_lane0 / 240n
+let idd_lane_ua = -1e6 * charge_lane0 / 240n
 let idd_full_ua = -1e6 * charge_full / 240n
 let idd_nolane_ua = -1e6 * charge_none / 240n
-print idd_ua idd_full_ua idd_nolane_ua
+let idd_ua = max(idd_lane_ua, max(idd_full_ua, idd_nolane_ua))
+print idd_ua idd_lane_ua idd_full_ua idd_nolane_ua dout_errors
 .endc
 .end

@@ -49,10 +49,12 @@ charges the read bitline.
 During a write the selected lane's write drivers turn off the vvdd header and the vvss footer
 of their columns, so the left inverters of the whole lane float. Cells of other rows in those
 columns keep their data on the floating rails, and a 96 fF MOS capacitor on each vvss bounds
-its rise. A write cycle first reads its row onto the read bitlines in phase A, and the write
-driver of every column of a lane that is not written drives its wbl with that read data
-(write-back), through an inverter on rbl with a low trip. The half-selected cells of that lane
-then see their own value on an open N3, with their rails on.
+its rise. A write of one lane first reads the other lane of its row onto that lane's read
+bitlines in phase A, and the write driver of every column of that lane drives its wbl with the
+read data (write-back), through an inverter on rbl with a low trip. The half-selected cells of
+that lane then see their own value on an open N3, with their rails on. Each row therefore has a
+read wordline for each lane. A write of both lanes reads nothing, and a write with no lane
+enabled opens no wordline at all.
 
 The drawn bitcell is 4.9 um wide (the column pitch) and 4.93 um high. The write wordline and the
 read wordline run on metal 3, and the column lines on metal 2 in the order vss, rbl, wbl, vdd,
@@ -87,7 +89,8 @@ Ports
    * - ben
      - input
      - 2
-     - byte-lane write enables, lane 0 is bits 7 to 0
+     - byte-lane write enables, lane 0 is bits 7 to 0; in a write they also choose the lane
+       that is read and written back
    * - pdis, rd_en, wr_en, wd_en, wa_en, sae
      - input
      - 1 each
@@ -95,7 +98,8 @@ Ports
    * - sense_window
      - input
      - 1
-     - from the sequencer, high in phases B and C of a read; arms the self-timed sense
+     - from the sequencer, high in phases B and C of a read; opens the read wordlines of both
+       lanes with rd_en and arms the self-timed sense
    * - self_timed
      - input
      - 1
@@ -128,11 +132,12 @@ Cycle
    * - A
      - 0 to 5 ns
      - pdis high, address decodes
-     - pdis low, rd_en: rwl_n low on the row and every rbl takes its cell's data; wd_en: din
-       reaches wbl of the enabled lanes, the read data wbl of the others
+     - pdis low, rd_en: in a write of one lane, rwl_n low on the other lane of the row, whose
+       rbl take their cells' data; wd_en: din reaches wbl of the enabled lanes, the read data
+       wbl of the other
    * - B
      - 5 to 10 ns
-     - pdis low, rd_en: rwl_n low on the row, rbl rises for a 1
+     - pdis low, rd_en: rwl_n low on both lanes of the row, rbl rises for a 1
      - wr_en, wa_en: wwl high, rails of the enabled lanes float
    * - C
      - 10 to 15 ns
@@ -181,8 +186,8 @@ instead of waiting for the sequencer's sae at 10 ns. The replica column stands a
 of the wordlines from the decoder. It is a drawn copy of the data column whose two top cells
 hold a 1 (q tied to vdd, qb to vss) on the replica read wordline, so its bitline rbl_rep carries
 exactly the data bitline's wire and device loads and is charged by two read stacks. The
-replica driver, a copy of a row's read wordline stage loaded like one row, opens the replica
-wordline with rd_en while sense_window and self_timed are high. The sense timer's detector
+replica driver, a copy of a lane's read wordline stage loaded like lane 1's read wordline, opens
+the replica wordline with lane 1's read enable while sense_window and self_timed are high. The sense timer's detector
 trips when rbl_rep passes 54 to 62 % of VDD (its static trip over the five corners), closes the
 replica wordline again and raises sae_timed, which drives the sae buffer of the 16 columns.
 sae_timed is also raised by the sequencer's sae, so the sequencer's sae stays the latest sense,
@@ -201,8 +206,9 @@ Real-number model
 transistor macro (addr, din, ben and dout as vectors, vref, vdd and vss as reals). It is written
 in the terms of the circuit:
 
-- The wordlines rwl_n and wwl of the addressed row follow rd_en and wr_en after the wordline
-  delay t_wl.
+- The read wordline rwl_n of each lane of the addressed row follows rd_en after t_rwl, in a read
+  and, in a write, for the lane that is written back (its ben low, the other high). wwl follows
+  wr_en after t_wwl when either ben is high.
 - A read stack conducts from the end of its wordline's edge, t_edge / 2 after rwl_n 50%, because
   the falling pdis and rwl_n couple rbl down while the access device turns on.
 - While pdis is low, every read bitline charges as dV/dt = (n1 I_read + I_leak) / C_rbl, where n1
@@ -227,15 +233,15 @@ model bench (``benches/model/run.tcl``) at each corner: the read stack current o
 a 1 and the leakage of a column of zeros into the extracted column's rbl held at 150 mV (DC),
 the rbl capacitance at 150 mV from its admittance at 10 MHz (AC), the write-back inverter's trip
 (DC sweep of rbl), and, from a transient of the extracted column behind the macro's control
-buffers and a wordline driver loaded as in the array, the wordline delay (mean of both edges of
-rwl_n and wwl), the rwl_n fall time from 90% to 10%, the write time (worse of a write of 1 beside
+buffers and a wordline driver loaded as in the array, the read and write wordline delays (means
+of both edges of lane 0's rwl_n and of wwl), the rwl_n fall time from 90% to 10%, the write time (worse of a write of 1 beside
 zeros and a write of 0), the sense delay from the sense timer's output to dout 50% (worse of a
 read of 1 and of 0), and the replica's delay from rd_en at the pin to the sense timer's output
 (worse of the two reads), with the replica driver, its wordline loads and the extracted replica
 column in place. The same transient reads row 0 of the extracted column on transistors, and the
 model bench compares that 300 mV time with the model's own, which Icarus runs with the
-sequencer. Figures from ``make model`` on 26 December 2026, after the sense amplifier and write driver
-changes, which the CI run named in the README repeated:
+sequencer. Figures from ``make model`` on 27 December 2026, after the read wordlines were split by
+byte lane, which the CI run named in the README repeated:
 
 .. list-table::
    :header-rows: 1
@@ -270,36 +276,42 @@ changes, which the CI run named in the README repeated:
      - 36.37
      - 37.45
      - 36.27
-   * - wordline_delay_ns
-     - 0.501
-     - 0.809
-     - 0.426
-     - 0.650
-     - 0.600
+   * - read_wordline_ns
+     - 0.528
+     - 0.846
+     - 0.428
+     - 0.651
+     - 0.641
+   * - write_wordline_ns
+     - 0.583
+     - 0.929
+     - 0.517
+     - 0.752
+     - 0.683
    * - wordline_edge_ns
-     - 0.121
-     - 0.158
-     - 0.106
-     - 0.146
-     - 0.133
+     - 0.122
+     - 0.156
+     - 0.107
+     - 0.153
+     - 0.129
    * - write_time_ns
-     - 0.487
+     - 0.497
      - 1.231
-     - 0.359
-     - 0.733
-     - 1.212
+     - 0.363
+     - 0.710
+     - 1.209
    * - sense_delay_ns
-     - 0.739
-     - 1.347
-     - 0.554
-     - 0.937
-     - 0.907
+     - 0.707
+     - 1.319
+     - 0.567
+     - 0.913
+     - 0.914
    * - replica_sense_ns
-     - 1.336
-     - 2.330
-     - 1.044
-     - 1.795
-     - 1.621
+     - 1.451
+     - 2.526
+     - 1.103
+     - 1.886
+     - 1.756
    * - writeback_trip_v
      - 0.623
      - 0.573
@@ -307,28 +319,30 @@ changes, which the CI run named in the README repeated:
      - 0.502
      - 0.608
    * - Model bitline time, 300 mV after rwl_n 50% (ns)
-     - 0.270
-     - 0.589
+     - 0.271
+     - 0.588
      - 0.184
-     - 0.424
-     - 0.338
+     - 0.428
+     - 0.337
    * - The same on the extracted column (ns)
-     - 0.266
-     - 0.600
-     - 0.166
-     - 0.420
-     - 0.334
+     - 0.257
+     - 0.608
+     - 0.162
+     - 0.415
+     - 0.336
    * - Model error (%)
-     - 1.76
-     - 1.84
-     - 10.87
-     - 0.81
-     - 0.93
+     - 5.55
+     - 3.32
+     - 13.23
+     - 3.08
+     - 0.23
 
 The model_agreement row holds the error to 15 % at tt, and the model's own bitline time is held
-to the read bitline limit of 4.0 ns at every corner. At ff the model is 18 ps slow, because its
-edge term of 53 ps is longer than the 35 ps by which the transistors' rise there exceeds
-C_rbl 0.3 V / I_read. The sequencer's self-checking testbench
+to the read bitline limit of 4.0 ns at every corner. At ff the model is 22 ps slow, because its
+edge term of 53 ps is longer than the 31 ps by which the transistors' rise there exceeds
+C_rbl 0.3 V / I_read, and at tt it is 14 ps slow for the same reason. pdis reaches the columns
+through a two-stage buffer and releases rbl ahead of the read wordline, so less of the wordline's
+edge is spent pulling rbl back down than the edge term assumes. The sequencer's self-checking testbench
 (``benches/logic/sequencer_tb.sv``) runs the sequencer RTL with this model at tt and checks every
 dout of every read against a scoreboard.
 
@@ -592,17 +606,18 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - ff, 1.98 V, 85 C
      - 0.075 uA (macro holding ones 0.069 uA, sequencer 0.006 uA)
      - 3 uA at most
-   * - Supply current, reads alternating with lane-0 writes beside a lane 1 of ones
+   * - Supply current, an array of ones, reads of ones alternating with writes of ones into
+       lane 0 (the worst data and lanes found)
      - tt, 1.8 V, 27 C
-     - 188.5 uA
+     - 194.4 uA
      - 200 uA at most
    * - The same with both lanes written
      - tt, 1.8 V, 27 C
-     - 184.7 uA
+     - 182.1 uA
      -
    * - The same with no lane enabled
      - tt, 1.8 V, 27 C
-     - 172.9 uA
+     - 113.4 uA
      -
    * - Hold SNM at 1.0 V, mean - 3 sigma (stretch)
      - tt, 27 C

@@ -1332,7 +1332,10 @@ the other rows. Row 15's wordline comes from a wordline driver loaded by 15 bitc
 of wire, and rd_en passes a control buffer as in the macro. The replica driver drives 15
 bitcells and 20 fF as the macro's replica wordline does, then the extracted replica column, the
 timer and the sae buffer, which drives the data column's sense amplifier and 94 fF for the other
-15 columns. The inputs come through 200 ohm with 150 ps edges. The deck prints the figures
+15 columns. Since the read wordlines were split by lane (see "Active current with all ones"), the
+data column sits in lane 1, whose read wordline carries 7 more bitcells and 19 fF, and rd_en
+passes lane 1's read gate; the replica driver is a copy of a lane's stage and drives 7 bitcells
+and 20 fF. The inputs come through 200 ohm with 150 ps edges. The deck prints the figures
 below. The static trip comes from a dc sweep of a second timer's detector input after the
 transient, in runs without mismatch only, because its row is nominal and the sweep doubles the
 time of a run.
@@ -1827,3 +1830,119 @@ the new replica margin runs cost 1,182 s. A pattern run took 1360 to 1642 s of a
 1274 to 1362 s in the CI of commit 63e0991, the runs at 1.5 V most, and the replica margin runs
 grew by 46 %, so the new sense amplifier's output stage itself costs time steps. Where they go was
 not measured, because it was found after the last CI.
+
+Active current with all ones
+----------------------------
+
+The active current bench wrote 5555 and aaaa into lane 0 beside a lane 1 of ones and gave
+188.5 uA at tt, but the specification names no data, so its 200 uA hold for any words that a core
+reads and writes. With an array of ones, writes of ffff and reads of them back, the same deck gave
+208.7 uA with lane 0 written, 215.6 uA with both lanes and 208.1 uA with no lane enabled
+(``signoff sim`` of copies of the deck at commit 66def70, each case averaged over 12 cycles as
+the deck does). Every 1 that is read charges its rbl of about 37 fF to VDD, every write cycle read
+its whole row in phase A and charged the same bitlines again, and every 1 on a wbl, written or
+written back, charges about 40 fF.
+
+The supply was split by block in a copy of the all-ones run with both lanes written (0 V sources
+on each block's supply, the column's devices sorted by the nets they drive):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current
+   * - Read stacks of the cells (rbl charge)
+     - 50.4 uA
+   * - Write drivers: wbl stage 33.3, write-back inverter 13.1, logic 11.5, rail switches 7.4
+     - 65.3 uA
+   * - Sense amplifiers: sae inverters 20.0, latch and tail 15.3, output 8.3
+     - 42.5 uA
+   * - Control buffers: pdis 9.3, rd_en 6.3, wr_en 3.5, wd_en 5.0, wa_en 5.1, ben 5.1 each, sae 8.9
+     - 48.1 uA
+   * - Wordline drivers
+     - 8.9 uA
+   * - Replica driver, column and sense timer
+     - 6.7 uA
+   * - Decoder
+     - 0.3 uA
+   * - PMOS bodies and wire capacitors to vdd in the columns
+     - -6.6 uA
+
+Three changes took every case under the limit, none of them in the drawn column:
+
+- A write reads only the lane that it writes back. Each row's driver has a read wordline for each
+  lane, and the read gate of a lane passes rd_en with sense_window (every read) or with that
+  lane's ben low and the other lane's ben high (a write of the other lane). A write of both lanes
+  reads nothing, and a write of one lane reads the other lane alone. sense_window rises on the
+  same clock edge as rd_en in a read and never in a write, and ben settles a phase ahead, so the
+  read wordline of a written lane does not open in a write, not even for a glitch. The replica
+  driver takes lane 1's enable and is a copy of a lane's stage, loaded like lane 1's read
+  wordline, which passes over lane 0 to reach its columns (10 fF more a row in the macro).
+- A write with no lane enabled opens no write wordline, because wr_en reaches the drivers
+  through a gate with ben0 or ben1, and so reads nothing either.
+- pdis, wd_en, wa_en and the two ben drive the columns through two-stage buffers of 1 and 3 um
+  output PMOS instead of the four-stage buffer of 16 um, whose own gates and drains were most
+  of its switched charge. rd_en and wr_en pass gates of four stages with 6 and 14 um output
+  PMOS, each enable with 30 fF of estimated wire. The sae buffer is unchanged.
+
+With the three changes (``signoff sim`` of the bench and of copies of it with the other data):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Before
+     - After
+   * - Ones, lane 0 written beside lane 1
+     - 208.7 uA
+     - 194.4 uA
+   * - Ones, both lanes written
+     - 215.6 uA
+     - 182.1 uA
+   * - Ones, no lane enabled
+     - 208.1 uA
+     - 113.4 uA
+   * - 5555 and aaaa into lane 0 beside a lane 1 of ones (the earlier figure)
+     - 188.5 uA
+     - 186.4 uA
+   * - Writes of ffff into even rows of ones, reads alternating between an even row and an odd
+       row of zeros, lane 0 written
+     -
+     - 193.6 uA
+
+A read of 0 after a read of 1 turns dout and its latch over, which costs a little less than the
+rbl of a 1, so reads that alternate between ones and zeros draw slightly less than reads of
+ones. The bench now writes and reads ones in an array of ones with lane 0 written, both lanes and
+no lane, and its figure is the highest of the three, with a count of dout bits that were not read
+as 1.
+
+Tried and not kept:
+
+- The control buffers alone, all but sae at two stages: 201.6, 206.4 and 193.8 uA in the three
+  cases of ones. The buffers' own share fell from 48.1 to 26.7 uA, but the columns drew 11 uA
+  more, because the large buffers' fast edges had pushed column nodes above vdd, whose charge
+  the n-well returned to the supply (the -6.6 uA above became +0.2 uA).
+- The same buffers scaled to four stages of 6 um output: 206.6, 213.7 and 197.5 uA.
+- Read wordlines closed at the replica's trip, from the sense timer's latch through a third
+  input on the lane gates: 1.8 uA less, for a third series device on the read path. The
+  wordlines close eight stages after the trip, late in the rise of a read 1.
+- Gates of 10 um output PMOS on both lanes and on wr_en: 197.8 uA with lane 0 written, for a read
+  wordline 0.04 ns faster at ss. The lane gates went back to 6 um. The write gate has 14 um,
+  because with the 52 fF that the 16 drivers and their wire put on it, 10 um opened the write
+  wordline 0.95 ns after wr_en at ss, near the 1 ns of wordline_open.
+
+With 52 fF on each enable, a lane's read wordline opens 0.85 ns after rd_en at the pin at ss and
+the write wordline 0.90 ns after wr_en (model bench, wordline_open 0.90 ns against 0.87 ns before
+and a limit of 1 ns). The lane gate and the replica driver's lane-sized stage move sae 0.17 ns
+later at ss (column bench, 2.79 ns from rd_en at the pin against 2.62 ns), and clock to dout
+from 9.30 to 9.48 ns in the column bench and from 9.54 to 9.74 ns in the pattern (row limit
+10 ns), whose 16 drivers load each enable more than the column bench's two. A cell written
+with 0 now leaves its read-stack node floating through the write, because the written lane is
+no longer read, and the highest node above vdd rose from 182 to 185 mV at tt (write_time
+at every corner; row node_above_vdd, pending). The real-number model takes separate read and write
+wordline delays, because a lane's read wordline switches 0.04 to 0.10 ns ahead of the write
+wordline (means of both edges).
+Its bitline time differs from the transistors' by 5.6 % at tt (limit 15 %) against 1.8 % before,
+and by 13.2 % at ff: pdis reaches the columns through a two-stage buffer and releases rbl ahead of
+the read wordline, so less of the wordline's edge is spent pulling rbl back down than the model's
+edge term assumes.
