@@ -5,9 +5,10 @@ write and read timing of the nor8t column on a loaded wordline
 * cycle 2 reads row 0 of columns c and a; the write of 0 left a's read stack node at vdd
 * cycle 3 reads row 1 (a 1 in column a, a 0 in column c) with self_timed low, on the sequencer's
 * sae alone
-* row 0's wordlines come from a wordline driver: wwl carries 12 more cells and the wire of 16
-* columns, the read wordline of lane 0 (a, b, c) 5 more cells and that of lane 1 (d) 7 more and
-* the wire across lane 0
+* a second run takes the reads in the other order, row 1 in cycle 2 and row 0 in cycle 3, so that
+* a read of another row's 1 charges column a's rbl while the written cell's read stack node floats;
+* the node scan covers both runs (run 0 and run 1), and the timing figures come from the first
+* row 0's wordlines come from a wordline driver loaded by 12 more cells and the wire of 16 columns
 * sae reaches the columns from the sense timer and its replica path, as in the macro
 
 .include spice/nor8t_column.spice
@@ -61,7 +62,7 @@ xsa_pin sae_a 0 0 vdd vdd sae_pin sky130_fd_sc_hd__buf_2
 * the wordlines
 xtimer sae_pin sense_window self_timed rbl_rep sae_timed replica_enable vdd 0 nor8t_sense_timer
 xsa_buffer sae_timed sae vdd 0 nor8t_buffer
-xreplica_driver rd_en_lane1 replica_enable rwl_rep_n vdd 0 nor8t_replica_driver
+xreplica_driver rd_en replica_enable rwl_rep_n vdd 0 nor8t_replica_driver
 cw_rwl_rep rwl_rep_n 0 20f
 xreplica_load0 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xreplica_load1 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
@@ -70,42 +71,46 @@ xreplica_load3 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xreplica_load4 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xreplica_load5 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xreplica_load6 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load7 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load8 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load9 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load10 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load11 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load12 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load13 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xreplica_load14 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xreplica rwl_rep_n pdis rbl_rep vdd 0 nor8t_replica_column
 
 * rd_en and wr_en gated as in the macro, with ben on lane 0 and ben_off on lane 1; each enable
 * carries 30 fF of wire and the inputs of the other 14 drivers
-xlane_select ben ben_off writeback0 writeback1 vdd 0 nor8t_lane_select
-xgate_rd_en0 rd_pin sense_window writeback0 rd_en_lane0 vdd 0 nor8t_read_gate
-xgate_rd_en1 rd_pin sense_window writeback1 rd_en_lane1 vdd 0 nor8t_read_gate
-xgate_wr_en wr_pin ben ben_off wr_en vdd 0 nor8t_write_gate
+xlane_any ben ben_off lane_any vdd 0 nor8t_lane_any
+xgate_rd_en rd_pin sense_window lane_any rd_en vdd 0 nor8t_enable_gate
+xgate_wr_en wr_pin ben ben_off wr_en vdd 0 nor8t_enable_gate
 cw_wr wr_en 0 50f
-cw_rd0 rd_en_lane0 0 50f
-cw_rd1 rd_en_lane1 0 50f
-xdriver row_n0 rd_en_lane0 rd_en_lane1 wr_en rwl_n0_lane0 rwl_n0_lane1 wwl0 vdd 0 nor8t_wordline_driver
+cw_rd rd_en 0 50f
+xdriver row_n0 rd_en wr_en rwl_n0 wwl0 vdd 0 nor8t_wordline_driver
 cw_wwl wwl0 0 16f
-cw_rwl rwl_n0_lane0 0 6f
-cw_rwl_lane1 rwl_n0_lane1 0 19f
-xdriver1 row_n1 rd_en_lane0 rd_en_lane1 wr_en rwl_n1_lane0 rwl_n1_lane1 wwl1 vdd 0 nor8t_wordline_driver
+cw_rwl rwl_n0 0 16f
+xdriver1 row_n1 rd_en wr_en rwl_n1 wwl1 vdd 0 nor8t_wordline_driver
 cw_wwl1 wwl1 0 16f
-cw_rwl1 rwl_n1_lane0 0 6f
-cw_rwl1_lane1 rwl_n1_lane1 0 19f
-xwl_load0 wwl0 rwl_n0_lane0 0 0 vdd 0 vdd 0 load_q0 load_qb0 nor8t_bitcell
-xwl_load1 wwl0 rwl_n0_lane0 0 0 vdd 0 vdd 0 load_q1 load_qb1 nor8t_bitcell
-xwl_load2 wwl0 rwl_n0_lane0 0 0 vdd 0 vdd 0 load_q2 load_qb2 nor8t_bitcell
-xwl_load3 wwl0 rwl_n0_lane0 0 0 vdd 0 vdd 0 load_q3 load_qb3 nor8t_bitcell
-xwl_load4 wwl0 rwl_n0_lane0 0 0 vdd 0 vdd 0 load_q4 load_qb4 nor8t_bitcell
-xwl_load5 wwl0 rwl_n0_lane1 0 0 vdd 0 vdd 0 load_q5 load_qb5 nor8t_bitcell
-xwl_load6 wwl0 rwl_n0_lane1 0 0 vdd 0 vdd 0 load_q6 load_qb6 nor8t_bitcell
-xwl_load7 wwl0 rwl_n0_lane1 0 0 vdd 0 vdd 0 load_q7 load_qb7 nor8t_bitcell
-xwl_load8 wwl0 rwl_n0_lane1 0 0 vdd 0 vdd 0 load_q8 load_qb8 nor8t_bitcell
-xwl_load9 wwl0 rwl_n0_lane1 0 0 vdd 0 vdd 0 load_q9 load_qb9 nor8t_bitcell
-xwl_load10 wwl0 rwl_n0_lane1 0 0 vdd 0 vdd 0 load_q10 load_qb10 nor8t_bitcell
-xwl_load11 wwl0 rwl_n0_lane1 0 0 vdd 0 vdd 0 load_q11 load_qb11 nor8t_bitcell
+cw_rwl1 rwl_n1 0 16f
+xwl_load0 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q0 load_qb0 nor8t_bitcell
+xwl_load1 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q1 load_qb1 nor8t_bitcell
+xwl_load2 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q2 load_qb2 nor8t_bitcell
+xwl_load3 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q3 load_qb3 nor8t_bitcell
+xwl_load4 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q4 load_qb4 nor8t_bitcell
+xwl_load5 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q5 load_qb5 nor8t_bitcell
+xwl_load6 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q6 load_qb6 nor8t_bitcell
+xwl_load7 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q7 load_qb7 nor8t_bitcell
+xwl_load8 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q8 load_qb8 nor8t_bitcell
+xwl_load9 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q9 load_qb9 nor8t_bitcell
+xwl_load10 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q10 load_qb10 nor8t_bitcell
+xwl_load11 wwl0 rwl_n0 0 0 vdd 0 vdd 0 load_q11 load_qb11 nor8t_bitcell
 .ic v(load_q0)=0 v(load_qb0)={vdd} v(load_q1)=0 v(load_qb1)={vdd} v(load_q2)=0 v(load_qb2)={vdd} v(load_q3)=0 v(load_qb3)={vdd} v(load_q4)=0 v(load_qb4)={vdd} v(load_q5)=0 v(load_qb5)={vdd}
 .ic v(load_q6)=0 v(load_qb6)={vdd} v(load_q7)=0 v(load_qb7)={vdd} v(load_q8)=0 v(load_qb8)={vdd} v(load_q9)=0 v(load_qb9)={vdd} v(load_q10)=0 v(load_qb10)={vdd} v(load_q11)=0 v(load_qb11)={vdd}
 
 xa wwl0 wwl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rwl_n0_lane0 rwl_n1_lane0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ rwl_n0 rwl_n1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 ben wd_en wa_en pdis sae vref dout_a vdd 0 nor8t_column
 xload_a dout_a 0 0 vdd vdd load_a sky130_fd_sc_hd__inv_1
 * output latches: c starts at 0, so that its read of a 1 shows clock to dout, and a at 1, so that
@@ -120,7 +125,7 @@ xload_a dout_a 0 0 vdd vdd load_a sky130_fd_sc_hd__inv_1
 .ic v(xa.q8)={vdd} v(xa.qb8)=0 v(xa.q9)={vdd} v(xa.qb9)=0 v(xa.q10)={vdd} v(xa.qb10)=0 v(xa.q11)={vdd} v(xa.qb11)=0
 .ic v(xa.q12)={vdd} v(xa.qb12)=0 v(xa.q13)={vdd} v(xa.qb13)=0 v(xa.q14)={vdd} v(xa.qb14)=0 v(xa.q15)={vdd} v(xa.qb15)=0
 xb wwl0 wwl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rwl_n0_lane0 rwl_n1_lane0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ rwl_n0 rwl_n1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + high ben wd_en wa_en pdis sae vref dout_b vdd 0 nor8t_column
 xload_b dout_b 0 0 vdd vdd load_b sky130_fd_sc_hd__inv_1
 .ic v(xb.q0)=0 v(xb.qb0)={vdd} v(xb.q1)=0 v(xb.qb1)={vdd} v(xb.q2)=0 v(xb.qb2)={vdd} v(xb.q3)=0 v(xb.qb3)={vdd}
@@ -128,7 +133,7 @@ xload_b dout_b 0 0 vdd vdd load_b sky130_fd_sc_hd__inv_1
 .ic v(xb.q8)=0 v(xb.qb8)={vdd} v(xb.q9)=0 v(xb.qb9)={vdd} v(xb.q10)=0 v(xb.qb10)={vdd} v(xb.q11)=0 v(xb.qb11)={vdd}
 .ic v(xb.q12)=0 v(xb.qb12)={vdd} v(xb.q13)=0 v(xb.qb13)={vdd} v(xb.q14)=0 v(xb.qb14)={vdd} v(xb.q15)=0 v(xb.qb15)={vdd}
 xc wwl0 wwl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rwl_n0_lane0 rwl_n1_lane0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ rwl_n0 rwl_n1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + high ben wd_en wa_en pdis sae vref dout_c vdd 0 nor8t_column
 xload_c dout_c 0 0 vdd vdd load_c sky130_fd_sc_hd__inv_1
 .ic v(xc.q0)={vdd} v(xc.qb0)=0 v(xc.q1)=0 v(xc.qb1)={vdd} v(xc.q2)=0 v(xc.qb2)={vdd} v(xc.q3)=0 v(xc.qb3)={vdd}
@@ -136,7 +141,7 @@ xload_c dout_c 0 0 vdd vdd load_c sky130_fd_sc_hd__inv_1
 .ic v(xc.q8)=0 v(xc.qb8)={vdd} v(xc.q9)=0 v(xc.qb9)={vdd} v(xc.q10)=0 v(xc.qb10)={vdd} v(xc.q11)=0 v(xc.qb11)={vdd}
 .ic v(xc.q12)=0 v(xc.qb12)={vdd} v(xc.q13)=0 v(xc.qb13)={vdd} v(xc.q14)=0 v(xc.qb14)={vdd} v(xc.q15)=0 v(xc.qb15)={vdd}
 xd wwl0 wwl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rwl_n0_lane1 rwl_n1_lane1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ rwl_n0 rwl_n1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 ben_off wd_en wa_en pdis sae vref dout_d vdd 0 nor8t_column
 xload_d dout_d 0 0 vdd vdd load_d sky130_fd_sc_hd__inv_1
 .ic v(xd.q0)={vdd} v(xd.qb0)=0 v(xd.q1)=0 v(xd.qb1)={vdd} v(xd.q2)=0 v(xd.qb2)={vdd} v(xd.q3)=0 v(xd.qb3)={vdd}
@@ -160,12 +165,12 @@ run
 let supply = @vdd[dc]
 let half = supply / 2
 meas tran wwl_rise when v(wwl0)=$&half rise=1
-meas tran rwl_fall when v(rwl_n0_lane0)=$&half fall=1 td=20n
+meas tran rwl_fall when v(rwl_n0)=$&half fall=1 td=20n
 meas tran write0 trig v(wwl0) val=$&half rise=1 targ v(xa.qb0) val=$&half rise=1
 meas tran write1 trig v(wwl0) val=$&half rise=1 targ v(xb.qb0) val=$&half fall=1
-meas tran writeback trig v(rwl_n0_lane1) val=$&half fall=1 targ v(xd.wbl) val=$&half rise=1
+meas tran writeback trig v(rwl_n0) val=$&half fall=1 targ v(xd.wbl) val=$&half rise=1
 meas tran writeback_level find v(xd.wbl) when v(wwl0)=$&half rise=1
-meas tran rise trig v(rwl_n0_lane0) val=$&half fall=1 td=20n targ v(xc.rbl) val=0.3 rise=1 td=20n
+meas tran rise trig v(rwl_n0) val=$&half fall=1 td=20n targ v(xc.rbl) val=0.3 rise=1 td=20n
 meas tran sae_rise when v(sae)=$&half rise=1 td=20n
 meas tran sae_delay trig v(rd_pin) val=$&half rise=1 td=20n targ v(sae) val=$&half rise=1 td=20n
 meas tran rbl1_min min v(xc.rbl) from=$&sae_rise to=35n
@@ -223,42 +228,63 @@ let read1_margin_mv = 1000 * (rbl1_min - vref_sae)
 let read0_margin_mv = 1000 * (vref_sae - rbl0_max)
 let read0_rbl_mv = 1000 * rbl0_sae
 let read_errors = (dout_a_end gt half) + (dout_c_end lt half)
-wrdata column_waves.txt v(wwl0) v(xa.qb0) v(xb.qb0) v(rwl_n0_lane0) v(xc.rbl) v(xa.rbl) v(xd.rbl) v(xd.wbl) v(sae) v(dout_c) v(xb.q0) v(xb.vvss) v(xb.vvdd) v(vref) v(load_c) v(load_a) v(dout_a) v(rbl_rep) v(sae_timed)
+wrdata column_waves.txt v(wwl0) v(xa.qb0) v(xb.qb0) v(rwl_n0) v(xc.rbl) v(xa.rbl) v(xd.rbl) v(xd.wbl) v(sae) v(dout_c) v(xb.q0) v(xb.vvss) v(xb.vvdd) v(vref) v(load_c) v(load_a) v(dout_a) v(rbl_rep) v(sae_timed)
 print write_ns write0_ns write1_ns rise_ns clock_to_dout_ns writeback_ns writeback_pct read1_margin_mv read0_margin_mv read0_rbl_mv read_errors
 print sae_ns fixed_clock_to_dout_ns fixed_read_errors
 
-* excursions beyond the rails, every node of the four columns and row 0's three wordlines
+* excursions beyond the rails, every node of the four columns and row 0's wordlines, in both runs
 * The nodes come from ngspice's own vector list, so the scan follows the extraction, less the kit
-* models' internal body nodes. A short or uneven count leaves both figures unprinted, and their rows fail.
-display > vectors.txt
-let column_nodes = vector(4) * 0
-let column_nodes[0] = `grep -c '^ *xa[.].*: voltage' vectors.txt`
-let column_nodes[1] = `grep -c '^ *xb[.].*: voltage' vectors.txt`
-let column_nodes[2] = `grep -c '^ *xc[.].*: voltage' vectors.txt`
-let column_nodes[3] = `grep -c '^ *xd[.].*: voltage' vectors.txt`
-let scanned_nodes = 0
+* models' internal body nodes. A short or uneven count in either run leaves both figures
+* unprinted, and their rows fail.
 let above = -supply
 let below = -supply
 set above_node = none
 set below_node = none
-foreach node `sed -n -e '/: voltage/!d' -e 's/:.*//' -e '/^ *x[abcd][.]/p' -e '/^ *wwl0 /p' -e '/^ *rwl_n0_lane[01] /p' vectors.txt`
-  let top = vecmax(v($node)) - supply
-  let bottom = -vecmin(v($node))
-  let scanned_nodes = scanned_nodes + 1
-  if top gt above
-    let above = top
-    set above_node = $node
+let above_order = -1
+let below_order = -1
+let complete = 1
+let order = 0
+set first_plot = $curplot
+while order lt 2
+  if order eq 1
+    * the other order: row 1 is read in cycle 2 and row 0 in cycle 3
+    alter @vrow0[pwl] = [ 0 0 17n 0 17.15n $&supply 37n $&supply 37.15n 0 ]
+    alter @vrow1[pwl] = [ 0 $&supply 17n $&supply 17.15n 0 37n 0 37.15n $&supply ]
+    run
+    * the second run's plot takes the scan's figures so far from the first
+    foreach name supply above below above_order below_order complete order
+      let $name = {$first_plot}.$name
+    end
   end
-  if bottom gt below
-    let below = bottom
-    set below_node = $node
+  display > vectors.txt
+  let column_nodes = vector(4) * 0
+  let column_nodes[0] = `grep -c '^ *xa[.].*: voltage' vectors.txt`
+  let column_nodes[1] = `grep -c '^ *xb[.].*: voltage' vectors.txt`
+  let column_nodes[2] = `grep -c '^ *xc[.].*: voltage' vectors.txt`
+  let column_nodes[3] = `grep -c '^ *xd[.].*: voltage' vectors.txt`
+  let scanned_nodes = 0
+  foreach node `sed -n -e '/: voltage/!d' -e 's/:.*//' -e '/^ *x[abcd][.]/p' -e '/^ *wwl0 /p' -e '/^ *rwl_n0 /p' vectors.txt`
+    let top = vecmax(v($node)) - supply
+    let bottom = -vecmin(v($node))
+    let scanned_nodes = scanned_nodes + 1
+    if top gt above
+      let above = top
+      set above_node = $node
+      let above_order = order
+    end
+    if bottom gt below
+      let below = bottom
+      set below_node = $node
+      let below_order = order
+    end
   end
+  let complete = complete and (vecmin(column_nodes) gt 0) and (vecmax(column_nodes) eq vecmin(column_nodes))
+  let complete = complete and (scanned_nodes eq 4 * column_nodes[0] + 2)
+  let order = order + 1
 end
-let complete = (vecmin(column_nodes) gt 0) and (vecmax(column_nodes) eq vecmin(column_nodes))
-let complete = complete and (scanned_nodes eq 4 * column_nodes[0] + 3)
 if complete
-  echo highest node above vdd: $above_node
-  echo lowest node below vss: $below_node
+  echo highest node above vdd: $above_node in run $&above_order
+  echo lowest node below vss: $below_node in run $&below_order
   let node_above_vdd_mv = 1000 * above
   let node_below_vss_mv = 1000 * below
   print scanned_nodes node_above_vdd_mv node_below_vss_mv

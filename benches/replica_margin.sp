@@ -24,17 +24,15 @@ rsae sae_source sae_pin 200
 rself high_source self_timed 200
 rrow 0 row_n 200
 
-* rd_en of lane 1 as in the macro, with 30 fF of wire and the inputs of the other 15 drivers
-xgate_rd_en1 rd_pin sense_window 0 rd_en_lane1 vdd 0 nor8t_read_gate
-cw_rd rd_en_lane1 0 52f
+* rd_en as in the macro, gated by sense_window, with 30 fF of wire and the inputs of the other 15
+* drivers
+xgate_rd_en rd_pin sense_window 0 rd_en vdd 0 nor8t_enable_gate
+cw_rd rd_en 0 52f
 
-* data row 15 in lane 1, beside the replica column, on the wire and cells of the other 15 columns,
-* 1.27 fF each as in the drawn column; lane 1's read wordline also passes over lane 0, and lane 0's
-* read wordline stays shut
-xdriver row_n 0 rd_en_lane1 0 rwl_n_lane0 rwl_n wwl vdd 0 nor8t_wordline_driver
+* data row 15, on the wire and cells of the other 15 columns, 1.27 fF each as in the drawn column
+xdriver row_n rd_en 0 rwl_n wwl vdd 0 nor8t_wordline_driver
 cw_wwl wwl 0 19f
 cw_rwl rwl_n 0 19f
-cw_rwl_lane0 rwl_n_lane0 0 10f
 xrow_load0 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrow_load1 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrow_load2 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
@@ -42,14 +40,14 @@ xrow_load3 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrow_load4 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrow_load5 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrow_load6 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
-xrow_load7 wwl rwl_n_lane0 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
-xrow_load8 wwl rwl_n_lane0 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
-xrow_load9 wwl rwl_n_lane0 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
-xrow_load10 wwl rwl_n_lane0 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
-xrow_load11 wwl rwl_n_lane0 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
-xrow_load12 wwl rwl_n_lane0 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
-xrow_load13 wwl rwl_n_lane0 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
-xrow_load14 wwl rwl_n_lane0 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrow_load7 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrow_load8 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrow_load9 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrow_load10 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrow_load11 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrow_load12 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrow_load13 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrow_load14 wwl rwl_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 
 * data column: a 1 in row 15 over 0 in the other rows, so no other stack helps rbl up
 xdata 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl
@@ -62,9 +60,8 @@ xdout_load dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 * the output latch starts at 0, so that the read of a 1 shows its dout edge
 .ic v(xdata.xsense_q)=0 v(xdata.xsense_qn)={vdd}
 
-* replica wordline across the 16 columns to the replica column, loaded as in the macro like
-* lane 1's read wordline
-xreplica_driver rd_en_lane1 enable rwl_rep_n driver_vdd 0 nor8t_replica_driver
+* replica wordline across the 16 columns to the replica column, loaded as in the macro
+xreplica_driver rd_en enable rwl_rep_n driver_vdd 0 nor8t_replica_driver
 cw_rwl_rep rwl_rep_n 0 20f
 xrep_load0 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrep_load1 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
@@ -73,6 +70,14 @@ xrep_load3 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrep_load4 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrep_load5 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 xrep_load6 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrep_load7 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrep_load8 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrep_load9 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrep_load10 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrep_load11 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrep_load12 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrep_load13 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
+xrep_load14 0 rwl_rep_n 0 0 vdd 0 vdd 0 0 vdd nor8t_bitcell
 
 * replica column and sense timer
 xreplica rwl_rep_n pdis rbl_rep replica_vdd 0 nor8t_replica_column

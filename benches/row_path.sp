@@ -31,18 +31,15 @@ xew ew 0 0 vdd vdd wr_in sky130_fd_sc_hd__buf_2
 xdecoder addr0 addr1 addr2 addr3 row_n0 row_n1 row_n2 row_n3 row_n4 row_n5 row_n6 row_n7
 + row_n8 row_n9 row_n10 row_n11 row_n12 row_n13 row_n14 row_n15 vdd_decoder 0 nor8t_row_decoder
 
-* both lanes read, as in a read cycle, and a lane is written; each enable carries 30 fF of wire
-* and the inputs of the other 15 drivers
-xrd_buffer0 rd_in vdd_buffer 0 rd_en vdd_buffer 0 nor8t_read_gate
-xrd_buffer1 rd_in vdd_buffer 0 rd_en_lane1 vdd_buffer 0 nor8t_read_gate
-xwr_buffer wr_in vdd_buffer 0 wr_en vdd_buffer 0 nor8t_write_gate
+* rd_en passes in a read and wr_en with a lane written; each enable carries 30 fF of wire and
+* the inputs of the other 15 drivers
+xrd_buffer rd_in vdd_buffer 0 rd_en vdd_buffer 0 nor8t_enable_gate
+xwr_buffer wr_in vdd_buffer 0 wr_en vdd_buffer 0 nor8t_enable_gate
 crd_en rd_en 0 52f
-crd_en_lane1 rd_en_lane1 0 52f
 cwr_en wr_en 0 52f
 
-xdriver row_n10 rd_en rd_en_lane1 wr_en rwl_n rwl_n_lane1 wwl vdd_driver 0 nor8t_wordline_driver
-crwl_n rwl_n 0 13f
-crwl_n_lane1 rwl_n_lane1 0 13f
+xdriver row_n10 rd_en wr_en rwl_n wwl vdd_driver 0 nor8t_wordline_driver
+crwl_n rwl_n 0 25f
 cwwl wwl 0 55f
 
 * other rows see one gate input
@@ -66,7 +63,7 @@ xl15 row_n15 0 0 vdd vdd y15 sky130_fd_sc_hd__inv_1
 
 .control
 save vdd addr0 row_n0 row_n1 row_n2 row_n3 row_n4 row_n5 row_n6 row_n7 row_n8 row_n9 row_n10
-+ row_n11 row_n12 row_n13 row_n14 row_n15 rd_in wr_in rd_en wr_en rwl_n rwl_n_lane1 wwl vdec#branch vdrv#branch vbuf#branch
++ row_n11 row_n12 row_n13 row_n14 row_n15 rd_in wr_in rd_en wr_en rwl_n wwl vdec#branch vdrv#branch vbuf#branch
 run
 let supply = v(vdd)[0]
 let half = supply/2
@@ -137,18 +134,16 @@ while k < 16
   meas tran rwl_quiet find v(rwl_n) at=$&quiet
   meas tran wwl_quiet find v(wwl) at=$&quiet
   meas tran rwl_read find v(rwl_n) at=$&reading
-  meas tran rwl_quiet1 find v(rwl_n_lane1) at=$&quiet
-  meas tran rwl_read1 find v(rwl_n_lane1) at=$&reading
   meas tran wwl_write find v(wwl) at=$&writing
-  if rwl_quiet < high | rwl_quiet1 < high | wwl_quiet > low
+  if rwl_quiet < high | wwl_quiet > low
     let wordline_errors = wordline_errors + 1
   end
   if k = chosen
-    if rwl_read > low | rwl_read1 > low | wwl_write < high
+    if rwl_read > low | wwl_write < high
       let wordline_errors = wordline_errors + 1
     end
   else
-    if rwl_read < high | rwl_read1 < high | wwl_write > low
+    if rwl_read < high | wwl_write > low
       let wordline_errors = wordline_errors + 1
     end
   end
@@ -211,7 +206,7 @@ let wwl_edge_ps = 1e12*max(wwl_rise, wwl_fall)
 let buffer_edge_ps = 1e12*max(max(rd_en_rise, rd_en_fall), max(wr_en_rise, wr_en_fall))
 let decoder_leak_pa = 1e12*decoder_i
 let driver_leak_pa = 1e12*driver_i
-let buffer_leak_pa = 1e12*buffer_i/3
+let buffer_leak_pa = 1e12*buffer_i/2
 print decode_errors wordline_errors decode_ns wl_read_ns wl_write_ns driver_read_ns driver_write_ns
 print buffer_ns rwl_edge_ps wwl_edge_ps buffer_edge_ps decoder_leak_pa driver_leak_pa buffer_leak_pa
 .endc

@@ -1329,13 +1329,11 @@ Testbench
 
 ``benches/replica_margin.sp`` reads a 1 from row 15 of the extracted data column over zeros in
 the other rows. Row 15's wordline comes from a wordline driver loaded by 15 bitcells and 19 fF
-of wire, and rd_en passes a control buffer as in the macro. The replica driver drives 15
-bitcells and 20 fF as the macro's replica wordline does, then the extracted replica column, the
-timer and the sae buffer, which drives the data column's sense amplifier and 94 fF for the other
-15 columns. Since the read wordlines were split by lane (see "Active current with all ones"), the
-data column sits in lane 1, whose read wordline carries 7 more bitcells and 19 fF, and rd_en
-passes lane 1's read gate; the replica driver is a copy of a lane's stage and drives 7 bitcells
-and 20 fF. The inputs come through 200 ohm with 150 ps edges. The deck prints the figures
+of wire, and rd_en passes the macro's rd_en gate (with sense_window) into 52 fF for its wire and
+the other 15 drivers. The replica driver drives 15 bitcells and 20 fF as the macro's replica
+wordline does, then the extracted replica column, the timer and the sae buffer, which drives the
+data column's sense amplifier and 94 fF for the other 15 columns. The inputs come through 200
+ohm with 150 ps edges. The deck prints the figures
 below. The static trip comes from a dc sweep of a second timer's detector input after the
 transient, in runs without mismatch only, because its row is nominal and the sweep doubles the
 time of a run.
@@ -1868,81 +1866,76 @@ on each block's supply, the column's devices sorted by the nets they drive):
    * - PMOS bodies and wire capacitors to vdd in the columns
      - -6.6 uA
 
-Three changes took every case under the limit, none of them in the drawn column:
+The circuit now differs from commit 66def70 in two ways, neither of them in the drawn column:
 
-- A write reads only the lane that it writes back. Each row's driver has a read wordline for each
-  lane, and the read gate of a lane passes rd_en with sense_window (every read) or with that
-  lane's ben low and the other lane's ben high (a write of the other lane). A write of both lanes
-  reads nothing, and a write of one lane reads the other lane alone. sense_window rises on the
-  same clock edge as rd_en in a read and never in a write, and ben settles a phase ahead, so the
-  read wordline of a written lane does not open in a write, not even for a glitch. The replica
-  driver takes lane 1's enable and is a copy of a lane's stage, loaded like lane 1's read
-  wordline, which passes over lane 0 to reach its columns (10 fF more a row in the macro).
-- A write with no lane enabled opens no write wordline, because wr_en reaches the drivers
-  through a gate with ben0 or ben1, and so reads nothing either.
+- A write with no lane enabled opens no wordline. wr_en reaches the wordline drivers through an
+  enable gate with ben0 or ben1, and rd_en through one with sense_window (a read) or with ben0
+  or ben1 (a write, which still reads its whole row in phase A). Each gate is a four-stage
+  buffer of 14 um output PMOS behind an OAI21, and each enable carries 30 fF of estimated wire.
 - pdis, wd_en, wa_en and the two ben drive the columns through two-stage buffers of 1 and 3 um
-  output PMOS instead of the four-stage buffer of 16 um, whose own gates and drains were most
-  of its switched charge. rd_en and wr_en pass gates of four stages with 6 and 14 um output
-  PMOS, each enable with 30 fF of estimated wire. The sae buffer is unchanged.
+  output PMOS instead of the four-stage buffer of 16 um, whose own gates and drains were most of
+  its switched charge. The sae buffer is unchanged.
 
-With the three changes (``signoff sim`` of the bench and of copies of it with the other data):
+The bench writes and reads ones in an array of ones with lane 0 written, with both lanes and with
+no lane, and its figure is the highest of the three, with a count of dout bits that were not read
+as 1 (``signoff sim`` of the bench at tt on 27 December 2026, and the CI run named in the README):
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Before
-     - After
+     - Commit 66def70
+     - Now
    * - Ones, lane 0 written beside lane 1
      - 208.7 uA
-     - 194.4 uA
+     - 210.8 uA
    * - Ones, both lanes written
      - 215.6 uA
-     - 182.1 uA
+     - 215.4 uA
    * - Ones, no lane enabled
      - 208.1 uA
-     - 113.4 uA
-   * - 5555 and aaaa into lane 0 beside a lane 1 of ones (the earlier figure)
-     - 188.5 uA
-     - 186.4 uA
-   * - Writes of ffff into even rows of ones, reads alternating between an even row and an odd
-       row of zeros, lane 0 written
-     -
-     - 193.6 uA
+     - 111.9 uA
 
-A read of 0 after a read of 1 turns dout and its latch over, which costs a little less than the
-rbl of a 1, so reads that alternate between ones and zeros draw slightly less than reads of
-ones. The bench now writes and reads ones in an array of ones with lane 0 written, both lanes and
-no lane, and its figure is the highest of the three, with a count of dout bits that were not read
-as 1.
+The row is unmet at 215.4 uA and stands in signoff/pending. A read of 0 after a read of 1 turns
+dout and its latch over, which costs a little less than the rbl of a 1, so reads that alternate
+between ones and zeros drew slightly less than reads of ones (193.6 against 194.4 uA in the
+lane-gated circuit below).
 
-Tried and not kept:
+Failure notes
+~~~~~~~~~~~~~
 
-- The control buffers alone, all but sae at two stages: 201.6, 206.4 and 193.8 uA in the three
-  cases of ones. The buffers' own share fell from 48.1 to 26.7 uA, but the columns drew 11 uA
-  more, because the large buffers' fast edges had pushed column nodes above vdd, whose charge
-  the n-well returned to the supply (the -6.6 uA above became +0.2 uA).
+- Lane-gated reads (commit a31b1be). Each row had a read wordline for each lane, and a write read
+  only the lane that it wrote back, so a write of both lanes read nothing. Together with the two
+  changes above and lane gates of 6 um, the three cases gave 194.4, 182.1 and 113.4 uA. The fault:
+  a cell written with 0 kicks its read-stack node above vdd when its storage-gated device turns
+  off, and with the read access device off the node floats there. Before, the phase-A read had
+  charged rbl to vdd, and its discharge in phase D pulled the floating node down by about 110 mV
+  through the access device's capacitance; without that read, the next read of another row's 1
+  on the same rbl pushed it 110 mV further up. The write_time bench read the written row first,
+  which empties the node, and gave 185 mV at tt; with the reads in the other order it gave
+  296.2 mV (``signoff sim`` of write_time at tt, 27 December 2026), against 183.9 mV in the same
+  order now. The bench now runs both orders. Undone: a write reads its row again before it writes.
+- The control buffers alone, all but sae at two stages, before the lane gates: 201.6, 206.4 and
+  193.8 uA in the three cases of ones. The buffers' own share fell from 48.1 to 26.7 uA, but the
+  columns drew 11 uA more, because the large buffers' fast edges had pushed column nodes above
+  vdd, whose charge the n-well returned to the supply (the -6.6 uA above became +0.2 uA). rd_en
+  and wr_en now pass the 14 um enable gates instead.
 - The same buffers scaled to four stages of 6 um output: 206.6, 213.7 and 197.5 uA.
-- Read wordlines closed at the replica's trip, from the sense timer's latch through a third
-  input on the lane gates: 1.8 uA less, for a third series device on the read path. The
-  wordlines close eight stages after the trip, late in the rise of a read 1.
-- Gates of 10 um output PMOS on both lanes and on wr_en: 197.8 uA with lane 0 written, for a read
-  wordline 0.04 ns faster at ss. The lane gates went back to 6 um. The write gate has 14 um,
-  because with the 52 fF that the 16 drivers and their wire put on it, 10 um opened the write
-  wordline 0.95 ns after wr_en at ss, near the 1 ns of wordline_open.
-
-With 52 fF on each enable, a lane's read wordline opens 0.85 ns after rd_en at the pin at ss and
-the write wordline 0.90 ns after wr_en (model bench, wordline_open 0.90 ns against 0.87 ns before
-and a limit of 1 ns). The lane gate and the replica driver's lane-sized stage move sae 0.17 ns
-later at ss (column bench, 2.79 ns from rd_en at the pin against 2.62 ns), and clock to dout
-from 9.30 to 9.48 ns in the column bench and from 9.54 to 9.74 ns in the pattern (row limit
-10 ns), whose 16 drivers load each enable more than the column bench's two. A cell written
-with 0 now leaves its read-stack node floating through the write, because the written lane is
-no longer read, and the highest node above vdd rose from 182 to 185 mV at tt (write_time
-at every corner; row node_above_vdd, pending). The real-number model takes separate read and write
-wordline delays, because a lane's read wordline switches 0.04 to 0.10 ns ahead of the write
-wordline (means of both edges).
-Its bitline time differs from the transistors' by 5.6 % at tt (limit 15 %) against 1.8 % before,
-and by 13.2 % at ff: pdis reaches the columns through a two-stage buffer and releases rbl ahead of
-the read wordline, so less of the wordline's edge is spent pulling rbl back down than the model's
-edge term assumes.
+- With the lane-gated reads: read wordlines closed at the replica's trip, from the sense timer's
+  latch through a third input on the lane gates, 1.8 uA less, for a third series device on the
+  read path (the wordlines close eight stages after the trip, late in the rise of a read 1);
+  gates of 10 um output PMOS on both lanes and on wr_en, 197.8 uA with lane 0 written, for a read
+  wordline 0.04 ns faster at ss.
+- The write-back read gated to write-backs, on a copy of the extracted netlist only. The
+  low-trip inverter on rbl becomes a NAND3 of rbl, wd_en and ben_n (two more pull-up PMOS of
+  0.42 um, two more series NMOS of 0.84 um, the rbl NMOS at 0.64/0.15 um), so that reads and the
+  written lane no longer turn rbl_n and rd over or draw the inverter's crowbar current. The three
+  cases of ones gave 201.2, 199.5 and 104.8 uA at tt; with the rbl PMOS also at 0.15 um long and
+  the rbl NMOS at 0.42 um, 200.6, 198.7 and 104.4 uA; with the wbl driver at 1.2 um instead of 1.5
+  um as well, 199.8, 198.5 and 104.5 uA. At ss the write-back took 2.72 ns against 2.64 ns and gave
+  100.2 % of VDD, the highest node stayed at 172.0 mV against 172.4 mV, and at 1.5 V the
+  write-back gave 99.9 % (``ngspice`` runs of the bench decks that ``signoff sim`` wrote, with
+  the write driver's devices edited in the extracted netlist, 27 December 2026; pass_margin and
+  the crossings were not run). It is not drawn: the four devices and their wd_en and ben_n
+  connections need a new place in the write driver's layout, and the margin under 200 uA in the
+  best case is 0.2 uA, less than the drawn wiring may add.

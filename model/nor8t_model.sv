@@ -17,40 +17,34 @@ module nor8t_model (
     localparam int ROWS = 16;
     localparam int COLUMNS = 16;
     localparam int LANE_WIDTH = 8;
-    localparam int LANES = 2;
     localparam real step_ns = 0.01;
     localparam real resolution_ns = 0.0005;
     localparam real supply_tolerance_v = 0.05;
 
-    logic [LANES*ROWS-1:0] rwl_n;
+    logic [15:0] rwl_n;
     logic [15:0] wwl;
     logic [15:0] memory [ROWS];
     event memory_changed;
 
-    // Rows. A read opens the read wordlines of both lanes. A write reads only the lane that it
-    // writes back, and opens its write wordline only when it writes a lane.
-    wire [LANES-1:0] writeback_lane = {~ben[1] & ben[0], ~ben[0] & ben[1]};
-    wire [LANES-1:0] read_lane = writeback_lane | {LANES{sense_window}};
+    // Rows. A read opens its read wordline with sense_window, and a write, which reads its row
+    // before it writes, opens both wordlines only when it writes a lane.
+    wire lane_any = ben != 2'b00;
 
-    always @(rd_en or wr_en or addr or read_lane or ben) begin
+    always @(rd_en or wr_en or addr or sense_window or lane_any) begin
         for (int row = 0; row < ROWS; row++) begin
-            for (int lane = 0; lane < LANES; lane++)
-                rwl_n[lane * ROWS + row] <= #(read_wordline_ns)
-                    !(rd_en && addr == row && read_lane[lane]);
-            wwl[row] <= #(write_wordline_ns) wr_en && addr == row && ben != 2'b00;
+            rwl_n[row] <= #(read_wordline_ns) !(rd_en && addr == row && (sense_window || lane_any));
+            wwl[row] <= #(write_wordline_ns) wr_en && addr == row && lane_any;
         end
     end
 
     // The read stacks conduct from the end of their wordline's edge, half of it after rwl_n 50%,
     // because the falling pdis and rwl_n couple rbl down while the access device turns on.
-    logic [LANES*ROWS-1:0] stack_on = '0;
+    logic [15:0] stack_on = '0;
 
     always @(rwl_n) begin
-        for (int lane = 0; lane < LANES; lane++)
-            for (int row = 0; row < ROWS; row++)
-                stack_on[lane * ROWS + row] <= #(wordline_edge_ns / 2.0)
-                    rwl_n[lane * ROWS + row] === 1'b0 ? 1'b1
-                    : rwl_n[lane * ROWS + row] === 1'b1 ? 1'b0 : 1'bx;
+        for (int row = 0; row < ROWS; row++)
+            stack_on[row] <= #(wordline_edge_ns / 2.0) rwl_n[row] === 1'b0 ? 1'b1
+                                                       : rwl_n[row] === 1'b1 ? 1'b0 : 1'bx;
     end
 
     // read bitlines
@@ -81,24 +75,22 @@ module nor8t_model (
         realtime now;
         int ones [COLUMNS];
         logic [15:0] unknown;
-        logic [15:0] open;
-        logic on;
+        bit open;
         real level;
         now = $realtime;
 
-        // cells on the conducting rows of each column's lane
-        open = '0;
+        // cells on the conducting rows
+        open = 1'b0;
         unknown = '0;
         foreach (ones[column])
             ones[column] = 0;
         for (int row = 0; row < ROWS; row++) begin
+            if (stack_on[row] === 1'b0)
+                continue;
+            if (stack_on[row] === 1'b1)
+                open = 1'b1;
             for (int column = 0; column < COLUMNS; column++) begin
-                on = stack_on[column / LANE_WIDTH * ROWS + row];
-                if (on === 1'b0)
-                    continue;
-                if (on === 1'b1)
-                    open[column] = 1'b1;
-                if (on === 1'b1 && memory[row][column] === 1'b1)
+                if (stack_on[row] === 1'b1 && memory[row][column] === 1'b1)
                     ones[column]++;
                 else if (memory[row][column] !== 1'b0)
                     unknown[column] = 1'b1;
@@ -120,7 +112,7 @@ module nor8t_model (
                 rbl_start_v[column] = level;
                 if (pdis !== 1'b0 || unknown[column])
                     rbl_unknown[column] = 1'b1;
-                if (pdis === 1'b0 && open[column])
+                if (pdis === 1'b0 && open)
                     rbl_slope[column] = (ones[column] * read_current_ua + leak_current_ua)
                                         / rbl_capacitance_ff;
             end

@@ -12,10 +12,9 @@ set dout_wire 6
 # estimated wire load in fF of each enable that runs along the 16 wordline drivers
 set control_wire 30
 
-# wire load in fF of a read wordline across 8 columns, 1.27 fF a column as the extracted column's
-# own read wordline: lane 1's read wordlines pass over lane 0 to reach their columns, and the
-# replica wordline passes over both lanes
-set lane_wordline_wire 10
+# wire load in fF of the replica read wordline across the 16 columns, 1.27 fF a column as the
+# extracted column's own read wordline
+set replica_wordline_wire 20
 
 proc range {count} {
     set values {}
@@ -26,13 +25,6 @@ proc range {count} {
 proc indexed {name count} {
     set names {}
     foreach i [range $count] {lappend names $name$i}
-    return $names
-}
-
-proc lane_wordlines {row} {
-    global lanes
-    set names {}
-    foreach lane [range $lanes] {lappend names rwl_n${row}_lane$lane}
     return $names
 }
 
@@ -84,43 +76,33 @@ foreach signal [concat {pdis wd_en wa_en} [indexed ben $lanes]] {
     puts $out "xbuffer_$signal $signal ${signal}_buffered vdd vss nor8t_control_buffer"
 }
 
-# A read opens both lanes' read wordlines. A write reads only the lane that it writes back, and
-# opens its write wordline only when it writes a lane.
-puts $out "xlane_select [indexed ben $lanes] [indexed writeback $lanes] vdd vss nor8t_lane_select"
-foreach lane [range $lanes] {
-    puts $out "xgate_rd_en$lane rd_en sense_window writeback$lane rd_en_lane$lane vdd vss nor8t_read_gate"
-    puts $out "cw_rd_en_lane$lane rd_en_lane$lane vss ${control_wire}f"
-}
-puts $out "xgate_wr_en wr_en [indexed ben $lanes] wr_en_buffered vdd vss nor8t_write_gate"
+# A write with no lane enabled opens no wordline: wr_en passes with either ben high, and rd_en
+# with sense_window (a read) or with either ben high (a write, which reads its row first).
+puts $out "xlane_any [indexed ben $lanes] lane_any vdd vss nor8t_lane_any"
+puts $out "xgate_rd_en rd_en sense_window lane_any rd_en_buffered vdd vss nor8t_enable_gate"
+puts $out "cw_rd_en rd_en_buffered vss ${control_wire}f"
+puts $out "xgate_wr_en wr_en [indexed ben $lanes] wr_en_buffered vdd vss nor8t_enable_gate"
 puts $out "cw_wr_en wr_en_buffered vss ${control_wire}f"
 
 puts $out "xdecoder [indexed addr 4] [indexed row_n $rows] vdd vss nor8t_row_decoder"
 foreach r [range $rows] {
-    puts $out "xdriver$r row_n$r [indexed rd_en_lane $lanes] wr_en_buffered [lane_wordlines $r] wwl$r vdd vss nor8t_wordline_driver"
-    foreach lane [range $lanes] {
-        if {$lane > 0} {
-            puts $out "cw_rwl_n${r}_lane$lane rwl_n${r}_lane$lane vss [expr {$lane * $lane_wordline_wire}]f"
-        }
-    }
+    puts $out "xdriver$r row_n$r rd_en_buffered wr_en_buffered rwl_n$r wwl$r vdd vss nor8t_wordline_driver"
 }
 
 set per_lane [expr {$columns / $lanes}]
 foreach c [range $columns] {
     set lane [expr {$c / $per_lane}]
-    set read_wordlines {}
-    foreach r [range $rows] {lappend read_wordlines rwl_n${r}_lane$lane}
-    puts $out "xcol$c [indexed wwl $rows] $read_wordlines\n+ din$c ben${lane}_buffered wd_en_buffered wa_en_buffered pdis_buffered sae_buffered vref dout$c vdd vss nor8t_column"
+    puts $out "xcol$c [indexed wwl $rows] [indexed rwl_n $rows]\n+ din$c ben${lane}_buffered wd_en_buffered wa_en_buffered pdis_buffered sae_buffered vref dout$c vdd vss nor8t_column"
     puts $out "cw_dout$c dout$c vss ${dout_wire}f"
 }
 
 # self-timed sense: the replica wordline crosses the 16 columns to the replica column at their
-# far end, loaded like lane 1's read wordline by its wire and by read access gates of cells that
-# hold a 0
+# far end, loaded like a row by its wire and by read access gates of cells that hold a 0
 puts $out "xtimer sae sense_window self_timed rbl_rep sae_timed replica_enable vdd vss nor8t_sense_timer"
 puts $out "xbuffer_sae sae_timed sae_buffered vdd vss nor8t_buffer"
-puts $out "xreplica_driver rd_en_lane[expr {$lanes - 1}] replica_enable rwl_rep_n vdd vss nor8t_replica_driver"
-puts $out "cw_rwl_rep rwl_rep_n vss [expr {$lanes * $lane_wordline_wire}]f"
-foreach c [range [expr {$columns / $lanes - 1}]] {
+puts $out "xreplica_driver rd_en_buffered replica_enable rwl_rep_n vdd vss nor8t_replica_driver"
+puts $out "cw_rwl_rep rwl_rep_n vss ${replica_wordline_wire}f"
+foreach c [range [expr {$columns - 1}]] {
     puts $out "xreplica_load$c vss rwl_rep_n vss vss vdd vss vdd vss vss vdd nor8t_bitcell"
 }
 puts $out "xreplica rwl_rep_n pdis_buffered rbl_rep vdd vss nor8t_replica_column"

@@ -1,6 +1,6 @@
 # nor8t
 
-nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the tightly coupled scratchpad of a small processor core on SKY130. Every bit is a seven-transistor cell with a single-ended write and a decoupled PMOS read. A write floats both rails of the left inverters in the written byte lane, so one NMOS access on a single write bitline flips the cell through a right inverter whose trip is skewed low. A read goes through a two-PMOS stack gated by the storage node, so it cannot disturb the cell. A write of one byte lane first reads the other lane of its row, and every column of that lane drives its own read data back onto its write bitline, so the half-selected cells of that lane see their own value. Each row has a read wordline for each lane, so a write of both lanes reads nothing and a write with no lane enabled opens no wordline. The macro runs a 50 MHz cycle of four 5 ns phases made by a small sequencer from a 200 MHz clock.
+nor8t is a 16-word by 16-bit static RAM macro with byte write enables, for the tightly coupled scratchpad of a small processor core on SKY130. Every bit is a seven-transistor cell with a single-ended write and a decoupled PMOS read. A write floats both rails of the left inverters in the written byte lane, so one NMOS access on a single write bitline flips the cell through a right inverter whose trip is skewed low. A read goes through a two-PMOS stack gated by the storage node, so it cannot disturb the cell. A write cycle first reads its row, and every column of a byte lane that is not written drives its own read data back onto its write bitline, so the half-selected cells of that lane see their own value. A write with no lane enabled opens no wordline. The macro runs a 50 MHz cycle of four 5 ns phases made by a small sequencer from a 200 MHz clock.
 
 ```
  clk 200 MHz, rst_n, ce, we        addr[3:0]          din[15:0], ben[1:0]        vref
@@ -82,7 +82,7 @@ The model's parameters in model/ come from `make model` on the same day, after t
 
 The highest node of the column during a write stands 151 to 182 mV above vdd at the five corners, against the 100 mV of the kit's documented range, and every such node is now in the bitcell: the read-stack node of a cell written with 0, and the written cell's qb at ss. The sense amplifier's output stage no longer has a stacked pull-up, and the write driver's write-back inverter and vvdd header were resized, so their nodes stay within 100 mV (`signoff sim` of write_time at each corner). A cell with drawn gate loads on qb and on the read-stack node met the row but was not kept, because it adds three devices to the seven-transistor cell and nearly doubles the write time at ss (design notes, "Rail excursions in the column").
 
-Five planted faults are `[[fault]]` entries that signoff applies to a copy of the project, each a patch in tests/faults/ whose first line says that it is a deliberate test bug. Lane 0's read wordline pull-down drawn 1.5 um long where 0.15 um was meant moves the model's wordline delay and bitline time and is caught by wordline_open. A reset device of the sense amplifier's outputs gated by sae is caught by sense_decision. A via left out between the pre-discharge device's drain and rbl in the layout script is caught by the drawn column's LVS. A wa_en that covers phase B alone is caught by logic_bench. The replica detector's pull-up drawn as an svt device puts its trip below VDD/2 and is caught by replica_trip.
+Five planted faults are `[[fault]]` entries that signoff applies to a copy of the project, each a patch in tests/faults/ whose first line says that it is a deliberate test bug. The read wordline's pull-down device drawn at 1.5 um for 0.15 um moves the model's wordline delay and bitline time and is caught by wordline_open. A reset device of the sense amplifier's outputs gated by sae is caught by sense_decision. A via left out between the pre-discharge device's drain and rbl in the layout script is caught by the drawn column's LVS. A wa_en that covers phase B alone is caught by logic_bench. The replica detector's pull-up drawn as an svt device puts its trip below VDD/2 and is caught by replica_trip.
 
 ## Use
 
