@@ -49,12 +49,11 @@ charges the read bitline.
 During a write the selected lane's write drivers turn off the vvdd header and the vvss footer
 of their columns, so the left inverters of the whole lane float. Cells of other rows in those
 columns keep their data on the floating rails, and a 96 fF MOS capacitor on each vvss bounds
-its rise. A write of one lane first reads the other lane of its row onto that lane's read
-bitlines in phase A, and the write driver of every column of that lane drives its wbl with the
-read data (write-back), through an inverter on rbl with a low trip. The half-selected cells of
-that lane then see their own value on an open N3, with their rails on. Each row therefore has a
-read wordline for each lane. A write of both lanes reads nothing, and a write with no lane
-enabled opens no wordline at all.
+its rise. A write cycle first reads its row onto the read bitlines in phase A, and the write
+driver of every column of a lane that is not written drives its wbl with that read data
+(write-back), through an inverter on rbl with a low trip. The half-selected cells of that lane
+then see their own value on an open N3, with their rails on. A write with no lane enabled opens
+no wordline at all.
 
 The drawn bitcell is 4.9 um wide (the column pitch) and 4.93 um high. The write wordline and the
 read wordline run on metal 3, and the column lines on metal 2 in the order vss, rbl, wbl, vdd,
@@ -89,8 +88,7 @@ Ports
    * - ben
      - input
      - 2
-     - byte-lane write enables, lane 0 is bits 7 to 0; in a write they also choose the lane
-       that is read and written back
+     - byte-lane write enables, lane 0 is bits 7 to 0
    * - pdis, rd_en, wr_en, wd_en, wa_en, sae
      - input
      - 1 each
@@ -98,8 +96,8 @@ Ports
    * - sense_window
      - input
      - 1
-     - from the sequencer, high in phases B and C of a read; opens the read wordlines of both
-       lanes with rd_en and arms the self-timed sense
+     - from the sequencer, high in phases B and C of a read; opens the read wordline with rd_en
+       and arms the self-timed sense
    * - self_timed
      - input
      - 1
@@ -132,12 +130,11 @@ Cycle
    * - A
      - 0 to 5 ns
      - pdis high, address decodes
-     - pdis low, rd_en: in a write of one lane, rwl_n low on the other lane of the row, whose
-       rbl take their cells' data; wd_en: din reaches wbl of the enabled lanes, the read data
-       wbl of the other
+     - pdis low, rd_en: rwl_n low on the row and every rbl takes its cell's data; wd_en: din
+       reaches wbl of the enabled lanes, the read data wbl of the others
    * - B
      - 5 to 10 ns
-     - pdis low, rd_en: rwl_n low on both lanes of the row, rbl rises for a 1
+     - pdis low, rd_en: rwl_n low on the row, rbl rises for a 1
      - wr_en, wa_en: wwl high, rails of the enabled lanes float
    * - C
      - 10 to 15 ns
@@ -174,8 +171,8 @@ The controls at the macro pins over one cycle, one character for every 0.5 ns:
    ben, ce, we
 
 The diagram shows the self-timed read at tt. dout is sampled by the system at 19 ns of a read
-cycle. The clock to dout, from the start of the cycle, is at most 9.54 ns at the five corners and
-11.31 ns at ss and 1.5 V with the self-timed sense, and 12.14 ns at ss with self_timed low (pattern
+cycle. The clock to dout, from the start of the cycle, is at most 9.55 ns at the five corners and
+11.43 ns at ss and 1.5 V with the self-timed sense, and 12.15 ns at ss with self_timed low (pattern
 bench, read of word 1 after word 0, and column bench).
 
 Self-timed sense
@@ -186,8 +183,8 @@ instead of waiting for the sequencer's sae at 10 ns. The replica column stands a
 of the wordlines from the decoder. It is a drawn copy of the data column whose two top cells
 hold a 1 (q tied to vdd, qb to vss) on the replica read wordline, so its bitline rbl_rep carries
 exactly the data bitline's wire and device loads and is charged by two read stacks. The
-replica driver, a copy of a lane's read wordline stage loaded like lane 1's read wordline, opens
-the replica wordline with lane 1's read enable while sense_window and self_timed are high. The sense timer's detector
+replica driver, a copy of a row's read wordline stage loaded like one row, opens the replica
+wordline with rd_en while sense_window and self_timed are high. The sense timer's detector
 trips when rbl_rep passes 54 to 62 % of VDD (its static trip over the five corners), closes the
 replica wordline again and raises sae_timed, which drives the sae buffer of the 16 columns.
 sae_timed is also raised by the sequencer's sae, so the sequencer's sae stays the latest sense,
@@ -206,9 +203,9 @@ Real-number model
 transistor macro (addr, din, ben and dout as vectors, vref, vdd and vss as reals). It is written
 in the terms of the circuit:
 
-- The read wordline rwl_n of each lane of the addressed row follows rd_en after t_rwl, in a read
-  and, in a write, for the lane that is written back (its ben low, the other high). wwl follows
-  wr_en after t_wwl when either ben is high.
+- The read wordline rwl_n of the addressed row follows rd_en after t_rwl, in a read (with
+  sense_window) and in a write with either ben high. wwl follows wr_en after t_wwl when either
+  ben is high.
 - A read stack conducts from the end of its wordline's edge, t_edge / 2 after rwl_n 50%, because
   the falling pdis and rwl_n couple rbl down while the access device turns on.
 - While pdis is low, every read bitline charges as dV/dt = (n1 I_read + I_leak) / C_rbl, where n1
@@ -234,14 +231,14 @@ a 1 and the leakage of a column of zeros into the extracted column's rbl held at
 the rbl capacitance at 150 mV from its admittance at 10 MHz (AC), the write-back inverter's trip
 (DC sweep of rbl), and, from a transient of the extracted column behind the macro's control
 buffers and a wordline driver loaded as in the array, the read and write wordline delays (means
-of both edges of lane 0's rwl_n and of wwl), the rwl_n fall time from 90% to 10%, the write time (worse of a write of 1 beside
+of both edges of rwl_n and of wwl), the rwl_n fall time from 90% to 10%, the write time (worse of a write of 1 beside
 zeros and a write of 0), the sense delay from the sense timer's output to dout 50% (worse of a
 read of 1 and of 0), and the replica's delay from rd_en at the pin to the sense timer's output
 (worse of the two reads), with the replica driver, its wordline loads and the extracted replica
 column in place. The same transient reads row 0 of the extracted column on transistors, and the
 model bench compares that 300 mV time with the model's own, which Icarus runs with the
-sequencer. Figures from ``make model`` on 27 December 2026, after the read wordlines were split by
-byte lane, which the CI run named in the README repeated:
+sequencer. Figures from ``make model`` on 27 December 2026, after the lane-gated reads were undone,
+which the CI run named in the README repeated:
 
 .. list-table::
    :header-rows: 1
@@ -277,41 +274,41 @@ byte lane, which the CI run named in the README repeated:
      - 37.45
      - 36.27
    * - read_wordline_ns
-     - 0.528
-     - 0.846
-     - 0.428
-     - 0.651
-     - 0.641
+     - 0.477
+     - 0.779
+     - 0.400
+     - 0.616
+     - 0.577
    * - write_wordline_ns
      - 0.583
-     - 0.929
-     - 0.517
-     - 0.752
-     - 0.683
+     - 0.928
+     - 0.514
+     - 0.748
+     - 0.678
    * - wordline_edge_ns
-     - 0.122
-     - 0.156
-     - 0.107
-     - 0.153
-     - 0.129
+     - 0.119
+     - 0.162
+     - 0.105
+     - 0.146
+     - 0.130
    * - write_time_ns
-     - 0.497
-     - 1.231
-     - 0.363
-     - 0.710
-     - 1.209
-   * - sense_delay_ns
+     - 0.501
+     - 1.233
+     - 0.361
      - 0.707
-     - 1.319
-     - 0.567
-     - 0.913
-     - 0.914
+     - 1.213
+   * - sense_delay_ns
+     - 0.746
+     - 1.352
+     - 0.583
+     - 0.899
+     - 0.928
    * - replica_sense_ns
-     - 1.451
-     - 2.526
-     - 1.103
-     - 1.886
-     - 1.756
+     - 1.347
+     - 2.361
+     - 1.055
+     - 1.811
+     - 1.629
    * - writeback_trip_v
      - 0.623
      - 0.573
@@ -319,30 +316,28 @@ byte lane, which the CI run named in the README repeated:
      - 0.502
      - 0.608
    * - Model bitline time, 300 mV after rwl_n 50% (ns)
-     - 0.271
-     - 0.588
-     - 0.184
-     - 0.428
+     - 0.270
+     - 0.591
+     - 0.183
+     - 0.424
      - 0.337
    * - The same on the extracted column (ns)
-     - 0.257
-     - 0.608
-     - 0.162
-     - 0.415
-     - 0.336
+     - 0.265
+     - 0.605
+     - 0.166
+     - 0.426
+     - 0.339
    * - Model error (%)
-     - 5.55
-     - 3.32
-     - 13.23
-     - 3.08
-     - 0.23
+     - 2.06
+     - 2.25
+     - 10.26
+     - 0.60
+     - 0.82
 
 The model_agreement row holds the error to 15 % at tt, and the model's own bitline time is held
-to the read bitline limit of 4.0 ns at every corner. At ff the model is 22 ps slow, because its
-edge term of 53 ps is longer than the 31 ps by which the transistors' rise there exceeds
-C_rbl 0.3 V / I_read, and at tt it is 14 ps slow for the same reason. pdis reaches the columns
-through a two-stage buffer and releases rbl ahead of the read wordline, so less of the wordline's
-edge is spent pulling rbl back down than the edge term assumes. The sequencer's self-checking testbench
+to the read bitline limit of 4.0 ns at every corner. At ff the model is 17 ps slow, because its
+edge term of 52 ps is longer than the 35 ps by which the transistors' rise there exceeds
+C_rbl 0.3 V / I_read. The sequencer's self-checking testbench
 (``benches/logic/sequencer_tb.sv``) runs the sequencer RTL with this model at tt and checks every
 dout of every read against a scoreboard.
 
@@ -407,10 +402,10 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 4.0 at most
    * - Enable at the pin to wordline 50 %, opening edge
      - ns
-     - 0.55
-     - 0.87
+     - 0.57
+     - 0.90
      - 0.51
-     - 0.71
+     - 0.73
      - 0.67
      - schematic
      - 1.0 at most
@@ -479,29 +474,29 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 300 at least
    * - Written-back wbl of a 1 at wwl 50 %
      - % of VDD
+     - 100.4
+     - 100.3
      - 100.5
      - 100.3
-     - 100.4
-     - 100.4
-     - 100.4
+     - 100.3
      - extracted
      - 90 at least
    * - Read 1 margin over vref
      - mV
-     - 935
-     - 642
+     - 943
+     - 646
      - 1139
-     - 706
-     - 851
+     - 713
+     - 853
      - extracted
      - 250 at least
    * - Read 0 margin under vref
      - mV
      - 388
      - 399
-     - 377
+     - 378
      - 389
-     - 396
+     - 395
      - extracted
      - 250 at least
    * - sae 50 % to dout 50 %
@@ -515,47 +510,47 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 1.0 at most
    * - Model against the extracted column, the same rise
      - %
-     - 1.8
-     - 1.8
-     - 10.9
+     - 2.1
+     - 2.3
+     - 10.3
+     - 0.6
      - 0.8
-     - 0.9
      - model
      - 15 at most at tt
    * - Clock to dout, read of word 1 after word 0, self-timed sense
      - ns
-     - 7.44
-     - 9.54
+     - 7.60
+     - 9.55
      - 6.96
-     - 8.47
-     - 8.35
+     - 8.54
+     - 8.38
      - extracted
      - 10 at most at ss
    * - Clock to dout with self_timed low, column bench
      - ns
      - 11.14
-     - 12.14
-     - 10.87
-     - 11.64
+     - 12.15
+     - 10.86
+     - 11.65
      - 11.68
      - extracted
      - dout sampled at 19 ns
    * - rd_en at the pin to sae at the columns, self-timed, column bench
      - ns
-     - 1.54
-     - 2.62
+     - 1.55
+     - 2.65
      - 1.20
-     - 2.01
+     - 2.03
      - 1.88
      - extracted
      -
    * - Read 1 margin at the self-timed sae, far row, mean - 3 sigma
      - mV
-     - 931
-     - 557
-     - 1166
-     - 691
-     - 840
+     - 954
+     - 577
+     - 1185
+     - 704
+     - 865
      - extracted, 30 samples
      - 250 at least
    * - Replica detector's static trip
@@ -576,22 +571,22 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 0.51
      - extracted
      - 1.5 at most
-   * - Highest node of the column above vdd in a write
+   * - Highest node of the column above vdd in a write, worse of two read orders after it
      - mV
-     - 182
+     - 184
      - 172
      - 175
      - 151
-     - 178
+     - 179
      - extracted
      - 100 at most (missed)
    * - Lowest node of the column below vss
      - mV
-     - 223
-     - 254
-     - 255
-     - 217
-     - 252
+     - 253
+     - 253
+     - 258
+     - 212
+     - 251
      - extracted
      - 300 at most
 
@@ -604,20 +599,20 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - Limit
    * - Standby current, clock stopped, worse of all ones and all zeros, sequencer included
      - ff, 1.98 V, 85 C
-     - 0.075 uA (macro holding ones 0.069 uA, sequencer 0.006 uA)
+     - 0.074 uA (macro holding ones 0.068 uA, sequencer 0.006 uA)
      - 3 uA at most
    * - Supply current, an array of ones, reads of ones alternating with writes of ones into
-       lane 0 (the worst data and lanes found)
+       both lanes (the worst data and lanes found)
      - tt, 1.8 V, 27 C
-     - 194.4 uA
-     - 200 uA at most
-   * - The same with both lanes written
+     - 215.4 uA
+     - 200 uA at most (missed)
+   * - The same with lane 0 written beside lane 1
      - tt, 1.8 V, 27 C
-     - 182.1 uA
+     - 210.8 uA
      -
    * - The same with no lane enabled
      - tt, 1.8 V, 27 C
-     - 113.4 uA
+     - 111.9 uA
      -
    * - Hold SNM at 1.0 V, mean - 3 sigma (stretch)
      - tt, 27 C

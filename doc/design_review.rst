@@ -12,8 +12,7 @@ circuit on the schematics. Results marked "second version" are those of the whol
 The third version, the second release's plan with the self-timed sense, was reviewed by reading
 after the first release landed, with a probe of the extracted column's node voltages (R19 to
 R24). Results marked "second release" are those of the CI run named in the README. After the
-second release, the active current was found to depend on the data (R25); the lane-gated reads
-that fix it change the plan, and were reviewed the same way.
+second release, the active current was found to depend on the data (R25).
 
 .. list-table::
    :header-rows: 1
@@ -228,19 +227,8 @@ that fix it change the plan, and were reviewed the same way.
      - clock_to_dout at ss in the pattern (a row, 10 ns) and in the column bench. Second
        release: clock to dout 9.54 ns at ss in the pattern (row met) and 9.30 ns in the column bench; 7.44, 6.96, 8.47 and 8.35 ns at tt, ff, sf and fs in the pattern (CI of commit d475086). Met.
    * - R25
-     - high
-     - Active current at tt with an array of ones, writes of ffff and reads of them: 215.6 uA
-       with both lanes written, 208.7 uA with one lane and 208.1 uA with none, against 200 uA.
-       Every write read its whole row and charged every rbl of a 1, and the bench wrote only
-       5555 and aaaa beside a lane of ones, so no cycle carried more than twelve ones.
-     - A write reads only the lane that it writes back: each row has a read wordline for each
-       lane, enabled by rd_en with sense_window (reads) or with its own ben low and the other
-       high (the written-back lane of a write). A write with no lane enabled opens no wordline.
-       pdis, wd_en, wa_en and ben reach the columns through two-stage buffers. The replica
-       driver is a copy of a lane's stage, loaded like lane 1's read wordline (design notes,
-       "Active current with all ones").
-     - active_current on an array of ones with writes of ones, its figure the highest of lane 0,
-       both lanes and no lane written, with the reads checked; wordline_open, clock_to_dout and
-       the replica rows at ss; the logic bench with the model's lane gating. ``signoff sim``:
-       193.6 uA with lane 0 written, 181.9 uA with both lanes, 113.8 uA with none, every read
-       right; wordline_open 0.89 ns at ss. Met.
+     - medium
+     - Ones in every word: 215.6 uA at tt against 200 uA.
+     - Lane-gated reads, undone (highest node 296 mV); no wordline without a lane; two-stage
+       control buffers.
+     - active_current, worst of three data cases: 215.4 uA. Open, pending.
