@@ -21,7 +21,7 @@ C {lab_pin.sym} 320 30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 280 60 0 0 {name=l10 lab=enable_b}
 C {lab_pin.sym} 320 60 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 320 90 0 0 {name=l12 lab=enable_stack}
-T {1.26: series pair, in nearest the output as it arrives last} 40 190 0 0 0.2 0.2 {}
+T {1.26: series pair, in nearest the output: ben settles a phase ahead of wr_en and rd_en, and sense_window rises on rd_en's edge} 40 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNI W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=gate_n}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=in}

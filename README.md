@@ -82,7 +82,7 @@ The model's parameters in model/ come from `make model` on the same day, after t
 
 The highest node of the column during a write stands 151 to 184 mV above vdd at the five corners, in the worse of two orders of the reads that follow it, against the 100 mV of the kit's documented range, and every such node is now in the bitcell: the read-stack node of a cell written with 0, and the written cell's qb at ss. The sense amplifier's output stage no longer has a stacked pull-up, and the write driver's write-back inverter and vvdd header were resized, so their nodes stay within 100 mV (`signoff sim` of write_time at each corner). A cell with drawn gate loads on qb and on the read-stack node met the row but was not kept, because it adds three devices to the seven-transistor cell and nearly doubles the write time at ss (design notes, "Rail excursions in the column").
 
-Five planted faults are `[[fault]]` entries that signoff applies to a copy of the project, each a patch in tests/faults/ whose first line says that it is a deliberate test bug. The read wordline's pull-down device drawn at 1.5 um for 0.15 um moves the model's wordline delay and bitline time and is caught by wordline_open. A reset device of the sense amplifier's outputs gated by sae is caught by sense_decision. A via left out between the pre-discharge device's drain and rbl in the layout script is caught by the drawn column's LVS. A wa_en that covers phase B alone is caught by logic_bench. The replica detector's pull-up drawn as an svt device puts its trip below VDD/2 and is caught by replica_trip.
+Five planted faults are `[[fault]]` entries that signoff applies to a copy of the project, each a patch in tests/faults/ whose first line says that it is a deliberate test bug. The read wordline's pull-down device drawn at 1.5 um for 0.15 um moves the model's read wordline delay and bitline time and is caught by wordline_open. A reset device of the sense amplifier's outputs gated by sae is caught by sense_decision. A via left out between the pre-discharge device's drain and rbl in the layout script is caught by the drawn column's LVS. A wa_en that covers phase B alone is caught by logic_bench. The replica detector's pull-up drawn as an svt device puts its trip below VDD/2 and is caught by replica_trip.
 
 ## Use
 
