@@ -51,7 +51,8 @@ of their columns, so the left inverters of the whole lane float. Cells of other 
 columns keep their data on the floating rails, and a 96 fF MOS capacitor on each vvss bounds
 its rise. A write cycle first reads its row onto the read bitlines in phase A, and the write
 driver of every column of a lane that is not written drives its wbl with that read data
-(write-back), through an inverter on rbl with a low trip. The half-selected cells of that lane
+(write-back), through a gate on rbl with a low trip that turns over only while wd_en is high in
+a lane without ben, so reads and written lanes leave it still. The half-selected cells of that lane
 then see their own value on an open N3, with their rails on. A write with no lane enabled opens
 no wordline at all.
 
@@ -228,7 +229,7 @@ The parameters are reals with their units in their names, one include file a cor
 (``model/CORNER/nor8t_model_params.svh``). ``make model`` writes them from the block runs of the
 model bench (``benches/model/run.tcl``) at each corner: the read stack current of a cell holding
 a 1 and the leakage of a column of zeros into the extracted column's rbl held at 150 mV (DC),
-the rbl capacitance at 150 mV from its admittance at 10 MHz (AC), the write-back inverter's trip
+the rbl capacitance at 150 mV from its admittance at 10 MHz (AC), the write-back gate's trip
 (DC sweep of rbl), and, from a transient of the extracted column behind the macro's control
 buffers and a wordline driver loaded as in the array, the read and write wordline delays (means
 of both edges of rwl_n and of wwl), the rwl_n fall time from 90% to 10%, the write time (worse of a write of 1 beside
@@ -604,15 +605,15 @@ fs, and stands in the pending list after the cell sizing study of the design not
    * - Supply current, an array of ones, reads of ones alternating with writes of ones into
        both lanes (the worst data and lanes found)
      - tt, 1.8 V, 27 C
-     - 215.4 uA
-     - 200 uA at most (missed)
+     - 198.0 uA
+     - 200 uA at most
    * - The same with lane 0 written beside lane 1
      - tt, 1.8 V, 27 C
-     - 210.8 uA
+     - 197.8 uA
      -
    * - The same with no lane enabled
      - tt, 1.8 V, 27 C
-     - 111.9 uA
+     - 100.8 uA
      -
    * - Hold SNM at 1.0 V, mean - 3 sigma (stretch)
      - tt, 27 C

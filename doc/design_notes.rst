@@ -964,8 +964,8 @@ each now stays within that at every corner. The nets, their causes and their fix
 The header's smaller width slows the recovery of vvdd after a write. In column a at fs, whose
 other 15 cells hold 1, vvdd is back within 30 mV of vdd 1 ns after the header turns on, against 11
 mV before, and well within the 5 ns of phase D. The p row of the header is 1 um lower, so the
-write driver and the column (132.69 um) are 1 um shorter. MC2 is as long as the diffusion spacing
-to N12 allows, and it is only as wide as the footer, because a wider shared diffusion comes too
+write driver and the column (132.69 um) are 1 um shorter. MC2 is as long as fits between the
+footer and N12, which shares its drain, and it is only as wide as the footer, because a wider shared diffusion comes too
 close to the end of the footer's gate.
 
 The figures of the write driver's nets come from copies of the ``signoff sim`` run folders of
@@ -1832,77 +1832,77 @@ not measured, because it was found after the last CI.
 Active current with all ones
 ----------------------------
 
-The active current bench wrote 5555 and aaaa into lane 0 beside a lane 1 of ones and gave
-188.5 uA at tt, but the specification names no data, so its 200 uA hold for any words that a core
-reads and writes. With an array of ones, writes of ffff and reads of them back, the same deck gave
-208.7 uA with lane 0 written, 215.6 uA with both lanes and 208.1 uA with no lane enabled
-(``signoff sim`` of copies of the deck at commit 66def70, each case averaged over 12 cycles as
-the deck does). Every 1 that is read charges its rbl of about 37 fF to VDD, every write cycle read
-its whole row in phase A and charged the same bitlines again, and every 1 on a wbl, written or
-written back, charges about 40 fF.
+The specification names no data for its 200 uA, so the limit holds for any words that a core
+reads and writes. The supply current grows with the number of ones. Every 1 that is read charges
+its rbl of about 37 fF to VDD, a write cycle reads its whole row in phase A and charges the same
+bitlines again, and every 1 on a wbl, written or written back, charges about 40 fF. The
+active_current bench therefore starts from an array of ones, writes ffff and reads it back, with
+lane 0 written beside lane 1, with both lanes and with no lane, and its figure is the highest of
+the three cases, with a count of dout bits that were not read as 1.
 
-The supply was split by block in a copy of the all-ones run with both lanes written (0 V sources
-on each block's supply, the column's devices sorted by the nets they drive):
+Three parts of the circuit keep that current under the limit:
 
-.. list-table::
-   :header-rows: 1
+- The write-back read in each write driver is a gate rather than an inverter. The low-trip NMOS
+  on rbl (N11) pulls rbl_n down only through two series NMOS gated by ben_n and wd_en, and two
+  PMOS gated by the same nets hold rbl_n at vdd otherwise. rbl_n and rd therefore turn over only
+  in a write of a lane without ben, where the write-back needs them, and a read of a 1 or the
+  written lane's phase-A read draws no crowbar current through the gate as rbl rises. The four
+  devices sit left of the header inverter in the write driver's W2 rows, and wd_en comes up from
+  its metal 3 line on metal 4 at the cell edge, so the column keeps its height and area. The
+  series pair raises the write-back trip by 5 mV at tt and 20 mV at ff.
+- The enable gates of rd_en and wr_en end in 8 um PMOS instead of 14 um. A write wordline opens
+  0.92 ns after wr_en at ss (row wordline_open, 1.0 ns) and a read wordline 0.72 ns after rd_en.
+- The sae buffer tapers to an 8 um PMOS instead of 16 um, so the model's sense delay at ss grows
+  from 1.35 to 1.44 ns.
 
-   * - Block
-     - Current
-   * - Read stacks of the cells (rbl charge)
-     - 50.4 uA
-   * - Write drivers: wbl stage 33.3, write-back inverter 13.1, logic 11.5, rail switches 7.4
-     - 65.3 uA
-   * - Sense amplifiers: sae inverters 20.0, latch and tail 15.3, output 8.3
-     - 42.5 uA
-   * - Control buffers: pdis 9.3, rd_en 6.3, wr_en 3.5, wd_en 5.0, wa_en 5.1, ben 5.1 each, sae 8.9
-     - 48.1 uA
-   * - Wordline drivers
-     - 8.9 uA
-   * - Replica driver, column and sense timer
-     - 6.7 uA
-   * - Decoder
-     - 0.3 uA
-   * - PMOS bodies and wire capacitors to vdd in the columns
-     - -6.6 uA
-
-The circuit now differs from commit 66def70 in two ways, neither of them in the drawn column:
-
-- A write with no lane enabled opens no wordline. wr_en reaches the wordline drivers through an
-  enable gate with ben0 or ben1, and rd_en through one with sense_window (a read) or with ben0
-  or ben1 (a write, which still reads its whole row in phase A). Each gate is a four-stage
-  buffer of 14 um output PMOS behind an OAI21, and each enable carries 30 fF of estimated wire.
-- pdis, wd_en, wa_en and the two ben drive the columns through two-stage buffers of 1 and 3 um
-  output PMOS instead of the four-stage buffer of 16 um, whose own gates and drains were most of
-  its switched charge. The sae buffer is unchanged.
-
-The bench writes and reads ones in an array of ones with lane 0 written, with both lanes and with
-no lane, and its figure is the highest of the three, with a count of dout bits that were not read
-as 1 (``signoff sim`` of the bench at tt on 27 December 2026, and the CI run named in the README):
+The three cases at tt (``signoff sim`` of active_current at tt on 27 December 2026):
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Commit 66def70
-     - Now
+     - Supply current
    * - Ones, lane 0 written beside lane 1
-     - 208.7 uA
-     - 210.8 uA
+     - 197.8 uA
    * - Ones, both lanes written
-     - 215.6 uA
-     - 215.4 uA
+     - 198.0 uA
    * - Ones, no lane enabled
-     - 208.1 uA
-     - 111.9 uA
+     - 100.8 uA
 
-The row is unmet at 215.4 uA and stands in signoff/pending. A read of 0 after a read of 1 turns
-dout and its latch over, which costs a little less than the rbl of a 1, so reads that alternate
-between ones and zeros drew slightly less than reads of ones (193.6 against 194.4 uA in the
-lane-gated circuit below).
+A read of 0 after a read of 1 turns dout and its latch over, which costs a little less than the
+rbl of a 1, so reads that alternate between ones and zeros draw slightly less than reads of ones
+(193.6 against 194.4 uA in the lane-gated circuit of the failure notes).
 
 Failure notes
 ~~~~~~~~~~~~~
+
+- The bench wrote 5555 and aaaa into lane 0 beside a lane 1 of ones and gave 188.5 uA at tt, so
+  the row's worst data were never run. With ones, at commit 66def70, the same deck gave 208.7 uA
+  with lane 0 written, 215.6 uA with both lanes and 208.1 uA with no lane enabled. The supply
+  split by block in that run with both lanes written (0 V sources on each block's supply, the
+  column's devices sorted by the nets they drive):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Block
+       - Current
+     * - Read stacks of the cells (rbl charge)
+       - 50.4 uA
+     * - Write drivers: wbl stage 33.3, write-back inverter 13.1, logic 11.5, rail switches 7.4
+       - 65.3 uA
+     * - Sense amplifiers: sae inverters 20.0, latch and tail 15.3, output 8.3
+       - 42.5 uA
+     * - Control buffers: pdis 9.3, rd_en 6.3, wr_en 3.5, wd_en 5.0, wa_en 5.1, ben 5.1 each, sae 8.9
+       - 48.1 uA
+     * - Wordline drivers
+       - 8.9 uA
+     * - Replica driver, column and sense timer
+       - 6.7 uA
+     * - Decoder
+       - 0.3 uA
+     * - PMOS bodies and wire capacitors to vdd in the columns
+       - -6.6 uA
 
 - Lane-gated reads (commit a31b1be). Each row had a read wordline for each lane, and a write read
   only the lane that it wrote back, so a write of both lanes read nothing. Together with the two
@@ -1914,28 +1914,26 @@ Failure notes
   on the same rbl pushed it 110 mV further up. The write_time bench read the written row first,
   which empties the node, and gave 185 mV at tt; with the reads in the other order it gave
   296.2 mV (``signoff sim`` of write_time at tt, 27 December 2026), against 183.9 mV in the same
-  order now. The bench now runs both orders. Undone: a write reads its row again before it writes.
+  order once a write read its row again (CI of commit 4ad14bb). The bench now runs both orders. Undone: a write reads its row again before it writes.
 - The control buffers alone, all but sae at two stages, before the lane gates: 201.6, 206.4 and
   193.8 uA in the three cases of ones. The buffers' own share fell from 48.1 to 26.7 uA, but the
   columns drew 11 uA more, because the large buffers' fast edges had pushed column nodes above
   vdd, whose charge the n-well returned to the supply (the -6.6 uA above became +0.2 uA). rd_en
-  and wr_en now pass the 14 um enable gates instead.
+  and wr_en then passed 14 um enable gates instead.
 - The same buffers scaled to four stages of 6 um output: 206.6, 213.7 and 197.5 uA.
 - With the lane-gated reads: read wordlines closed at the replica's trip, from the sense timer's
   latch through a third input on the lane gates, 1.8 uA less, for a third series device on the
   read path (the wordlines close eight stages after the trip, late in the rise of a read 1);
   gates of 10 um output PMOS on both lanes and on wr_en, 197.8 uA with lane 0 written, for a read
   wordline 0.04 ns faster at ss.
-- The write-back read gated to write-backs, on a copy of the extracted netlist only. The
-  low-trip inverter on rbl becomes a NAND3 of rbl, wd_en and ben_n (two more pull-up PMOS of
-  0.42 um, two more series NMOS of 0.84 um, the rbl NMOS at 0.64/0.15 um), so that reads and the
-  written lane no longer turn rbl_n and rd over or draw the inverter's crowbar current. The three
-  cases of ones gave 201.2, 199.5 and 104.8 uA at tt; with the rbl PMOS also at 0.15 um long and
-  the rbl NMOS at 0.42 um, 200.6, 198.7 and 104.4 uA; with the wbl driver at 1.2 um instead of 1.5
-  um as well, 199.8, 198.5 and 104.5 uA. At ss the write-back took 2.72 ns against 2.64 ns and gave
-  100.2 % of VDD, the highest node stayed at 172.0 mV against 172.4 mV, and at 1.5 V the
-  write-back gave 99.9 % (``ngspice`` runs of the bench decks that ``signoff sim`` wrote, with
-  the write driver's devices edited in the extracted netlist, 27 December 2026; pass_margin and
-  the crossings were not run). It is not drawn: the four devices and their wd_en and ben_n
-  connections need a new place in the write driver's layout, and the margin under 200 uA in the
-  best case is 0.2 uA, less than the drawn wiring may add.
+- A write with no lane enabled opens no wordline since commit a31b1be, and pdis, wd_en, wa_en and
+  the two ben pass two-stage buffers of 1 and 3 um output PMOS instead of the four-stage buffer
+  of 16 um. With these, 14 um enable gates and the write-back read still an inverter, the three
+  cases gave 210.8, 215.4 and 111.9 uA (CI of commit 4ad14bb).
+- The write-back gate, first on a copy of the extracted netlist with series NMOS of 0.84 um:
+  201.2, 199.5 and 104.8 uA, and 199.8 uA at best with the wbl driver at 1.2 um as well. With
+  the drawn gate's 0.64 um series devices, estimated wiring, the wbl driver at 1.2 um and an
+  8 um sae buffer, but the 14 um enable gates, a copy of the extracted netlist gave 200.6 and
+  199.2 uA with lane 0 and with both lanes written, so the enable gates were made smaller as
+  well. The drawn circuit meets the row with the wbl driver at its 1.5 um, which it keeps.
+

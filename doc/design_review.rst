@@ -229,6 +229,6 @@ second release, the active current was found to depend on the data (R25).
    * - R25
      - medium
      - Ones in every word: 215.6 uA at tt against 200 uA.
-     - Lane-gated reads, undone (highest node 296 mV); no wordline without a lane; two-stage
-       control buffers.
-     - active_current, worst of three data cases: 215.4 uA. Open, pending.
+     - Write-back read gated to written-back lanes; 8 um enable gates and sae buffer; no
+       wordline without a lane.
+     - active_current, worst of three data cases: 198.0 uA. Met.

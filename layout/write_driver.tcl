@@ -25,6 +25,7 @@ proc draw_write_driver {cell pitch} {
     set rbl_inv_p_w 0.42; set rbl_inv_p_l 0.35
     set rbl_inv_n_w 0.64; set rbl_inv_n_l 0.35
     set rd_inv_p_w 0.42;  set rd_inv_n_w 0.42
+    set gate_p_w 0.42;    set gate_n_w 0.64
     set l 0.15
     set share 0.14
 
@@ -200,6 +201,45 @@ proc draw_write_driver {cell pitch} {
     via1 $x_ben_n [expr {$n2_bot + 0.21}]
     strap m2 0.2 [list $x_ben_n [expr {$n2_bot + 0.21}] $x_ben_n $c]
 
+    # write-back gate, left of the header inverter: wd_en gates on x_gate_wd, ben_n on x_gate_ben
+    set x_gate_wd 0.88
+    set x_gate_ben [expr {$x_gate_wd + [shared_pitch $l $l]}]
+    chain $x_gate_wd $n2_bot bottom [list \
+        [list MN15 nfet_01v8 $gate_n_w $l 0] \
+        [list MN14 nfet_01v8 $gate_n_w $l 0]]
+    chain $x_gate_wd $p2_bot bottom [list \
+        [list MP14 pfet_01v8_hvt $gate_p_w $l h] \
+        [list MP15 pfet_01v8_hvt $gate_p_w $l 0]]
+    foreach {n p} {MN15 MP14 MN14 MP15} {
+        set x [cx $n g]
+        strap poly 0.15 [list $x [edge $n g n] $x [edge $p g s]]
+    }
+    strap li 0.17 [list [cx MN15 d] [cy MN15 d] [cx MN15 d] $rail_vss1]
+    foreach {name pin} {MP14 s MP15 s} {
+        strap li 0.17 [list [cx $name $pin] [cy $name $pin] [cx $name $pin] $rail_vdd2]
+    }
+
+    # ben_n from its inverter on level a2
+    polycon $x_gate_ben $a2
+    mcon $x_ben_n $a2
+    strap li 0.17 [list $x_gate_ben $a2 $x_ben_n $a2]
+
+    # wd_en from its line in W1, up on metal 4 beside the cell edge
+    set x_wd_en4 0.37
+    polycon $x_gate_wd $b2
+    stack3 $x_gate_wd $b2
+    rect m3 [expr {$x_wd_en4 - 0.19}] [expr {$b2 - 0.32}] [expr {$x_gate_wd + 0.19}] [expr {$b2 + 0.32}]
+    via3 $x_wd_en4 $b2
+    via3 $x_wd_en4 $y_wd_en
+    strap m4 0.3 [list $x_wd_en4 $b2 $x_wd_en4 $y_wd_en]
+
+    # rbl_foot: the gate's drain, on metal 2 up to MN11 in W3
+    set x_foot 1.33
+    set y_foot [expr {$n2_bot + 0.3}]
+    mcon [cx MN14 s] $y_foot
+    strap m1 0.23 [list [cx MN14 s] $y_foot $x_foot $y_foot]
+    via1 $x_foot $y_foot
+
     # footer_en: nand output, to the header inverter and up to the footer
     set x_footer_n [cx MN5 d]
     set x_footer_p [cx MP5 d]
@@ -236,10 +276,11 @@ proc draw_write_driver {cell pitch} {
     set d3 [expr {$c3 + 0.5}]
     set n3_bot [expr {$d3 + 0.275}]
     chain [expr {0.75 + 0.145 + $rbl_inv_n_l / 2.0}] $n3_bot bottom [list \
-        [list MN11 nfet_01v8_lvt $rbl_inv_n_w $rbl_inv_n_l 0] \
-        [list MN12 nfet_01v8 $rd_inv_n_w $l h 0 0 $share]]
-    chain [expr {4.21 - [shared_pitch $vcap_l $l]}] $n3_bot bottom [list \
-        [list MC2 nfet_01v8 $vcap_w $vcap_l 0] \
+        [list MN11 nfet_01v8_lvt $rbl_inv_n_w $rbl_inv_n_l 0]]
+    # MN12 shares its grounded source with the capacitor, since MN11's source is rbl_foot
+    chain [expr {4.21 - [shared_pitch $vcap_l $l] - [shared_pitch $l $vcap_l] - $share}] $n3_bot bottom [list \
+        [list MN12 nfet_01v8 $rd_inv_n_w $l 0] \
+        [list MC2 nfet_01v8 $vcap_w $vcap_l 0 0 0 $share] \
         [list MN8 nfet_01v8 $footer_w $l h]]
     set n3_top [expr {$n3_bot + max($footer_w, $vcap_w)}]
 
@@ -292,9 +333,26 @@ proc draw_write_driver {cell pitch} {
     foreach name {MP11 MP12 MP8} {
         strap li 0.17 [list [cx $name s] [cy $name s] [cx $name s] $rail_vdd2]
     }
-    foreach {name pin} {MN11 s MN8 s MC2 d} {
+    foreach {name pin} {MN8 s MC2 d} {
         strap li 0.17 [list [cx $name $pin] [cy $name $pin] [cx $name $pin] $rail_vss3]
     }
+
+    # rbl_foot from the gate in W2 to MN11's source
+    set y_foot3 [expr {$n3_bot + 0.21}]
+    mcon [cx MN11 s] $y_foot3
+    via1 [cx MN11 s] $y_foot3
+    strap m2 0.14 [list [cx MN11 s] $y_foot3 $x_foot $y_foot3 $x_foot $y_foot]
+
+    # rbl_n down to the gate's pull-ups in W2
+    set x_rbl_n2 0.92
+    set y_rbl_n3 [expr {$p3_top - 0.21}]
+    set y_rbl_n2 [expr {$p2_bot + 0.21}]
+    strap m1 0.23 [list $x_rbl_n $y_rbl_n3 $x_rbl_n2 $y_rbl_n3]
+    via1 $x_rbl_n2 $y_rbl_n3
+    mcon [cx MP14 d] $y_rbl_n2
+    strap m1 0.23 [list [cx MP14 d] $y_rbl_n2 $x_rbl_n2 $y_rbl_n2]
+    via1 $x_rbl_n2 $y_rbl_n2
+    strap m2 0.14 [list $x_rbl_n2 $y_rbl_n2 $x_rbl_n2 $y_rbl_n3]
 
     # vvdd capacitor gate, from level c3 to the vvdd line
     set x_vcap [cx MC2 g]

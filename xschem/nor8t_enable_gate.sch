@@ -37,7 +37,7 @@ C {lab_pin.sym} 320 270 0 0 {name=l21 lab=in_stack}
 C {lab_pin.sym} 280 300 0 0 {name=l22 lab=enable_b}
 C {lab_pin.sym} 320 300 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 320 330 0 0 {name=l24 lab=vss}
-T {taper, about 2.5 a stage} 700 -140 0 0 0.3 0.3 {}
+T {taper, about 2 a stage} 700 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -40 0 0 {name=MP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 720 -70 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 680 -40 0 0 {name=l26 lab=gate_n}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 720 50 0 0 {name=l29 lab=stage1}
 C {lab_pin.sym} 680 80 0 0 {name=l30 lab=gate_n}
 C {lab_pin.sym} 720 80 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 720 110 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -40 0 0 {name=MP2 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -40 0 0 {name=MP2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1020 -70 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 980 -40 0 0 {name=l34 lab=stage1}
 C {lab_pin.sym} 1020 -40 0 0 {name=l35 lab=vdd}
@@ -58,13 +58,13 @@ C {lab_pin.sym} 1020 50 0 0 {name=l37 lab=stage2}
 C {lab_pin.sym} 980 80 0 0 {name=l38 lab=stage1}
 C {lab_pin.sym} 1020 80 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1020 110 0 0 {name=l40 lab=vss}
-T {14 hvt: 16 driver inputs and 30 fF of wire, so a wordline opens about 0.9 ns after its enable at ss} 1340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -40 0 0 {name=MP3 W=14 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {8 hvt: 16 driver inputs and 30 fF of wire, so a write wordline opens 0.92 ns after wr_en at ss, a read wordline 0.72 ns after rd_en} 1340 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -40 0 0 {name=MP3 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1320 -70 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1280 -40 0 0 {name=l42 lab=stage2}
 C {lab_pin.sym} 1320 -40 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1320 -10 0 0 {name=l44 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 80 0 0 {name=MN3 W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 80 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 50 0 0 {name=l45 lab=out}
 C {lab_pin.sym} 1280 80 0 0 {name=l46 lab=stage2}
 C {lab_pin.sym} 1320 80 0 0 {name=l47 lab=vss}

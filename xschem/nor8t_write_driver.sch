@@ -136,13 +136,38 @@ C {lab_pin.sym} 20 1450 0 0 {name=g41 lab=vdd}
 C {lab_pin.sym} -20 1480 0 0 {name=g42 lab=rbl}
 C {lab_pin.sym} 20 1510 0 0 {name=g43 lab=rbl_n}
 C {lab_pin.sym} 20 1480 0 0 {name=g44 lab=vdd}
-T {short: a long channel lifts rbl_n on rbl's rise; trip 0.50 V at sf to 0.67 V at ff} 80 1460 0 0 0.2 0.2 {}
+T {short: a long channel lifts rbl_n on rbl's rise; trip 0.51 V at sf to 0.70 V at ff} 80 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1480 0 0 {name=MN11 W=0.64 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1450 0 0 {name=g45 lab=rbl_n}
 C {lab_pin.sym} 580 1480 0 0 {name=g46 lab=rbl}
-C {lab_pin.sym} 620 1510 0 0 {name=g47 lab=vss}
+C {lab_pin.sym} 620 1510 0 0 {name=g47 lab=rbl_foot}
 C {lab_pin.sym} 620 1480 0 0 {name=g48 lab=vss}
 T {lvt for the low trip; L = 0.35 um leaks little in standby, with rbl at 0} 680 1460 0 0 0.2 0.2 {}
+T {write-back gate: rbl_n turns over only in a write of a lane without ben, so reads and written lanes leave rbl_n and rd still} -100 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1960 0 0 {name=MN14 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1930 0 0 {name=g65 lab=rbl_foot}
+C {lab_pin.sym} 580 1960 0 0 {name=g66 lab=ben_n}
+C {lab_pin.sym} 620 1990 0 0 {name=g67 lab=gate_mid}
+C {lab_pin.sym} 620 1960 0 0 {name=g68 lab=vss}
+T {0.64, the height of the W2 n row: the series pair raises the write-back trip by 20 mV at most (ff)} 680 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2120 0 0 {name=MN15 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2090 0 0 {name=g69 lab=gate_mid}
+C {lab_pin.sym} 580 2120 0 0 {name=g70 lab=wd_en}
+C {lab_pin.sym} 620 2150 0 0 {name=g71 lab=vss}
+C {lab_pin.sym} 620 2120 0 0 {name=g72 lab=vss}
+T {same as MN14} 680 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1960 0 0 {name=MP14 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 1930 0 0 {name=g73 lab=vdd}
+C {lab_pin.sym} -20 1960 0 0 {name=g74 lab=wd_en}
+C {lab_pin.sym} 20 1990 0 0 {name=g75 lab=rbl_n}
+C {lab_pin.sym} 20 1960 0 0 {name=g76 lab=vdd}
+T {min hvt: holds rbl_n high outside a write, where rbl rises in every read of a 1} 80 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2120 0 0 {name=MP15 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 2090 0 0 {name=g77 lab=vdd}
+C {lab_pin.sym} -20 2120 0 0 {name=g78 lab=ben_n}
+C {lab_pin.sym} 20 2150 0 0 {name=g79 lab=rbl_n}
+C {lab_pin.sym} 20 2120 0 0 {name=g80 lab=vdd}
+T {min hvt: holds rbl_n high in the written lane} 80 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1640 0 0 {name=MP12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1610 0 0 {name=g49 lab=vdd}
 C {lab_pin.sym} -20 1640 0 0 {name=g50 lab=rbl_n}

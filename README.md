@@ -39,7 +39,7 @@ Worst figure of each row over its corners, from `.ci/run` on a clean clone of co
 | hold_snm at 1.6 V, mean - 3 sigma | 200 mV | 427 mV | sf | schematic, 30 samples | met |
 | write_margin at 1.6 V, mean - 3 sigma | 100 mV | 168 mV | fs | extracted column, 30 samples | met |
 | standby_current | 3 uA | 0.074 uA (macro with ones 0.068, sequencer 0.006) | ff | schematic sequencer, extracted columns | met |
-| active_current | 200 uA | 215.4 uA: an array of ones, reads of ones alternating with writes of ones into both lanes (lane 0 written beside lane 1 210.8, no lane enabled 111.9) | tt | extracted columns | pending, missed |
+| active_current | 200 uA | 198.0 uA: an array of ones, reads of ones alternating with writes of ones into both lanes (lane 0 written beside lane 1 197.8, no lane enabled 100.8) | tt | extracted columns | met |
 | model_agreement | 15 % | 2.06 % | tt | model against extracted column | met |
 | model_bitline (project) | 4.0 ns | 0.591 ns | ss | model, parameters from the extracted column | met |
 | wordline_open (project) | 1.0 ns | 0.897 ns | ss | schematic driver and enable gates | met |
@@ -80,7 +80,7 @@ The drawn column has a pitch of 4.9 um and a bounding box of 5.2 by 133.2 um, 69
 
 The model's parameters in model/ come from `make model` on the same day, after the lane-gated reads were undone, at the circuits that CI ran. Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn columns are signed off on their own by `signoff run signoff/nor8t_column.toml`, which ends SIGNOFF PASS. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst, from `make crossings` on the same day at the circuits that CI ran. There the replica detector's static trip falls below half of VDD at sf, -40 C, 1.6 V (49.7 %), and at ff, -40 C, 1.98 V the bench's static timer gives no trip, while the self-timed reads stay right, and these misses stand in `signoff/pending`.
 
-The highest node of the column during a write stands 151 to 184 mV above vdd at the five corners, in the worse of two orders of the reads that follow it, against the 100 mV of the kit's documented range, and every such node is now in the bitcell: the read-stack node of a cell written with 0, and the written cell's qb at ss. The sense amplifier's output stage no longer has a stacked pull-up, and the write driver's write-back inverter and vvdd header were resized, so their nodes stay within 100 mV (`signoff sim` of write_time at each corner). A cell with drawn gate loads on qb and on the read-stack node met the row but was not kept, because it adds three devices to the seven-transistor cell and nearly doubles the write time at ss (design notes, "Rail excursions in the column").
+The highest node of the column during a write stands 151 to 184 mV above vdd at the five corners, in the worse of two orders of the reads that follow it, against the 100 mV of the kit's documented range, and every such node is now in the bitcell: the read-stack node of a cell written with 0, and the written cell's qb at ss. The sense amplifier's output stage no longer has a stacked pull-up, and the write driver's write-back read and vvdd header were resized, so their nodes stay within 100 mV (`signoff sim` of write_time at each corner). A cell with drawn gate loads on qb and on the read-stack node met the row but was not kept, because it adds three devices to the seven-transistor cell and nearly doubles the write time at ss (design notes, "Rail excursions in the column").
 
 Five planted faults are `[[fault]]` entries that signoff applies to a copy of the project, each a patch in tests/faults/ whose first line says that it is a deliberate test bug. The read wordline's pull-down device drawn at 1.5 um for 0.15 um moves the model's read wordline delay and bitline time and is caught by wordline_open. A reset device of the sense amplifier's outputs gated by sae is caught by sense_decision. A via left out between the pre-discharge device's drain and rbl in the layout script is caught by the drawn column's LVS. A wa_en that covers phase B alone is caught by logic_bench. The replica detector's pull-up drawn as an svt device puts its trip below VDD/2 and is caught by replica_trip.
 
