@@ -172,8 +172,8 @@ The controls at the macro pins over one cycle, one character for every 0.5 ns:
    ben, ce, we
 
 The diagram shows the self-timed read at tt. dout is sampled by the system at 19 ns of a read
-cycle. The clock to dout, from the start of the cycle, is at most 9.55 ns at the five corners and
-11.43 ns at ss and 1.5 V with the self-timed sense, and 12.15 ns at ss with self_timed low (pattern
+cycle. The clock to dout, from the start of the cycle, is at most 9.75 ns at the five corners and
+11.61 ns at ss and 1.5 V with the self-timed sense, and 12.16 ns at ss with self_timed low (pattern
 bench, read of word 1 after word 0, and column bench).
 
 Self-timed sense
@@ -238,7 +238,7 @@ read of 1 and of 0), and the replica's delay from rd_en at the pin to the sense 
 (worse of the two reads), with the replica driver, its wordline loads and the extracted replica
 column in place. The same transient reads row 0 of the extracted column on transistors, and the
 model bench compares that 300 mV time with the model's own, which Icarus runs with the
-sequencer. Figures from ``make model`` on 27 December 2026, after the lane-gated reads were undone,
+sequencer. Figures from the runs of ``make model`` on 27 December 2026, with the write-back gate,
 which the CI run named in the README repeated:
 
 .. list-table::
@@ -268,76 +268,76 @@ which the CI run named in the README repeated:
      - 1.5e-4
      - 3.2e-5
      - 2.7e-5
-   * - rbl_capacitance_ff (of which wire 25.0)
-     - 36.70
-     - 37.00
+   * - rbl_capacitance_ff (of which wire 25.1)
+     - 36.73
+     - 37.10
+     - 36.32
+     - 37.39
      - 36.37
-     - 37.45
-     - 36.27
    * - read_wordline_ns
-     - 0.477
-     - 0.779
-     - 0.400
-     - 0.616
-     - 0.577
+     - 0.494
+     - 0.818
+     - 0.397
+     - 0.642
+     - 0.601
    * - write_wordline_ns
-     - 0.583
-     - 0.928
-     - 0.514
-     - 0.748
-     - 0.678
-   * - wordline_edge_ns
-     - 0.119
-     - 0.162
-     - 0.105
-     - 0.146
-     - 0.130
-   * - write_time_ns
-     - 0.501
-     - 1.233
-     - 0.361
-     - 0.707
-     - 1.213
-   * - sense_delay_ns
-     - 0.746
-     - 1.352
-     - 0.583
-     - 0.899
-     - 0.928
-   * - replica_sense_ns
-     - 1.347
-     - 2.361
-     - 1.055
-     - 1.811
-     - 1.629
-   * - writeback_trip_v
-     - 0.623
-     - 0.573
-     - 0.677
-     - 0.502
-     - 0.608
-   * - Model bitline time, 300 mV after rwl_n 50% (ns)
-     - 0.270
      - 0.591
-     - 0.183
-     - 0.424
-     - 0.337
+     - 0.963
+     - 0.507
+     - 0.773
+     - 0.706
+   * - wordline_edge_ns
+     - 0.122
+     - 0.175
+     - 0.106
+     - 0.154
+     - 0.157
+   * - write_time_ns
+     - 0.498
+     - 1.230
+     - 0.359
+     - 0.727
+     - 1.209
+   * - sense_delay_ns
+     - 0.744
+     - 1.440
+     - 0.596
+     - 0.960
+     - 0.949
+   * - replica_sense_ns
+     - 1.370
+     - 2.366
+     - 1.038
+     - 1.802
+     - 1.650
+   * - writeback_trip_v
+     - 0.627
+     - 0.573
+     - 0.698
+     - 0.507
+     - 0.613
+   * - Model bitline time, 300 mV after rwl_n 50% (ns)
+     - 0.271
+     - 0.598
+     - 0.184
+     - 0.427
+     - 0.350
    * - The same on the extracted column (ns)
-     - 0.265
-     - 0.605
-     - 0.166
-     - 0.426
-     - 0.339
+     - 0.268
+     - 0.604
+     - 0.165
+     - 0.421
+     - 0.344
    * - Model error (%)
-     - 2.06
-     - 2.25
-     - 10.26
-     - 0.60
-     - 0.82
+     - 1.41
+     - 0.96
+     - 11.18
+     - 1.36
+     - 1.78
 
 The model_agreement row holds the error to 15 % at tt, and the model's own bitline time is held
-to the read bitline limit of 4.0 ns at every corner. At ff the model is 17 ps slow, because its
-edge term of 52 ps is longer than the 35 ps by which the transistors' rise there exceeds
+to the read bitline limit of 4.0 ns at every corner. At ff the model is 18 ps slow, because its
+edge term of 53 ps is longer than the 35 ps by which the transistors' rise there exceeds
 C_rbl 0.3 V / I_read. The sequencer's self-checking testbench
 (``benches/logic/sequencer_tb.sv``) runs the sequencer RTL with this model at tt and checks every
 dout of every read against a scoreboard.
@@ -395,19 +395,19 @@ fs, and stands in the pending list after the cell sizing study of the design not
    * - Model bitline rise of 300 mV from rwl_n 50 %
      - ns
      - 0.27
-     - 0.59
+     - 0.60
      - 0.18
-     - 0.42
-     - 0.34
+     - 0.43
+     - 0.35
      - model
      - 4.0 at most
    * - Enable at the pin to wordline 50 %, opening edge
      - ns
-     - 0.57
-     - 0.90
-     - 0.51
-     - 0.73
-     - 0.67
+     - 0.56
+     - 0.92
+     - 0.50
+     - 0.74
+     - 0.68
      - schematic
      - 1.0 at most
    * - Write time, worse of the two backgrounds
@@ -430,11 +430,11 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 200 at least
    * - Write margin at 1.6 V, mean - 3 sigma
      - mV
-     - 322
-     - 187
-     - 412
-     - 452
-     - 168
+     - 327
+     - 191
+     - 417
+     - 456
+     - 173
      - extracted
      - 100 at least
    * - Passed level minus trip, column of zeros
@@ -475,8 +475,8 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 300 at least
    * - Written-back wbl of a 1 at wwl 50 %
      - % of VDD
-     - 100.4
      - 100.3
+     - 100.2
      - 100.5
      - 100.3
      - 100.3
@@ -484,20 +484,20 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 90 at least
    * - Read 1 margin over vref
      - mV
-     - 943
-     - 646
-     - 1139
-     - 713
-     - 853
+     - 921
+     - 642
+     - 1131
+     - 706
+     - 845
      - extracted
      - 250 at least
    * - Read 0 margin under vref
      - mV
+     - 387
+     - 400
+     - 377
      - 388
-     - 399
-     - 378
-     - 389
-     - 395
+     - 396
      - extracted
      - 250 at least
    * - sae 50 % to dout 50 %
@@ -511,47 +511,47 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 1.0 at most
    * - Model against the extracted column, the same rise
      - %
-     - 2.1
-     - 2.3
-     - 10.3
-     - 0.6
-     - 0.8
+     - 1.4
+     - 1.0
+     - 11.2
+     - 1.4
+     - 1.8
      - model
      - 15 at most at tt
    * - Clock to dout, read of word 1 after word 0, self-timed sense
      - ns
      - 7.60
-     - 9.55
-     - 6.96
-     - 8.54
-     - 8.38
+     - 9.75
+     - 7.01
+     - 8.58
+     - 8.51
      - extracted
      - 10 at most at ss
    * - Clock to dout with self_timed low, column bench
      - ns
      - 11.14
-     - 12.15
+     - 12.16
      - 10.86
      - 11.65
-     - 11.68
+     - 11.69
      - extracted
      - dout sampled at 19 ns
    * - rd_en at the pin to sae at the columns, self-timed, column bench
      - ns
-     - 1.55
-     - 2.65
-     - 1.20
-     - 2.03
-     - 1.88
+     - 1.52
+     - 2.63
+     - 1.18
+     - 2.01
+     - 1.86
      - extracted
      -
    * - Read 1 margin at the self-timed sae, far row, mean - 3 sigma
      - mV
-     - 954
-     - 577
-     - 1185
-     - 704
-     - 865
+     - 930
+     - 563
+     - 1137
+     - 688
+     - 831
      - extracted, 30 samples
      - 250 at least
    * - Replica detector's static trip
@@ -565,29 +565,29 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - 50 at least
    * - Replica bitline from rwl_rep_n 50 % to 0.6 of VDD
      - ns
-     - 0.45
-     - 0.93
-     - 0.31
-     - 0.65
-     - 0.51
+     - 0.44
+     - 0.91
+     - 0.30
+     - 0.64
+     - 0.50
      - extracted
      - 1.5 at most
    * - Highest node of the column above vdd in a write, worse of two read orders after it
      - mV
      - 184
-     - 172
+     - 174
      - 175
-     - 151
-     - 179
+     - 152
+     - 182
      - extracted
      - 100 at most (missed)
    * - Lowest node of the column below vss
      - mV
-     - 253
-     - 253
-     - 258
-     - 212
-     - 251
+     - 243
+     - 254
+     - 242
+     - 206
+     - 256
      - extracted
      - 300 at most
 
@@ -600,7 +600,7 @@ fs, and stands in the pending list after the cell sizing study of the design not
      - Limit
    * - Standby current, clock stopped, worse of all ones and all zeros, sequencer included
      - ff, 1.98 V, 85 C
-     - 0.074 uA (macro holding ones 0.068 uA, sequencer 0.006 uA)
+     - 0.073 uA (macro holding ones 0.067 uA, sequencer 0.006 uA)
      - 3 uA at most
    * - Supply current, an array of ones, reads of ones alternating with writes of ones into
        both lanes (the worst data and lanes found)

@@ -1170,8 +1170,8 @@ the shared edge. A metal 3 jumper, 0.3 um wide at the column's left edge, joins 
 read wordlines. It crosses only the vss line, to avoid adding wire to rbl_rep.
 
 rbl_rep is labelled on the array's metal 2 line, so the bitline gets no added wire. The extracted
-rbl_rep carries 25.43 fF, the same as in the first drawing with one tied cell, against 25.35 fF
-on the data column's rbl. With one cell, its 300 mV rise in ``replica_read`` matched the data rbl's in
+rbl_rep carries 25.22 fF of wire, against 25.14 fF on the data column's rbl (the sum of the
+extracted capacitors on each net, at commit 17419ca). With one cell, its 300 mV rise in ``replica_read`` matched the data rbl's in
 ``read_bitline`` within 0.4 % at every corner.
 
 Replica bitline budget
@@ -1855,7 +1855,8 @@ Three parts of the circuit keep that current under the limit:
 - The sae buffer tapers to an 8 um PMOS instead of 16 um, so the model's sense delay at ss grows
   from 1.35 to 1.44 ns.
 
-The three cases at tt (``signoff sim`` of active_current at tt on 27 December 2026):
+The three cases at tt (``signoff sim`` of active_current at tt on 27 December 2026, and the same in
+the CI of commit 17419ca):
 
 .. list-table::
    :header-rows: 1

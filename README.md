@@ -27,7 +27,7 @@ The second release fires the sense amplifiers from a replica of the read path. A
 
 ## Results
 
-Worst figure of each row over its corners, from `.ci/run` on a clean clone of commit 4ad14bb on 27 December 2026, with a copy of the locked limits beside the clone, which exited 0 in 64 minutes on an 8-core machine. The extracted data and replica columns (capacitance only) stand in every bench that instantiates them, in the macro too, so every figure of the pattern, the columns, the margins and the model comes from the drawn columns. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) and the replica driver and sense timer run on schematics. Every locked row is taken with self_timed high.
+Worst figure of each row over its corners, from `.ci/run` on a clean clone of commit 17419ca on 27 December 2026, with a copy of the locked limits beside the clone, which exited 0 in 66 minutes on an 8-core machine. The extracted data and replica columns (capacitance only) stand in every bench that instantiates them, in the macro too, so every figure of the pattern, the columns, the margins and the model comes from the drawn columns. The leaf-cell benches (hold SNM, sense amplifier, row path, standby sequencer) and the replica driver and sense timer run on schematics. Every locked row is taken with self_timed high.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |---|---|---|---|---|---|
@@ -37,31 +37,31 @@ Worst figure of each row over its corners, from `.ci/run` on a clean clone of co
 | read_bitline, column alone (drawn columns' configuration) | 4.0 ns | 0.58 ns | ss | extracted column | met |
 | write_time | 2.5 ns | 1.22 ns | ss | extracted column | met |
 | hold_snm at 1.6 V, mean - 3 sigma | 200 mV | 427 mV | sf | schematic, 30 samples | met |
-| write_margin at 1.6 V, mean - 3 sigma | 100 mV | 168 mV | fs | extracted column, 30 samples | met |
-| standby_current | 3 uA | 0.074 uA (macro with ones 0.068, sequencer 0.006) | ff | schematic sequencer, extracted columns | met |
+| write_margin at 1.6 V, mean - 3 sigma | 100 mV | 173 mV | fs | extracted column, 30 samples | met |
+| standby_current | 3 uA | 0.073 uA (macro with ones 0.067, sequencer 0.006) | ff | schematic sequencer, extracted columns | met |
 | active_current | 200 uA | 198.0 uA: an array of ones, reads of ones alternating with writes of ones into both lanes (lane 0 written beside lane 1 197.8, no lane enabled 100.8) | tt | extracted columns | met |
-| model_agreement | 15 % | 2.06 % | tt | model against extracted column | met |
-| model_bitline (project) | 4.0 ns | 0.591 ns | ss | model, parameters from the extracted column | met |
-| wordline_open (project) | 1.0 ns | 0.897 ns | ss | schematic driver and enable gates | met |
+| model_agreement | 15 % | 1.41 % | tt | model against extracted column | met |
+| model_bitline (project) | 4.0 ns | 0.598 ns | ss | model, parameters from the extracted column | met |
+| wordline_open (project) | 1.0 ns | 0.922 ns | ss | schematic driver and enable gates | met |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | - | sequencer RTL with the model, in Icarus | met |
 | flow_slow_slack, flow_fast_slack | 0 ns | 0.198 ns, 0.283 ns | - | routed sequencer | met |
 | flow_violations | 0 | 0 | - | routed sequencer | met |
 | pattern_1v5 (stretch) | 0 bits | 0 of 768 at every corner | - | extracted columns | met |
 | hold_snm_1v0 (stretch) | 100 mV | 229 mV | tt | schematic, 30 samples | met |
-| clock_to_dout (project) | 10 ns | 9.55 ns | ss | extracted columns, pattern | met |
+| clock_to_dout (project) | 10 ns | 9.75 ns | ss | extracted columns, pattern | met |
 | fixed_sense_read (project) | 0 reads | 0 wrong reads with self_timed low | ss | extracted column | met |
-| replica_read1_margin (project), mean - 3 sigma | 250 mV | 577 mV | ss | extracted columns, 30 samples | met |
+| replica_read1_margin (project), mean - 3 sigma | 250 mV | 563 mV | ss | extracted columns, 30 samples | met |
 | replica_read, replica_trip (project) | 0 reads, 50 % | 0 wrong reads, static trip 54.3 % of VDD | sf | schematic timer, extracted columns | met |
-| replica_bitline (project, drawn columns' configuration) | 1.5 ns | 0.93 ns | ss | extracted replica column | met |
+| replica_bitline (project, drawn columns' configuration) | 1.5 ns | 0.91 ns | ss | extracted replica column | met |
 | node_above_vdd (project) | 100 mV | 184 mV, worse of two read orders after the write | tt | extracted column | pending, missed |
-| node_below_vss (project) | 300 mV | 258 mV | ff | extracted column | met |
+| node_below_vss (project) | 300 mV | 256 mV | fs | extracted column | met |
 | pass_margin (project) | 300 mV | 241 mV (ss 295) | fs | schematic cells in a column of zeros | pending, missed |
 | row_half_select (project) | 200 mV | 75 mV from its rail | sf | extracted column | met |
 | vvss_retention (project) | 200 mV | 245 mV | ss | extracted column | met |
 | vvdd_retention (project) | 300 mV | 713 mV | fs | extracted column | met |
-| read1_margin, read0_margin (project) | 250 mV | 646 mV (ss), 378 mV (ff) | - | extracted column | met |
-| writeback_level, writeback_level_1v5 (project) | 90 % | 100.3 % (ss), 100.0 % at 1.5 V (ss) | ss | extracted column | met |
-| reset_in_write, reset_order (project) | 0 bits, 0.5 ns | 0 lane-1 bits changed; wbl fell 0.96 ns (fs) to 1.13 ns (tt) after wwl closed | - | extracted columns | met |
+| read1_margin, read0_margin (project) | 250 mV | 642 mV (ss), 377 mV (ff) | - | extracted column | met |
+| writeback_level, writeback_level_1v5 (project) | 90 % | 100.2 % (ss), 99.7 % at 1.5 V (ss) | ss | extracted column | met |
+| reset_in_write, reset_order (project) | 0 bits, 0.5 ns | 0 lane-1 bits changed; wbl fell 1.10 ns (ff) to 1.26 ns (tt) after wwl closed | - | extracted columns | met |
 | sense_decision, sense_decision_mismatch, sense_time (project) | 0 reads, 1.0 ns | 0 wrong reads, 0 under 30 samples at every corner, 0.65 ns (ss) | - | schematic, 30 samples | met |
 | row_decode, wordline_enable, row_decode_fast_cold (project) | 0 | 0 wrong rows, 0 wrong wordlines, 0 at ff, -40 C | every corner | schematic | met |
 
@@ -69,18 +69,18 @@ Clock to dout from the cycle start, with the self-timed sense, in the same CI ru
 
 | Bench | tt | ss | ff | sf | fs | ss, 1.5 V |
 |---|---|---|---|---|---|---|
-| pattern, read of word 1 after word 0 | 7.60 ns | 9.55 ns | 6.96 ns | 8.54 ns | 8.38 ns | 11.43 ns |
-| column bench, read that does not follow a write | 7.33 ns | 9.33 ns | 6.76 ns | 8.29 ns | 8.18 ns | 11.05 ns |
-| column bench, self_timed low | 11.14 ns | 12.15 ns | 10.86 ns | 11.65 ns | 11.68 ns | 13.23 ns |
-| column bench, sae at the columns from rd_en at the pin | 1.55 ns | 2.65 ns | 1.20 ns | 2.03 ns | 1.88 ns | 3.38 ns |
+| pattern, read of word 1 after word 0 | 7.60 ns | 9.75 ns | 7.01 ns | 8.58 ns | 8.51 ns | 11.61 ns |
+| column bench, read that does not follow a write | 7.32 ns | 9.34 ns | 6.75 ns | 8.28 ns | 8.18 ns | 11.08 ns |
+| column bench, self_timed low | 11.14 ns | 12.16 ns | 10.86 ns | 11.65 ns | 11.69 ns | 13.25 ns |
+| column bench, sae at the columns from rd_en at the pin | 1.52 ns | 2.63 ns | 1.18 ns | 2.01 ns | 1.86 ns | 3.38 ns |
 
 The first release gave 11.20, 12.15, 10.93, 11.64 and 11.66 ns in the pattern at tt, ss, ff, sf and fs, and the second release (commit d475086) 7.44, 9.54, 6.96, 8.47 and 8.35 ns.
 
-The drawn column has a pitch of 4.9 um and a bounding box of 5.2 by 133.2 um, 692.59 um2 (nor8t_column.area_um2), which is 43.3 um2 a bit with its periphery. The bitcell is 4.9 by 4.93 um (24.2 um2), over the plan's target of 10 um2, and the 16 columns alone take about 11,080 um2, over the macro target of 10,000 um2. The column pitch meets its target of 5 um. The replica column, which times the self-timed sense, is the same drawing with its wordlines, its write driver's and sense amplifier's controls and the q and qb of rows 14 and 15 tied off, so it has the same size and a bitline of 25.43 fF against the data rbl's 25.35 fF. It is signed off beside the data column, and its row in `signoff/nor8t_column.toml` holds its bitline time from rwl_rep_n 50% to 0.6 of VDD, inside the detector's trip range.
+The drawn column has a pitch of 4.9 um and a bounding box of 5.2 by 133.2 um, 692.59 um2 (nor8t_column.area_um2), which is 43.3 um2 a bit with its periphery. The bitcell is 4.9 by 4.93 um (24.2 um2), over the plan's target of 10 um2, and the 16 columns alone take about 11,080 um2, over the macro target of 10,000 um2. The column pitch meets its target of 5 um. The replica column, which times the self-timed sense, is the same drawing with its wordlines, its write driver's and sense amplifier's controls and the q and qb of rows 14 and 15 tied off, so it has the same size and a bitline wire of 25.22 fF against the data rbl's 25.14 fF (the extracted capacitors on each net). It is signed off beside the data column, and its row in `signoff/nor8t_column.toml` holds its bitline time from rwl_rep_n 50% to 0.6 of VDD, inside the detector's trip range.
 
-The model's parameters in model/ come from `make model` on the same day, after the lane-gated reads were undone, at the circuits that CI ran. Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn columns are signed off on their own by `signoff run signoff/nor8t_column.toml`, which ends SIGNOFF PASS. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst, from `make crossings` on the same day at the circuits that CI ran. There the replica detector's static trip falls below half of VDD at sf, -40 C, 1.6 V (49.7 %), and at ff, -40 C, 1.98 V the bench's static timer gives no trip, while the self-timed reads stay right, and these misses stand in `signoff/pending`.
+The model's parameters in model/ come from the runs of `make model` on the same day, at the circuits that CI ran. Figures come from `signoff run signoff/nor8t.toml` at the five corners of the specification: tt (1.8 V, 27 C), ss and fs (1.6 V, -40 C), ff (1.98 V, 85 C) and sf (1.6 V, 85 C). The cell margins are mean minus three sigma of 30 fixed-seed mismatch samples. The drawn columns are signed off on their own by `signoff run signoff/nor8t_column.toml`, which ends SIGNOFF PASS. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The corner crossings outside the five corners are in doc/crossings.rst, from `make crossings` on the same day at the circuits that CI ran. There the replica detector's static trip falls below half of VDD at sf, -40 C, 1.6 V (49.7 %). At ff, -40 C, 1.98 V and at tt, -40 C, 1.8 V the bench's dc sweep gives 37.5 % and no trip, while the same static timer swept alone gives 55.3 % and 55.1 %. The self-timed reads stay right at all three, and these misses stand in `signoff/pending`.
 
-The highest node of the column during a write stands 151 to 184 mV above vdd at the five corners, in the worse of two orders of the reads that follow it, against the 100 mV of the kit's documented range, and every such node is now in the bitcell: the read-stack node of a cell written with 0, and the written cell's qb at ss. The sense amplifier's output stage no longer has a stacked pull-up, and the write driver's write-back read and vvdd header were resized, so their nodes stay within 100 mV (`signoff sim` of write_time at each corner). A cell with drawn gate loads on qb and on the read-stack node met the row but was not kept, because it adds three devices to the seven-transistor cell and nearly doubles the write time at ss (design notes, "Rail excursions in the column").
+The highest node of the column during a write stands 152 to 184 mV above vdd at the five corners, in the worse of two orders of the reads that follow it, against the 100 mV of the kit's documented range, and every such node is now in the bitcell: the read-stack node of a cell written with 0, and the written cell's qb at ss and sf. The sense amplifier's output stage no longer has a stacked pull-up, and the write driver's write-back read and vvdd header were resized, so their nodes stay within 100 mV (`signoff sim` of write_time at each corner). A cell with drawn gate loads on qb and on the read-stack node met the row but was not kept, because it adds three devices to the seven-transistor cell and nearly doubles the write time at ss (design notes, "Rail excursions in the column").
 
 Five planted faults are `[[fault]]` entries that signoff applies to a copy of the project, each a patch in tests/faults/ whose first line says that it is a deliberate test bug. The read wordline's pull-down device drawn at 1.5 um for 0.15 um moves the model's read wordline delay and bitline time and is caught by wordline_open. A reset device of the sense amplifier's outputs gated by sae is caught by sense_decision. A via left out between the pre-discharge device's drain and rbl in the layout script is caught by the drawn column's LVS. A wa_en that covers phase B alone is caught by logic_bench. The replica detector's pull-up drawn as an svt device puts its trip below VDD/2 and is caught by replica_trip.
 
