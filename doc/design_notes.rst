@@ -1849,7 +1849,10 @@ Three parts of the circuit keep that current under the limit:
   written lane's phase-A read draws no crowbar current through the gate as rbl rises. The four
   devices sit left of the header inverter in the write driver's W2 rows, and wd_en comes up from
   its metal 3 line on metal 4 at the cell edge, so the column keeps its height and area. The
-  series pair raises the write-back trip by 5 mV at tt and 20 mV at ff.
+  series pair raises the write-back trip by 5 mV at tt and 20 mV at ff. The wbl gate already has
+  a ben_n and wd_en stack (N10, N3), and N11's source on its node drew 203.0 against 204.0 uA
+  with a separate 0.84 um pair (copies of the extracted netlist with estimated wiring), but that node
+  lies in W1, about 10 um below N11, so the gate keeps a pair of its own beside its pull-ups.
 - The enable gates of rd_en and wr_en end in 8 um PMOS instead of 14 um. A write wordline opens
   0.92 ns after wr_en at ss (row wordline_open, 1.0 ns) and a read wordline 0.72 ns after rd_en.
 - The sae buffer tapers to an 8 um PMOS instead of 16 um, so the model's sense delay at ss grows
